@@ -1,0 +1,157 @@
+* comread frame, four pixels
+
+.include circuits/column.spice
+.include circuits/pixel.spice
+.include circuits/dibias.spice
+.include circuits/colamp.spice
+.include circuits/cds.spice
+.include circuits/outbuf.spice
+.include circuits/lvlshift.spice
+.include benches/detector.spice
+.include benches/sequencer.spice
+
+.options method=gear reltol=1e-4
+
+* supplies and references through their source resistance
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VDDD vddd_source 0 {vddd}
+RVDDD vddd_source vddd 1
+VROWS vrows_source 0 {vdd}
+RROWS vrows_source vrows 1
+VDETREF vdetref_source 0 2.60
+RDETREF vdetref_source vdetref 100
+VDETCOM detcom_source 0 2.62
+RDETCOM detcom_source detcom 100
+VRST vrst_source 0 0.20
+RRST vrst_source vrst 100
+VCON vcon_source 0 1.40
+RCON vcon_source vcon 100
+VCLAMP vclamp_source 0 1.50
+RCLAMP vclamp_source vclamp 100
+VTEST vtest_source 0 0
+RTEST vtest_source vtest 100
+
+* bias currents
+IBDI ibdi 0 100n
+RBDI ibdi 0 10G
+IBCOL vdd ibcol 2u
+RBCOL vdd ibcol 10G
+IBBUF vdd ibbuf 2u
+RBBUF vdd ibbuf 10G
+
+* logic inputs with real edges
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 1910u {vddd} 1910.005u 0)
+RINT int_source int 1k
+CINT int 0 0.1p
+VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
+RRSTN rstn_source rst_n 1k
+CRSTN rst_n 0 0.1p
+VTESTEN testen_source 0 0
+RTESTEN testen_source test 1k
+
+* sequencer in co-simulation
+Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
++ row0 row1 row2 row3 overrun vddd 0 sequencer
+
+* row drivers
+XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
+XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
+XROW2 row2 sel2 sel2_b vddd vrows 0 lvlshift
+XROW3 row3 sel3 sel3_b vddd vrows 0 lvlshift
+
+Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+
+* pixels: P0 zero-charge reference, P1 to P3 lit
+Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
+RP0 det0 vrst 1Meg
+Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
+Xd1 det1 detcom detector iph=0.2n
+Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
+Xd2 det2 detcom detector iph=0.425n
+Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
+Xd3 det3 detcom detector iph=0.65n
+
+* pad and board load
+CLOAD out 0 5p
+
+* corner's Cint in pF on a bench-only probe node
+VCINT cint_probe 0 {0.5*cap_carea/1.5e-15}
+RCINT cint_probe 0 1Meg
+
+.control
+save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
++ v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(det1) v(det2) v(det3)
++ v(xcol.amp_out) v(cint_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
++ v(vcon_source) v(vclamp_source) v(vrst_source)
++ i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest)
+tran 1u 1940u
+
+* phase edges from the sequencer
+meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u
+meas tran t_int_end when v(gate_on)=0.5 fall=1 td=5u
+meas tran t_row0 when v(row0)=0.5 fall=1 td=5u
+meas tran t_row1 when v(row1)=0.5 fall=1 td=5u
+meas tran t_row2 when v(row2)=0.5 fall=1 td=5u
+meas tran t_row3 when v(row3)=0.5 fall=1 td=5u
+let tint = t_int_end - t_int_start
+let tint_us = tint * 1e6
+echo "tint_us = $&tint_us"
+
+* output in the valid window of each row
+let t_read0 = t_row0 + 0.8u
+let t_read1 = t_row1 + 0.8u
+let t_read2 = t_row2 + 0.8u
+let t_read3 = t_row3 + 0.8u
+meas tran vout0 find v(out) at=$&t_read0
+meas tran vout1 find v(out) at=$&t_read1
+meas tran vout2 find v(out) at=$&t_read2
+meas tran vout3 find v(out) at=$&t_read3
+
+* detector current at the nominal 20 mV bias: photo, dark, Rd and diode
+let cint = v(cint_probe)[0] * 1p
+let extra = 10p + 0.02/10G - 0.1p*(1 - exp(-0.02/0.025865))
+let expected1 = (0.2n + extra) * tint / cint
+let expected2 = (0.425n + extra) * tint / cint
+let expected3 = (0.65n + extra) * tint / cint
+let error1 = abs((vout0 - vout1)/0.5 - expected1) / 1.95 * 100
+let error2 = abs((vout0 - vout2)/0.5 - expected2) / 1.95 * 100
+let error3 = abs((vout0 - vout3)/0.5 - expected3) / 1.95 * 100
+let signal_error_pct = max(error1, max(error2, error3))
+echo "vout0_v = $&vout0"
+echo "vout1_v = $&vout1"
+echo "vout2_v = $&vout2"
+echo "vout3_v = $&vout3"
+echo "error1_pct = $&error1"
+echo "error2_pct = $&error2"
+echo "error3_pct = $&error3"
+echo "signal_error_pct = $&signal_error_pct"
+
+* headroom and zero-charge reference
+let t_readout_end = t_row3 + 1u
+let t_early = t_int_start + 2u
+let t_late = t_int_end - 1u
+meas tran colamp_min_v min v(xcol.amp_out) from=$&t_int_end to=$&t_readout_end
+meas tran colamp_max_v max v(xcol.amp_out) from=$&t_int_end to=$&t_readout_end
+meas tran intg_max_v find v(xp3.intg) at=$&t_late
+meas tran vsd1 find v(det1)-v(xp1.intg) at=$&t_late
+meas tran vsd2 find v(det2)-v(xp2.intg) at=$&t_late
+meas tran vsd3 find v(det3)-v(xp3.intg) at=$&t_late
+let mdi_vsd_min_v = min(vsd1, min(vsd2, vsd3))
+meas tran p0_early find v(xp0.intg) at=$&t_early
+meas tran p0_late find v(xp0.intg) at=$&t_late
+let p0_change_mv = abs(p0_late - p0_early) * 1000
+echo "colamp_min_v = $&colamp_min_v"
+echo "colamp_max_v = $&colamp_max_v"
+echo "intg_max_v = $&intg_max_v"
+echo "mdi_vsd_min_v = $&mdi_vsd_min_v"
+echo "p0_change_mv = $&p0_change_mv"
+
+* power of the column over the frame, supplies and bias inputs
+let supply_power = -(v(vdd_source)*i(vdd) + v(vddd_source)*i(vddd) + v(vdetref_source)*i(vdetref) + v(vcon_source)*i(vcon) + v(vclamp_source)*i(vclamp) + v(vrst_source)*i(vrst))
+meas tran power_avg avg supply_power from=10u to=$&t_readout_end
+let power_uw = power_avg * 1e6
+echo "power_uw = $&power_uw"
+.endc
+.end

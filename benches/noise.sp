@@ -1,0 +1,98 @@
+* comread read noise in the transfer configuration
+
+.include circuits/pixel.spice
+.include circuits/colamp.spice
+.include circuits/cds.spice
+.include circuits/outbuf.spice
+
+* supplies and references through their source resistance
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VDETREF vdetref_source 0 2.60
+RDETREF vdetref_source vdetref 100
+VRST vrst_source 0 0.20
+RRST vrst_source vrst 100
+VCON vcon_source 0 dc 1.40 ac 1
+RCON vcon_source vcon 100
+VCLAMP vclamp_source 0 1.50
+RCLAMP vclamp_source vclamp 100
+
+* bias currents
+IBCOL vdd ibcol 2u
+RBCOL vdd ibcol 10G
+IBBUF vdd ibbuf 2u
+RBBUF vdd ibbuf 10G
+
+* transfer: pixel selected, amplifier reset open, clamp open, sample closed
+RSEL vdd sel 1k
+RPIXRST pixrst 0 1k
+RPRE vdd pre_b 1k
+RVG vdd vg 1k
+RINJ inj 0 1k
+RCOLRST colrst 0 1k
+RCOLRSTB vdd colrst_b 1k
+RCLAMPON clamp 0 1k
+RCLAMPB vdd clamp_b 1k
+RSAMPLE vdd sample 1k
+RSAMPLEB sample_b 0 1k
+
+Xpixel det vg inj pixrst sel pre_b vrst vdetref col vdd 0 pixel
+RDET det vdetref 1Meg
+XWCOL col 0 cparasitic c=2p
+Xamp col col amp_out vcon colrst colrst_b ibcol vdd 0 colamp
+Xcds amp_out hold vclamp clamp clamp_b sample sample_b vdd 0 cds
+Xbuf hold out out ibbuf vdd 0 outbuf
+CLOAD out 0 5p
+
+* analysis aids, open across the band: DC paths for the floating nodes
+LAIDCA col amp_out 1G
+LAIDX hold vclamp 1G
+
+* bench-only probes: corner's Cs and Cint in pF, temperature from a tc1 resistor
+VCAP cap_probe 0 {cap_carea/1.5e-15}
+RCAP cap_probe 0 1Meg
+VTPROBE t_probe 0 1
+RTPROBE t_probe 0 1 tc1=1
+
+.control
+op
+let amp_v = v(amp_out)
+let hold_v = v(hold)
+let vcon_v = v(vcon)
+let vclamp_v = v(vclamp)
+echo "op_amp_out_v = $&amp_v"
+echo "op_hold_v = $&hold_v"
+let amp_offset_mv = abs(amp_v - vcon_v) * 1000
+let hold_offset_mv = abs(hold_v - vclamp_v) * 1000
+echo "op_amp_offset_mv = $&amp_offset_mv"
+echo "op_hold_offset_mv = $&hold_offset_mv"
+let temp_k = 27 + (1 / abs(i(vtprobe)) - 1) + 273.15
+let cap_scale = v(cap_probe)
+echo "temp_k = $&temp_k"
+
+noise v(out) vcon_source dec 20 100 100meg
+setplot noise2
+let onoise_uv = onoise_total * 1e6
+echo "onoise_uv = $&onoise_uv"
+
+* CDS: two samples of the continuous noise, plus clamp and sample kTC
+let kt = 1.380649e-23 * temp_k
+let cs = 1p * cap_scale
+let cc = 1p * cap_scale
+let cint = 0.5p * cap_scale
+let ktc_uv = sqrt(kt/(cc + cs) + kt/cs) * 1e6
+let read_noise_uv = sqrt(2 * onoise_uv^2 + ktc_uv^2)
+let pixel_ktc_uv = sqrt(kt/cint) * 0.5 * 1e6
+echo "ktc_uv = $&ktc_uv"
+echo "pixel_ktc_uv = $&pixel_ktc_uv"
+if amp_offset_mv < 10
+  if hold_offset_mv < 10
+    echo "read_noise_uv = $&read_noise_uv"
+  else
+    echo "operating point: hold node off VCLAMP, read noise not judged"
+  end
+else
+  echo "operating point: amplifier output off VCON, read noise not judged"
+end
+.endc
+.end

@@ -1,0 +1,100 @@
+* comread output settling after row select
+
+.include circuits/column.spice
+.include circuits/pixel.spice
+.include circuits/dibias.spice
+.include circuits/colamp.spice
+.include circuits/cds.spice
+.include circuits/outbuf.spice
+.include circuits/lvlshift.spice
+.include benches/detector.spice
+.include benches/sequencer.spice
+
+.options method=gear reltol=1e-4
+
+* supplies and references through their source resistance
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VDDD vddd_source 0 {vddd}
+RVDDD vddd_source vddd 1
+VROWS vrows_source 0 {vdd}
+RROWS vrows_source vrows 1
+VDETREF vdetref_source 0 2.60
+RDETREF vdetref_source vdetref 100
+VDETCOM detcom_source 0 2.62
+RDETCOM detcom_source detcom 100
+VRST vrst_source 0 0.20
+RRST vrst_source vrst 100
+VCON vcon_source 0 1.40
+RCON vcon_source vcon 100
+VCLAMP vclamp_source 0 1.50
+RCLAMP vclamp_source vclamp 100
+VTEST vtest_source 0 0
+RTEST vtest_source vtest 100
+
+* bias currents
+IBDI ibdi 0 100n
+RBDI ibdi 0 10G
+IBCOL vdd ibcol 2u
+RBCOL vdd ibcol 10G
+IBBUF vdd ibbuf 2u
+RBBUF vdd ibbuf 10G
+
+* logic inputs with real edges, short reset build
+VINT int_source 0 pwl(0 0 5u 0 5.005u {vddd} 65u {vddd} 65.005u 0)
+RINT int_source int 1k
+CINT int 0 0.1p
+VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
+RRSTN rstn_source rst_n 1k
+CRSTN rst_n 0 0.1p
+VTESTEN testen_source 0 0
+RTESTEN testen_source test 1k
+
+* sequencer in co-simulation, 20 us reset phase
+Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
++ row0 row1 row2 row3 overrun vddd 0 sequencer_short
+
+* row drivers
+XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
+XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
+
+Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+
+* zero-charge pixel and a pixel lit to full scale in the 40 us integration
+Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
+RP0 det0 vrst 1Meg
+Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
+Xd1 det1 detcom detector iph=24.4n
+
+* pad and board load
+CLOAD out 0 5p
+
+.control
+save v(out) v(sel0) v(sel1) v(xp1.intg)
+tran 2n 90u 0 5n
+
+* band: 0.1% of the full-scale output step, 0.5 * 1.95 V
+let band = 0.001 * 0.5 * 1.95
+meas tran t_sel0 when v(sel0)=1.5 rise=1
+meas tran t_sel1 when v(sel1)=1.5 rise=1
+meas tran intg_fs find v(xp1.intg) at=$&t_sel1
+echo "intg_fs_v = $&intg_fs"
+
+* last time outside the band before the sample switch opens
+let t_final = t_sel0 + 2.45u
+meas tran final0 find v(out) at=$&t_final
+let window = (time gt t_sel0) * (time lt t_final)
+let outside = abs(v(out) - final0) gt band
+let settle0_us = (vecmax(window * outside * time) - t_sel0) * 1e6
+let t_final = t_sel1 + 2.45u
+meas tran final1 find v(out) at=$&t_final
+let window = (time gt t_sel1) * (time lt t_final)
+let outside = abs(v(out) - final1) gt band
+let settle1_us = (vecmax(window * outside * time) - t_sel1) * 1e6
+echo "settle_zero_us = $&settle0_us"
+echo "settle_full_us = $&settle1_us"
+let settle_time_us = max(settle0_us, settle1_us)
+echo "settle_time_us = $&settle_time_us"
+.endc
+.end

@@ -1,0 +1,132 @@
+* comread test-mode readback
+
+.include circuits/column.spice
+.include circuits/pixel.spice
+.include circuits/dibias.spice
+.include circuits/colamp.spice
+.include circuits/cds.spice
+.include circuits/outbuf.spice
+.include circuits/lvlshift.spice
+.include benches/detector.spice
+.include benches/sequencer.spice
+
+.options method=gear reltol=1e-4
+
+* supplies and references through their source resistance
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VDDD vddd_source 0 {vddd}
+RVDDD vddd_source vddd 1
+VROWS vrows_source 0 {vdd}
+RROWS vrows_source vrows 1
+VDETREF vdetref_source 0 2.60
+RDETREF vdetref_source vdetref 100
+VDETCOM detcom_source 0 2.62
+RDETCOM detcom_source detcom 100
+VRST vrst_source 0 0.20
+RRST vrst_source vrst 100
+VCON vcon_source 0 1.40
+RCON vcon_source vcon 100
+VCLAMP vclamp_source 0 1.50
+RCLAMP vclamp_source vclamp 100
+* test ramp, 2.0 V over each 1.5 ms integration, returned between frames
+VTEST vtest_source 0 pwl(0 0 10u 0 1910u 2.5333 1950u 2.5333 1960u 0
++ 2000u 0 3900u 2.5333 3940u 2.5333 3950u 0)
+RTEST vtest_source vtest 100
+
+* bias currents
+IBDI ibdi 0 100n
+RBDI ibdi 0 10G
+IBCOL vdd ibcol 2u
+RBCOL vdd ibcol 10G
+IBBUF vdd ibbuf 2u
+RBBUF vdd ibbuf 10G
+
+* logic inputs with real edges: two test frames, then a Tint = 0 reference
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 1910u {vddd} 1910.005u 0
++ 2000u 0 2000.005u {vddd} 3900u {vddd} 3900.005u 0
++ 4000u 0 4000.005u {vddd} 4390u {vddd} 4390.005u 0)
+RINT int_source int 1k
+CINT int 0 0.1p
+VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
+RRSTN rstn_source rst_n 1k
+CRSTN rst_n 0 0.1p
+VTESTEN testen_source 0 {vddd}
+RTESTEN testen_source test 1k
+
+* sequencer in co-simulation
+Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
++ row0 row1 row2 row3 overrun vddd 0 sequencer
+
+* row drivers
+XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
+XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
+XROW2 row2 sel2 sel2_b vddd vrows 0 lvlshift
+XROW3 row3 sel3 sel3_b vddd vrows 0 lvlshift
+
+Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+
+* pixels with no detector, all on the one Cinj line
+Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
+Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
+Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
+Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
+
+* pad and board load
+CLOAD out 0 5p
+
+.control
+save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
++ v(det1) v(xp1.intg)
+tran 1u 4420u
+
+* second test frame and the reference frame
+meas tran t_start when v(pix_rst)=0.5 fall=1 td=1990u
+meas tran t_end when v(gate_on)=0.5 fall=1 td=1990u
+meas tran ramp_start find v(vtest) at=$&t_start
+meas tran ramp_end find v(vtest) at=$&t_end
+let step_v = ramp_end - ramp_start
+echo "step_v = $&step_v"
+let expected = 0.5 * 0.5 * step_v
+
+meas tran t_test0 when v(row0)=0.5 fall=1 td=3890u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=3890u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=3890u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=3890u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=4380u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=4380u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=4380u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=4380u
+
+* output in the valid window of each row
+let t_read = t_test0 + 0.8u
+meas tran test0 find v(out) at=$&t_read
+let t_read = t_test1 + 0.8u
+meas tran test1 find v(out) at=$&t_read
+let t_read = t_test2 + 0.8u
+meas tran test2 find v(out) at=$&t_read
+let t_read = t_test3 + 0.8u
+meas tran test3 find v(out) at=$&t_read
+let t_read = t_ref0 + 0.8u
+meas tran ref0 find v(out) at=$&t_read
+let t_read = t_ref1 + 0.8u
+meas tran ref1 find v(out) at=$&t_read
+let t_read = t_ref2 + 0.8u
+meas tran ref2 find v(out) at=$&t_read
+let t_read = t_ref3 + 0.8u
+meas tran ref3 find v(out) at=$&t_read
+
+* readback against the nominal Cinj/Ca and CDS gain
+let error0 = abs((ref0 - test0)/expected - 1) * 100
+let error1 = abs((ref1 - test1)/expected - 1) * 100
+let error2 = abs((ref2 - test2)/expected - 1) * 100
+let error3 = abs((ref3 - test3)/expected - 1) * 100
+let readback_error_pct = max(max(error0, error1), max(error2, error3))
+echo "readback0_pct = $&error0"
+echo "readback1_pct = $&error1"
+echo "readback2_pct = $&error2"
+echo "readback3_pct = $&error3"
+echo "readback_error_pct = $&readback_error_pct"
+.endc
+.end

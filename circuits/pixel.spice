@@ -1,0 +1,39 @@
+* direct-injection pixel
+
+.subckt pixel DET VG INJ RST SEL PRE_B VRST VDETREF COL VDD VSS
+
+* injection transistor, common gate
+XMDI intg VG DET VDD sg13_hv_pmos w=2u l=3u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* W*L = 6 um2 keeps sigma(Vt) near 1.8 mV; L=3u for low Cgd onto intg
+
+* integration node reset
+XMRST intg RST VRST VSS sg13_hv_nmos w=0.5u l=0.8u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* long L against leakage into Cint at 85 C
+
+* row select onto the column bus
+XMSEL intg SEL COL VSS sg13_hv_nmos w=1u l=0.45u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* about 10 kOhm at VCON, so the 0.5 pF transfer takes a few ns
+
+* detector preset
+XMPRE DET PRE_B VDETREF VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* small, because its drain sits on the detector node
+
+* Cint, four 0.125 pF units
+XCI1 intg VSS cap_cmim w=9.075u l=9.075u
+XCI2 intg VSS cap_cmim w=9.075u l=9.075u
+XCI3 intg VSS cap_cmim w=9.075u l=9.075u
+XCI4 intg VSS cap_cmim w=9.075u l=9.075u
+
+* Cinj, two units, top plate on the detector node
+XCJ1 DET INJ cap_cmim w=9.075u l=9.075u
+XCJ2 DET INJ cap_cmim w=9.075u l=9.075u
+
+* wire loads
+XWDET DET VSS cparasitic c=15f
+XWINT intg VSS cparasitic c=8f
+
+.ends pixel
