@@ -109,24 +109,20 @@ meas tran vout1 find v(out) at=$&t_read1
 meas tran vout2 find v(out) at=$&t_read2
 meas tran vout3 find v(out) at=$&t_read3
 
-* detector current at the nominal 20 mV bias: photo, dark, Rd and diode
-let cint = v(cint_probe)[0] * 1p
-let extra = 10p + 0.02/10G - 0.1p*(1 - exp(-0.02/0.025865))
-let expected1 = (0.2n + extra) * tint / cint
-let expected2 = (0.425n + extra) * tint / cint
-let expected3 = (0.65n + extra) * tint / cint
-let error1 = abs((vout0 - vout1)/0.5 - expected1) / 1.95 * 100
-let error2 = abs((vout0 - vout2)/0.5 - expected2) / 1.95 * 100
-let error3 = abs((vout0 - vout3)/0.5 - expected3) / 1.95 * 100
-let signal_error_pct = max(error1, max(error2, error3))
+* detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
+let extra_na = (10p + 0.02/10G - 0.1p*(1 - exp(-0.02/0.025865))) * 1e9
+let current1_na = 0.2 + extra_na
+let current2_na = 0.425 + extra_na
+let current3_na = 0.65 + extra_na
+let cint_pf = v(cint_probe)[0]
+echo "cint_pf = $&cint_pf"
+echo "current1_na = $&current1_na"
+echo "current2_na = $&current2_na"
+echo "current3_na = $&current3_na"
 echo "vout0_v = $&vout0"
 echo "vout1_v = $&vout1"
 echo "vout2_v = $&vout2"
 echo "vout3_v = $&vout3"
-echo "error1_pct = $&error1"
-echo "error2_pct = $&error2"
-echo "error3_pct = $&error3"
-echo "signal_error_pct = $&signal_error_pct"
 
 * headroom and zero-charge reference
 let t_readout_end = t_row3 + 1u

@@ -69,30 +69,11 @@ echo "op_hold_offset_mv = $&hold_offset_mv"
 let temp_k = 27 + (1 / abs(i(vtprobe)) - 1) + 273.15
 let cap_scale = v(cap_probe)
 echo "temp_k = $&temp_k"
+echo "cap_scale = $&cap_scale"
 
 noise v(out) vcon_source dec 20 100 100meg
 setplot noise2
 let onoise_uv = onoise_total * 1e6
 echo "onoise_uv = $&onoise_uv"
-
-* CDS: two samples of the continuous noise, plus clamp and sample kTC
-let kt = 1.380649e-23 * temp_k
-let cs = 1p * cap_scale
-let cc = 1p * cap_scale
-let cint = 0.5p * cap_scale
-let ktc_uv = sqrt(kt/(cc + cs) + kt/cs) * 1e6
-let read_noise_uv = sqrt(2 * onoise_uv^2 + ktc_uv^2)
-let pixel_ktc_uv = sqrt(kt/cint) * 0.5 * 1e6
-echo "ktc_uv = $&ktc_uv"
-echo "pixel_ktc_uv = $&pixel_ktc_uv"
-if amp_offset_mv < 10
-  if hold_offset_mv < 10
-    echo "read_noise_uv = $&read_noise_uv"
-  else
-    echo "operating point: hold node off VCLAMP, read noise not judged"
-  end
-else
-  echo "operating point: amplifier output off VCON, read noise not judged"
-end
 .endc
 .end

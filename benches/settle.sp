@@ -74,27 +74,14 @@ CLOAD out 0 5p
 save v(out) v(sel0) v(sel1) v(xp1.intg)
 tran 2n 90u 0 5n
 
-* band: 0.1% of the full-scale output step, 0.5 * 1.95 V
-let band = 0.001 * 0.5 * 1.95
 meas tran t_sel0 when v(sel0)=1.5 rise=1
 meas tran t_sel1 when v(sel1)=1.5 rise=1
 meas tran intg_fs find v(xp1.intg) at=$&t_sel1
+let t_sel0_us = t_sel0 * 1e6
+let t_sel1_us = t_sel1 * 1e6
 echo "intg_fs_v = $&intg_fs"
-
-* last time outside the band before the sample switch opens
-let t_final = t_sel0 + 2.45u
-meas tran final0 find v(out) at=$&t_final
-let window = (time gt t_sel0) * (time lt t_final)
-let outside = abs(v(out) - final0) gt band
-let settle0_us = (vecmax(window * outside * time) - t_sel0) * 1e6
-let t_final = t_sel1 + 2.45u
-meas tran final1 find v(out) at=$&t_final
-let window = (time gt t_sel1) * (time lt t_final)
-let outside = abs(v(out) - final1) gt band
-let settle1_us = (vecmax(window * outside * time) - t_sel1) * 1e6
-echo "settle_zero_us = $&settle0_us"
-echo "settle_full_us = $&settle1_us"
-let settle_time_us = max(settle0_us, settle1_us)
-echo "settle_time_us = $&settle_time_us"
+echo "t_sel0_us = $&t_sel0_us"
+echo "t_sel1_us = $&t_sel1_us"
+wrdata settle.dat v(out)
 .endc
 .end

@@ -88,7 +88,6 @@ meas tran ramp_start find v(vtest) at=$&t_start
 meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
-let expected = 0.5 * 0.5 * step_v
 
 meas tran t_test0 when v(row0)=0.5 fall=1 td=3890u
 meas tran t_test1 when v(row1)=0.5 fall=1 td=3890u
@@ -117,16 +116,13 @@ meas tran ref2 find v(out) at=$&t_read
 let t_read = t_ref3 + 0.8u
 meas tran ref3 find v(out) at=$&t_read
 
-* readback against the nominal Cinj/Ca and CDS gain
-let error0 = abs((ref0 - test0)/expected - 1) * 100
-let error1 = abs((ref1 - test1)/expected - 1) * 100
-let error2 = abs((ref2 - test2)/expected - 1) * 100
-let error3 = abs((ref3 - test3)/expected - 1) * 100
-let readback_error_pct = max(max(error0, error1), max(error2, error3))
-echo "readback0_pct = $&error0"
-echo "readback1_pct = $&error1"
-echo "readback2_pct = $&error2"
-echo "readback3_pct = $&error3"
-echo "readback_error_pct = $&readback_error_pct"
+echo "test0_v = $&test0"
+echo "test1_v = $&test1"
+echo "test2_v = $&test2"
+echo "test3_v = $&test3"
+echo "ref0_v = $&ref0"
+echo "ref1_v = $&ref1"
+echo "ref2_v = $&ref2"
+echo "ref3_v = $&ref3"
 .endc
 .end

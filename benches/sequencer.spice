@@ -1,0 +1,59 @@
+* sequencer in d_cosim
+
+.subckt sequencer INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VDDD VSS
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq.vvp"]
+alogic [logic_clock logic_rst_n logic_int]
++ [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
+xbridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VSS
++ logic_clock logic_rst_n logic_int
++ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row0 logic_row1 logic_row2 logic_row3 logic_overrun sequencer_bridges
+.ends sequencer
+
+.subckt sequencer_short INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VDDD VSS
+.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq_short.vvp"]
+alogic [logic_clock logic_rst_n logic_int]
++ [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
+xbridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VSS
++ logic_clock logic_rst_n logic_int
++ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row0 logic_row1 logic_row2 logic_row3 logic_overrun sequencer_bridges
+.ends sequencer_short
+
+.subckt sequencer_bridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VSS
++ logic_clock logic_rst_n logic_int
++ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row0 logic_row1 logic_row2 logic_row3 logic_overrun
+
+* 10 MHz clock
+aclock 0 logic_clock clock_10meg
+.model clock_10meg d_osc cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5
+
+* input thresholds
+ainputs [%vd(RST_N VSS) %vd(INT VSS)] [logic_rst_n logic_int] input_bridge
+.model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
+
+* output drivers
+aoutputs [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
++ logic_row0 logic_row1 logic_row2 logic_row3 logic_overrun]
++ [%vd(drive_pix_rst VSS) %vd(drive_gate_on VSS) %vd(drive_det_preset VSS) %vd(drive_col_rst VSS)
++ %vd(drive_clamp VSS) %vd(drive_sample VSS) %vd(drive_row0 VSS) %vd(drive_row1 VSS)
++ %vd(drive_row2 VSS) %vd(drive_row3 VSS) %vd(drive_overrun VSS)] output_bridge
+.model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
+
+* driver source resistance
+rpix_rst drive_pix_rst PIX_RST 1k
+rgate_on drive_gate_on GATE_ON 1k
+rdet_preset drive_det_preset DET_PRESET 1k
+rcol_rst drive_col_rst COL_RST 1k
+rclamp drive_clamp CLAMP 1k
+rsample drive_sample SAMPLE 1k
+rrow0 drive_row0 ROW0 1k
+rrow1 drive_row1 ROW1 1k
+rrow2 drive_row2 ROW2 1k
+rrow3 drive_row3 ROW3 1k
+roverrun drive_overrun OVERRUN 1k
+
+.ends sequencer_bridges

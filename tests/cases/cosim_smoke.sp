@@ -1,0 +1,169 @@
+* sequencer co-simulation smoke test
+
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+.include $ROOT/circuits/lvlshift.spice
+.include $ROOT/build/rtl/sequencer.spice
+
+.param vdd=3.3 vddd=1.2
+.temp 27
+.options method=gear reltol=1e-4
+
+* supplies
+vsupply vdd 0 {vdd}
+vlogic vddd 0 {vddd}
+
+* The sequencer's outputs stay low until the first clock edge under reset,
+* because d_cosim starts every output at zero.
+* release reset after three clocks
+vreset reset_source 0 pwl(0 0 300n 0 305n {vddd})
+rreset reset_source rst_n 1k
+
+* INT: a normal frame with a rise during readout, then a frame with Tint = 0
+vint int_source 0 pwl(0 0 1u 0 1.005u {vddd} 40u {vddd} 40.005u 0
++ 45u 0 45.005u {vddd} 47u {vddd} 47.005u 0
++ 65u 0 65.005u {vddd} 75u {vddd} 75.005u 0)
+rint int_source int 1k
+
+xsequencer int rst_n pix_rst gate_on det_preset col_rst clamp sample row0 row1 row2 row3 overrun
++ vddd 0 sequencer_short
+
+* level shifters onto 1 pF lines
+xshift_pix_rst pix_rst pix_rst_hv pix_rst_hv_b vddd vdd 0 lvlshift
+xshift_gate_on gate_on gate_on_hv gate_on_hv_b vddd vdd 0 lvlshift
+xshift_det_preset det_preset det_preset_hv det_preset_hv_b vddd vdd 0 lvlshift
+xshift_col_rst col_rst col_rst_hv col_rst_hv_b vddd vdd 0 lvlshift
+xshift_clamp clamp clamp_hv clamp_hv_b vddd vdd 0 lvlshift
+xshift_sample sample sample_hv sample_hv_b vddd vdd 0 lvlshift
+xshift_row0 row0 row0_hv row0_hv_b vddd vdd 0 lvlshift
+xshift_row1 row1 row1_hv row1_hv_b vddd vdd 0 lvlshift
+xshift_row2 row2 row2_hv row2_hv_b vddd vdd 0 lvlshift
+xshift_row3 row3 row3_hv row3_hv_b vddd vdd 0 lvlshift
+cpix_rst pix_rst_hv 0 1p
+cpix_rst_b pix_rst_hv_b 0 1p
+cgate_on gate_on_hv 0 1p
+cgate_on_b gate_on_hv_b 0 1p
+cdet_preset det_preset_hv 0 1p
+cdet_preset_b det_preset_hv_b 0 1p
+ccol_rst col_rst_hv 0 1p
+ccol_rst_b col_rst_hv_b 0 1p
+cclamp clamp_hv 0 1p
+cclamp_b clamp_hv_b 0 1p
+csample sample_hv 0 1p
+csample_b sample_hv_b 0 1p
+crow0 row0_hv 0 1p
+crow0_b row0_hv_b 0 1p
+crow1 row1_hv 0 1p
+crow1_b row1_hv_b 0 1p
+crow2 row2_hv 0 1p
+crow2_b row2_hv_b 0 1p
+crow3 row3_hv 0 1p
+crow3_b row3_hv_b 0 1p
+coverrun overrun 0 1p
+
+.control
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+
+save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv)
+echo "running two frames of sequencer_short"
+tran 10n 100u
+rusage time
+
+let half = v(vdd)[0] / 2
+let logic_half = v(vddd)[0] / 2
+let clock = 100n
+
+* first frame: reset, integration, readout
+meas tran int_rise when v(int)=$&logic_half rise=1
+meas tran gate_rise when v(gate_on_hv)=$&half rise=1
+meas tran preset_fall when v(det_preset_hv)=$&half fall=1
+meas tran reset_fall when v(pix_rst_hv)=$&half fall=1
+meas tran gate_fall when v(gate_on_hv)=$&half fall=1
+meas tran col_rst_fall when v(col_rst_hv)=$&half fall=1
+meas tran clamp_fall when v(clamp_hv)=$&half fall=1
+meas tran row0_rise when v(row0_hv)=$&half rise=1
+meas tran sample_fall when v(sample_hv)=$&half fall=1
+meas tran row0_fall when v(row0_hv)=$&half fall=1
+meas tran col_rst_rise when v(col_rst_hv)=$&half rise=2
+meas tran row1_rise when v(row1_hv)=$&half rise=1
+meas tran row2_rise when v(row2_hv)=$&half rise=1
+meas tran row3_rise when v(row3_hv)=$&half rise=1
+meas tran row3_fall when v(row3_hv)=$&half fall=1
+meas tran reset_rise when v(pix_rst_hv)=$&half rise=2
+
+* overrun: INT rise during readout
+meas tran int_overrun_rise when v(int)=$&logic_half rise=2
+meas tran overrun_rise when v(overrun)=$&logic_half rise=1
+meas tran overrun_fall when v(overrun)=$&logic_half fall=1
+meas tran overrun_peak max v(overrun) from=41u to=64u
+meas tran gate_during_readout max v(gate_on_hv) from=41u to=64u
+
+* second frame: INT falls inside the reset phase
+meas tran gate_rise_2 when v(gate_on_hv)=$&half rise=2
+meas tran preset_fall_2 when v(det_preset_hv)=$&half fall=2
+meas tran reset_fall_2 when v(pix_rst_hv)=$&half fall=2
+meas tran gate_fall_2 when v(gate_on_hv)=$&half fall=2
+meas tran row0_rise_2 when v(row0_hv)=$&half rise=2
+meas tran reset_rise_2 when v(pix_rst_hv)=$&half rise=3
+
+* print edge times
+echo "edge times in us:"
+foreach edge int_rise gate_rise preset_fall reset_fall gate_fall col_rst_fall clamp_fall row0_rise sample_fall row0_fall col_rst_rise row1_rise row2_rise row3_rise row3_fall reset_rise int_overrun_rise overrun_rise overrun_fall gate_rise_2 preset_fall_2 gate_fall_2 reset_fall_2 row0_rise_2 reset_rise_2
+  let value = $edge * 1e6
+  echo "$edge = $&value"
+end
+
+* convert to clock counts
+let int_to_gate = (gate_rise - int_rise) / clock
+let preset_clocks = (preset_fall - gate_rise) / clock
+let reset_clocks = (reset_fall - gate_rise) / clock
+let col_rst_off_clock = (col_rst_fall - gate_fall) / clock
+let clamp_off_clock = (clamp_fall - gate_fall) / clock
+let select_on_clock = (row0_rise - gate_fall) / clock
+let sample_off_clock = (sample_fall - gate_fall) / clock
+let select_off_clock = (row0_fall - gate_fall) / clock
+let col_rst_on_clock = (col_rst_rise - gate_fall) / clock
+let row_clocks = (row1_rise - row0_rise) / clock
+let row3_select_clock = (row3_rise - gate_fall) / clock
+let row3_deselect_clock = (row3_fall - gate_fall) / clock
+let readout_clocks = (reset_rise - gate_fall) / clock
+let overrun_clocks = (overrun_fall - overrun_rise) / clock
+let overrun_seen = overrun_peak / logic_half
+let gate_during_overrun = gate_during_readout / half
+let zero_tint_preset = (preset_fall_2 - gate_rise_2) / clock
+let zero_tint_gap = (reset_fall_2 - gate_fall_2) / clock
+let zero_tint_select = (row0_rise_2 - gate_fall_2) / clock
+let zero_tint_readout = (reset_rise_2 - gate_fall_2) / clock
+
+* compare with the expected counts
+set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock readout_clocks overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
+set expected = ( 50 200 10 13 14 39 40 40 50 164 190 200 1 50 0 14 200 )
+let failures = 0
+echo "clock counts:"
+foreach count $counts
+  let value = $count
+  let error = abs(value - $expected[1])
+  if error gt 0.1
+    echo "$count = $&value, expected $expected[1]: FAILED"
+    let failures = failures + 1
+  else
+    echo "$count = $&value"
+  end
+  shift expected
+end
+
+* check the overrun flag and the gate line
+echo "int_to_gate_clocks = $&int_to_gate"
+if overrun_seen lt 1.6
+  echo "overrun did not pulse: FAILED"
+  let failures = failures + 1
+end
+if gate_during_overrun gt 0.1
+  echo "gate_on rose during readout: FAILED"
+  let failures = failures + 1
+end
+echo "failures = $&failures"
+.endc
+
+.end

@@ -1,0 +1,118 @@
+# tests of the bench measurement scripts
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set cases [file join $root tests cases]
+set scratch [file join $root build tests]
+file delete -force $scratch
+file mkdir $scratch
+source [file join $cases waveforms.tcl]
+
+set passed 0
+set failed 0
+
+# run a script with its arguments, returning {status output}
+proc run_script {script arguments} {
+    global root
+    set status [catch {exec tclsh [file join $root scripts $script] {*}$arguments 2>@1} output]
+    return [list $status $output]
+}
+
+proc figure {output name} {
+    if {[regexp -line "^$name = (\\S+)\$" $output -> value]} {
+        return $value
+    }
+    return ""
+}
+
+proc check {label ok detail} {
+    global passed failed
+    if {$ok} {
+        incr passed
+        puts "pass  $label"
+    } else {
+        incr failed
+        puts "FAIL  $label: $detail"
+    }
+}
+
+# expect a figure within a tolerance
+proc expect_figure {label script arguments name expected tolerance} {
+    lassign [run_script $script $arguments] status output
+    set value [figure $output $name]
+    set ok [expr {$status == 0 && $value ne "" && abs($value - $expected) <= $tolerance}]
+    check $label $ok "status $status, $name = '$value', expected $expected: $output"
+}
+
+# expect the script to refuse its input
+proc expect_failure {label script arguments} {
+    lassign [run_script $script $arguments] status output
+    check $label [expr {$status != 0}] "exit status 0 on bad input: $output"
+}
+
+puts "frame_error.tcl"
+expect_figure "exact signal gives zero error" frame_error.tcl $cases/frame_exact signal_error_pct 0.0 1e-6
+expect_figure "full-scale pixel alone" frame_error.tcl $cases/frame_exact pixel3_error_pct 0.0 1e-6
+expect_figure "worst of 1% and 2%" frame_error.tcl $cases/frame_worst_a signal_error_pct 2.0 1e-6
+expect_figure "worst of 2% and 1%" frame_error.tcl $cases/frame_worst_b signal_error_pct 2.0 1e-6
+expect_failure "missing Cint" frame_error.tcl $cases/frame_missing
+expect_failure "garbled output value" frame_error.tcl $cases/frame_garbled
+expect_failure "missing log" frame_error.tcl $scratch/nothing
+
+puts "readback.tcl"
+expect_figure "exact readback" readback.tcl $cases/readback_exact readback_error_pct 0.0 1e-6
+expect_figure "worst of 1% and 2%" readback.tcl $cases/readback_worst_a readback_error_pct 2.0 1e-6
+expect_figure "worst of 2% and 1%" readback.tcl $cases/readback_worst_b readback_error_pct 2.0 1e-6
+expect_failure "zero step" readback.tcl $cases/readback_zero_step
+expect_failure "missing log" readback.tcl $scratch/nothing
+
+puts "noise_total.tcl"
+expect_figure "read noise of known terms" noise_total.tcl $cases/noise_known read_noise_uv 165.58 0.05
+expect_figure "sampling kTC" noise_total.tcl $cases/noise_known ktc_uv 86.12 0.05
+expect_figure "pixel reset kTC" noise_total.tcl $cases/noise_known pixel_ktc_uv 49.72 0.05
+expect_failure "operating point off VCLAMP" noise_total.tcl $cases/noise_off_point
+
+puts "settle.tcl"
+# tau ln(step/band): 0.1 us rising over 0.6 V, 0.2 us falling over 0.975 V
+set rise [expr {0.1 * log(0.6 / 0.000975)}]
+set fall [expr {0.2 * log(0.975 / 0.000975)}]
+write_settle_case $scratch/settle_a 0.1e-6 0.2e-6
+expect_figure "rising edge" settle.tcl $scratch/settle_a settle_row0_us $rise 0.005
+expect_figure "falling edge" settle.tcl $scratch/settle_a settle_row1_us $fall 0.005
+expect_figure "slower of the two" settle.tcl $scratch/settle_a settle_time_us $fall 0.005
+write_settle_case $scratch/settle_b 0.2e-6 0.1e-6
+set slower [expr {0.2 * log(0.6 / 0.000975)}]
+expect_figure "slower of the two, other order" settle.tcl $scratch/settle_b settle_time_us $slower 0.005
+file mkdir $scratch/settle_garbled
+file copy $scratch/settle_a/run.log $scratch/settle_garbled/run.log
+set channel [open $scratch/settle_garbled/settle.dat w]
+puts $channel "0.0 1.5\n1e-9 nan?"
+close $channel
+expect_failure "garbled waveform" settle.tcl $scratch/settle_garbled
+file mkdir $scratch/settle_missing
+file copy $scratch/settle_a/run.log $scratch/settle_missing/run.log
+expect_failure "missing waveform" settle.tcl $scratch/settle_missing
+
+puts "loop_gain.tcl"
+write_loop_case $scratch/loop_a/loop_one.dat 60.0 0.1
+expect_figure "60 degrees, voltage injection dominant" loop_gain.tcl $scratch/loop_a pm_one_deg 60.0 0.5
+expect_figure "10 MHz crossing" loop_gain.tcl $scratch/loop_a ugf_one_mhz 10.0 0.2
+write_loop_case $scratch/loop_b/loop_one.dat 60.0 10.0
+expect_figure "60 degrees, current injection dominant" loop_gain.tcl $scratch/loop_b pm_one_deg 60.0 0.5
+write_loop_case $scratch/loop_c/loop_a.dat 45.0 0.1
+write_loop_case $scratch/loop_c/loop_b.dat 70.0 0.1
+expect_figure "worst of 45 and 70" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_deg 45.0 0.5
+write_loop_case $scratch/loop_d/loop_a.dat 70.0 0.1
+write_loop_case $scratch/loop_d/loop_b.dat 45.0 0.1
+expect_figure "worst of 70 and 45" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
+write_loop_case $scratch/loop_e/loop_one.dat 60.0 0.1 -1.0
+expect_failure "positive feedback" loop_gain.tcl $scratch/loop_e
+file mkdir $scratch/loop_f
+expect_failure "no loop data" loop_gain.tcl $scratch/loop_f
+file mkdir $scratch/loop_g
+set channel [open $scratch/loop_g/loop_one.dat w]
+puts $channel "1e3 100 0 1e3 100"
+close $channel
+expect_failure "short row" loop_gain.tcl $scratch/loop_g
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
