@@ -71,7 +71,7 @@ let cap_scale = v(cap_probe)
 echo "temp_k = $&temp_k"
 echo "cap_scale = $&cap_scale"
 
-noise v(out) vcon_source dec 20 100 100meg
+noise v(out) VCON dec 20 100 100meg
 setplot noise2
 let onoise_uv = onoise_total * 1e6
 echo "onoise_uv = $&onoise_uv"
