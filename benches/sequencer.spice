@@ -1,7 +1,11 @@
 * sequencer in d_cosim
 
+* Icarus lists a bus MSB first, so row_sel[3] comes first in the output vector.
+* VDDD is not used inside. Logic levels come from the parameter vddd, which
+* follows the corner.
+
 .subckt sequencer INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VDDD VSS
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq.vvp"]
+.model seq_logic d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq.vvp"]
 alogic [logic_clock logic_rst_n logic_int]
 + [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
 + logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
@@ -12,7 +16,7 @@ xbridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW
 .ends sequencer
 
 .subckt sequencer_short INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 OVERRUN VDDD VSS
-.model seq_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq_short.vvp"]
+.model seq_logic d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq_short.vvp"]
 alogic [logic_clock logic_rst_n logic_int]
 + [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
 + logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
@@ -32,6 +36,8 @@ aclock 0 logic_clock clock_10meg
 .model clock_10meg d_osc cntl_array=[-1 1] freq_array=[10meg 10meg] duty_cycle=0.5
 
 * input thresholds
+* Hold RST_N low across one rising clock edge. Icarus misses a reset that is
+* already low at time zero, and d_cosim starts every output at zero.
 ainputs [%vd(RST_N VSS) %vd(INT VSS)] [logic_rst_n logic_int] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
 
@@ -41,7 +47,10 @@ aoutputs [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp
 + [%vd(drive_pix_rst VSS) %vd(drive_gate_on VSS) %vd(drive_det_preset VSS) %vd(drive_col_rst VSS)
 + %vd(drive_clamp VSS) %vd(drive_sample VSS) %vd(drive_row0 VSS) %vd(drive_row1 VSS)
 + %vd(drive_row2 VSS) %vd(drive_row3 VSS) %vd(drive_overrun VSS)] output_bridge
-.model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=1n t_fall=1n
+* Outputs follow the clock by 10 ns and ramp in 2 ns. With a 1 ns delay,
+* or 1 ns edges, ngspice stopped with 'timestep too small' at some output
+* events once level shifters were loaded (PSP devices on the port).
+.model output_bridge dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=2n t_fall=2n
 
 * driver source resistance
 rpix_rst drive_pix_rst PIX_RST 1k

@@ -13,35 +13,38 @@
 .options method=gear reltol=1e-4
 
 * supplies and references through their source resistance
-VDD vdd_source 0 {vdd}
+* Every source ramps up from zero in the first microsecond. The operating point
+* is then the trivial one, and the column powers up as on the chip, because the
+* switched-capacitor nodes have no DC path before the sequencer's reset state.
+VDD vdd_source 0 pwl(0 0 1u {vdd})
 RVDD vdd_source vdd 1
-VDDD vddd_source 0 {vddd}
+VDDD vddd_source 0 pwl(0 0 1u {vddd})
 RVDDD vddd_source vddd 1
-VROWS vrows_source 0 {vdd}
+VROWS vrows_source 0 pwl(0 0 1u {vdd})
 RROWS vrows_source vrows 1
-VDETREF vdetref_source 0 2.60
+VDETREF vdetref_source 0 pwl(0 0 1u 2.60)
 RDETREF vdetref_source vdetref 100
-VDETCOM detcom_source 0 2.62
+VDETCOM detcom_source 0 pwl(0 0 1u 2.62)
 RDETCOM detcom_source detcom 100
-VRST vrst_source 0 0.20
+VRST vrst_source 0 pwl(0 0 1u 0.20)
 RRST vrst_source vrst 100
-VCON vcon_source 0 1.40
+VCON vcon_source 0 pwl(0 0 1u 1.40)
 RCON vcon_source vcon 100
-VCLAMP vclamp_source 0 1.50
+VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
 RCLAMP vclamp_source vclamp 100
 VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
 
 * bias currents
-IBDI ibdi 0 100n
+IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
-IBCOL vdd ibcol 2u
+IBCOL vdd ibcol pwl(0 0 1u 2u)
 RBCOL vdd ibcol 10G
-IBBUF vdd ibbuf 2u
+IBBUF vdd ibbuf pwl(0 0 1u 2u)
 RBBUF vdd ibbuf 10G
 
 * logic inputs with real edges, short reset build
-VINT int_source 0 pwl(0 0 5u 0 5.005u {vddd} 65u {vddd} 65.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 70u {vddd} 70.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -49,6 +52,14 @@ RRSTN rstn_source rst_n 1k
 CRSTN rst_n 0 0.1p
 VTESTEN testen_source 0 0
 RTESTEN testen_source test 1k
+
+* Timestep guard, bench only: breakpoints every 8 ns while the sequencer's
+* outputs can change. d_cosim cannot step Icarus back in time, so an analog
+* step must stay shorter than its 10 ns output delay around those events.
+VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
+RGUARD0 guard0 0 1Meg
+VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 2625)
+RGUARD1 guard1 0 1Meg
 
 * sequencer in co-simulation, 20 us reset phase
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample

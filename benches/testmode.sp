@@ -13,21 +13,24 @@
 .options method=gear reltol=1e-4
 
 * supplies and references through their source resistance
-VDD vdd_source 0 {vdd}
+* Every source ramps up from zero in the first microsecond. The operating point
+* is then the trivial one, and the column powers up as on the chip, because the
+* switched-capacitor nodes have no DC path before the sequencer's reset state.
+VDD vdd_source 0 pwl(0 0 1u {vdd})
 RVDD vdd_source vdd 1
-VDDD vddd_source 0 {vddd}
+VDDD vddd_source 0 pwl(0 0 1u {vddd})
 RVDDD vddd_source vddd 1
-VROWS vrows_source 0 {vdd}
+VROWS vrows_source 0 pwl(0 0 1u {vdd})
 RROWS vrows_source vrows 1
-VDETREF vdetref_source 0 2.60
+VDETREF vdetref_source 0 pwl(0 0 1u 2.60)
 RDETREF vdetref_source vdetref 100
-VDETCOM detcom_source 0 2.62
+VDETCOM detcom_source 0 pwl(0 0 1u 2.62)
 RDETCOM detcom_source detcom 100
-VRST vrst_source 0 0.20
+VRST vrst_source 0 pwl(0 0 1u 0.20)
 RRST vrst_source vrst 100
-VCON vcon_source 0 1.40
+VCON vcon_source 0 pwl(0 0 1u 1.40)
 RCON vcon_source vcon 100
-VCLAMP vclamp_source 0 1.50
+VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
 RCLAMP vclamp_source vclamp 100
 * test ramp, 2.0 V over each 1.5 ms integration, returned between frames
 VTEST vtest_source 0 pwl(0 0 10u 0 1910u 2.5333 1950u 2.5333 1960u 0
@@ -35,11 +38,11 @@ VTEST vtest_source 0 pwl(0 0 10u 0 1910u 2.5333 1950u 2.5333 1960u 0
 RTEST vtest_source vtest 100
 
 * bias currents
-IBDI ibdi 0 100n
+IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
-IBCOL vdd ibcol 2u
+IBCOL vdd ibcol pwl(0 0 1u 2u)
 RBCOL vdd ibcol 10G
-IBBUF vdd ibbuf 2u
+IBBUF vdd ibbuf pwl(0 0 1u 2u)
 RBBUF vdd ibbuf 10G
 
 * logic inputs with real edges: two test frames, then a Tint = 0 reference
@@ -53,6 +56,34 @@ RRSTN rstn_source rst_n 1k
 CRSTN rst_n 0 0.1p
 VTESTEN testen_source 0 {vddd}
 RTESTEN testen_source test 1k
+
+* Timestep guard, bench only: breakpoints every 8 ns while the sequencer's
+* outputs can change. d_cosim cannot step Icarus back in time, so an analog
+* step must stay shorter than its 10 ns output delay around those events.
+VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
+RGUARD0 guard0 0 1Meg
+VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
+RGUARD1 guard1 0 1Meg
+VGUARD2 guard2 0 pulse(0 1 110u 8n 8n 8n 32n 25)
+RGUARD2 guard2 0 1Meg
+VGUARD3 guard3 0 pulse(0 1 410u 8n 8n 8n 32n 25)
+RGUARD3 guard3 0 1Meg
+VGUARD4 guard4 0 pulse(0 1 1909.9u 8n 8n 8n 32n 663)
+RGUARD4 guard4 0 1Meg
+VGUARD5 guard5 0 pulse(0 1 1999.9u 8n 8n 8n 32n 25)
+RGUARD5 guard5 0 1Meg
+VGUARD6 guard6 0 pulse(0 1 2100u 8n 8n 8n 32n 25)
+RGUARD6 guard6 0 1Meg
+VGUARD7 guard7 0 pulse(0 1 2400u 8n 8n 8n 32n 25)
+RGUARD7 guard7 0 1Meg
+VGUARD8 guard8 0 pulse(0 1 3899.9u 8n 8n 8n 32n 663)
+RGUARD8 guard8 0 1Meg
+VGUARD9 guard9 0 pulse(0 1 3999.9u 8n 8n 8n 32n 25)
+RGUARD9 guard9 0 1Meg
+VGUARD10 guard10 0 pulse(0 1 4099.9u 8n 8n 8n 32n 25)
+RGUARD10 guard10 0 1Meg
+VGUARD11 guard11 0 pulse(0 1 4389.9u 8n 8n 8n 32n 663)
+RGUARD11 guard11 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample

@@ -5,32 +5,33 @@
 + VDETREF VCON VCLAMP VTEST IBDI IBCOL IBBUF VDD VDDD VSS
 
 * control level shifters
-XLSRST PIX_RST RSTL rst_b VDDD VDD VSS lvlshift
-XLSGATE GATE_ON gate gate_b VDDD VDD VSS lvlshift
-XLSPRE DET_PRESET preset PREL VDDD VDD VSS lvlshift
-XLSCOL COL_RST colrst colrst_b VDDD VDD VSS lvlshift
-XLSCLAMP CLAMP clamp clamp_b VDDD VDD VSS lvlshift
-XLSSAMPLE SAMPLE sample sample_b VDDD VDD VSS lvlshift
-XLSTEST TEST test test_b VDDD VDD VSS lvlshift
+* Net names are case-blind in SPICE, so the VDD-level nets carry a _hv suffix.
+XLSRST PIX_RST RSTL pix_rst_hv_b VDDD VDD VSS lvlshift
+XLSGATE GATE_ON gate_hv gate_hv_b VDDD VDD VSS lvlshift
+XLSPRE DET_PRESET preset_hv PREL VDDD VDD VSS lvlshift
+XLSCOL COL_RST col_rst_hv col_rst_hv_b VDDD VDD VSS lvlshift
+XLSCLAMP CLAMP clamp_hv clamp_hv_b VDDD VDD VSS lvlshift
+XLSSAMPLE SAMPLE sample_hv sample_hv_b VDDD VDD VSS lvlshift
+XLSTEST TEST test_hv test_hv_b VDDD VDD VSS lvlshift
 
 * replica bias and gate line
-Xbias VDETREF IBDI gate gate_b VGL VDD VSS dibias
+Xbias VDETREF IBDI gate_hv gate_hv_b VGL VDD VSS dibias
 
 * charge amplifier on the column bus
-Xamp COL COL amp_out VCON colrst colrst_b IBCOL VDD VSS colamp
+Xamp COL COL amp_out VCON col_rst_hv col_rst_hv_b IBCOL VDD VSS colamp
 
 * correlated double sampling
-Xcds amp_out hold VCLAMP clamp clamp_b sample sample_b VDD VSS cds
+Xcds amp_out hold VCLAMP clamp_hv clamp_hv_b sample_hv sample_hv_b VDD VSS cds
 
 * output buffer, unity gain
 Xbuf hold OUT OUT IBBUF VDD VSS outbuf
 
 * test injection switch onto the Cinj line
-XMTESTN INJL test VTEST VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMTESTN INJL test_hv VTEST VSS sg13_hv_nmos w=2u l=0.45u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMTESTP INJL test_b VTEST VDD sg13_hv_pmos w=4u l=0.4u ng=1
+XMTESTP INJL test_hv_b VTEST VDD sg13_hv_pmos w=4u l=0.4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMTESTOFF INJL test_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+XMTESTOFF INJL test_hv_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * the line carries 512 Cinj in series with their detector nodes, so a few
 * kOhm of switch still passes the slow ramp with microvolts of drop

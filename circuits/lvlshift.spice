@@ -35,10 +35,10 @@ XMP3 out_drive latch VDD VDD sg13_hv_pmos w=2u l=0.4u ng=1
 * twice the NMOS width
 XMN4 OUT out_drive VSS VSS sg13_hv_nmos w=3u l=0.45u ng=1
 + as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* 5 pF fall in about 10 ns at ss
+* 5 pF fall in about 13 ns at ss
 XMP4 OUT out_drive VDD VDD sg13_hv_pmos w=6u l=0.4u ng=1
 + as=2.04p ad=2.04p ps=12.68u pd=12.68u
-* 5 pF rise in about 10 ns at ss
+* 5 pF rise in under 20 ns at ss
 
 * OUTB driver
 XMN5 outb_drive latch_b VSS VSS sg13_hv_nmos w=1u l=0.45u ng=1

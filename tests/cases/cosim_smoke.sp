@@ -7,15 +7,15 @@
 
 .param vdd=3.3 vddd=1.2
 .temp 27
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 num_threads=1
 
 * supplies
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* The sequencer's outputs stay low until the first clock edge under reset,
-* because d_cosim starts every output at zero.
 * release reset after three clocks
+* Outputs stay low until the first rising clock edge under reset, because
+* d_cosim starts every output at zero.
 vreset reset_source 0 pwl(0 0 300n 0 305n {vddd})
 rreset reset_source rst_n 1k
 
@@ -67,7 +67,7 @@ pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
 save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv)
 echo "running two frames of sequencer_short"
-tran 10n 100u
+tran 100n 100u
 rusage time
 
 let half = v(vdd)[0] / 2

@@ -1,0 +1,166 @@
+// comread frame sequencer
+`timescale 1ns/1ps
+
+module comread_seq #(
+    parameter int RESET_CYCLES  = 4000,
+    parameter int PRESET_CYCLES = 1000,
+    parameter int ROWS          = 4,
+    parameter int ROW_CYCLES    = 50
+) (
+    input  logic            clk,
+    input  logic            rst_n,
+    input  logic            int_in,
+    output logic            pix_rst,
+    output logic            gate_on,
+    output logic            det_preset,
+    output logic            col_rst,
+    output logic            clamp,
+    output logic            sample,
+    output logic [ROWS-1:0] row_sel,
+    output logic            overrun
+);
+
+    // clock index of each event within a row
+    localparam int COL_RST_OFF  = 10;
+    localparam int CLAMP_OFF    = 13;
+    localparam int SELECT_ON    = 14;
+    localparam int SAMPLE_OFF   = 39;
+    localparam int SELECT_OFF   = 40;
+
+    localparam int PHASE_BITS = $clog2(RESET_CYCLES + 1);
+    localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
+    localparam int ROW_BITS   = (ROWS > 1) ? $clog2(ROWS) : 1;
+
+    localparam logic [PHASE_BITS-1:0] RESET_LAST  = PHASE_BITS'(RESET_CYCLES - 1);
+    localparam logic [PHASE_BITS-1:0] PRESET_LAST = PHASE_BITS'(PRESET_CYCLES - 1);
+    localparam logic [CLOCK_BITS-1:0] CLOCK_LAST  = CLOCK_BITS'(ROW_CYCLES - 1);
+    localparam logic [ROW_BITS-1:0]   ROW_LAST    = ROW_BITS'(ROWS - 1);
+
+    typedef enum logic [1:0] {
+        IDLE,
+        RESET,
+        INTEGRATE,
+        READOUT
+    } state_t;
+
+    state_t                state;
+    logic [PHASE_BITS-1:0] phase_count;
+    logic [CLOCK_BITS-1:0] row_clock;
+    logic [ROW_BITS-1:0]   row;
+
+    logic int_meta;
+    logic int_sync;
+    logic int_last;
+    logic int_rise;
+    logic int_fall;
+
+    logic [CLOCK_BITS-1:0] next_clock;
+    logic [ROWS-1:0]       row_onehot;
+
+    // synchronise INT and find its edges
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            int_meta <= 1'b0;
+            int_sync <= 1'b0;
+            int_last <= 1'b0;
+        end else begin
+            int_meta <= int_in;
+            int_sync <= int_meta;
+            int_last <= int_sync;
+        end
+    end
+
+    assign int_rise = int_sync & ~int_last;
+    assign int_fall = ~int_sync & int_last;
+
+    assign next_clock = (row_clock == CLOCK_LAST) ? '0 : row_clock + 1'b1;
+    assign row_onehot = ROWS'(1) << row;
+
+    // phase machine with registered outputs
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state       <= IDLE;
+            phase_count <= '0;
+            row_clock   <= '0;
+            row         <= '0;
+            pix_rst     <= 1'b1;
+            gate_on     <= 1'b0;
+            det_preset  <= 1'b0;
+            col_rst     <= 1'b1;
+            clamp       <= 1'b1;
+            sample      <= 1'b1;
+            row_sel     <= '0;
+            overrun     <= 1'b0;
+        end else begin
+            overrun <= 1'b0;
+
+            case (state)
+                IDLE: begin
+                    if (int_rise) begin
+                        state       <= RESET;
+                        phase_count <= '0;
+                        gate_on     <= 1'b1;
+                        det_preset  <= 1'b1;
+                    end
+                end
+
+                RESET, INTEGRATE: begin
+                    if (int_fall) begin
+                        // A fall during the reset phase gives Tint = 0.
+                        state      <= READOUT;
+                        row_clock  <= '0;
+                        row        <= '0;
+                        pix_rst    <= 1'b0;
+                        gate_on    <= 1'b0;
+                        det_preset <= 1'b0;
+                    end else if (state == RESET) begin
+                        phase_count <= phase_count + 1'b1;
+                        if (phase_count == PRESET_LAST)
+                            det_preset <= 1'b0;
+                        if (phase_count == RESET_LAST) begin
+                            state   <= INTEGRATE;
+                            pix_rst <= 1'b0;
+                        end
+                    end
+                end
+
+                READOUT: begin
+                    if (int_rise)
+                        overrun <= 1'b1;
+
+                    row_clock <= next_clock;
+
+                    if (row_clock == CLOCK_LAST) begin
+                        if (row == ROW_LAST) begin
+                            state   <= IDLE;
+                            pix_rst <= 1'b1;
+                        end else begin
+                            row <= row + 1'b1;
+                        end
+                    end
+
+                    // drive the row's switch events
+                    case (int'(next_clock))
+                        0: begin
+                            col_rst <= 1'b1;
+                            clamp   <= 1'b1;
+                            sample  <= 1'b1;
+                        end
+                        COL_RST_OFF: col_rst <= 1'b0;
+                        CLAMP_OFF:   clamp   <= 1'b0;
+                        SELECT_ON:   row_sel <= row_onehot;
+                        SAMPLE_OFF:  sample  <= 1'b0;
+                        SELECT_OFF: begin
+                            row_sel <= '0;
+                            col_rst <= 1'b1;
+                        end
+                        default: ;
+                    endcase
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+    end
+
+endmodule
