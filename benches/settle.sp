@@ -58,8 +58,14 @@ RTESTEN testen_source test 1k
 * step must stay shorter than its 10 ns output delay around those events.
 VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
-VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 2625)
+VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
+VGUARD2 guard2 0 pulse(0 1 15u 8n 8n 8n 32n 25)
+RGUARD2 guard2 0 1Meg
+VGUARD3 guard3 0 pulse(0 1 30u 8n 8n 8n 32n 25)
+RGUARD3 guard3 0 1Meg
+VGUARD4 guard4 0 pulse(0 1 69.9u 8n 8n 8n 32n 320)
+RGUARD4 guard4 0 1Meg
 
 * sequencer in co-simulation, 20 us reset phase
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
@@ -83,7 +89,7 @@ CLOAD out 0 5p
 
 .control
 save v(out) v(sel0) v(sel1) v(xp1.intg)
-tran 2n 90u 0 5n
+tran 1u 80u
 
 meas tran t_sel0 when v(sel0)=1.5 rise=1
 meas tran t_sel1 when v(sel1)=1.5 rise=1
