@@ -5,7 +5,7 @@ CONFIG := signoff/comread.toml
 IVERILOG ?= iverilog
 BUILD := build
 
-.PHONY: all rtl sim test signoff pending corners clean
+.PHONY: all rtl sim smoke test pending plots clean
 
 all: rtl
 
@@ -24,11 +24,29 @@ $(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv
 sim: rtl
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
+# sequencer in co-simulation and the level shifter at its corners
+smoke: rtl
+	sed "s#\$$ROOT#$(CURDIR)#g" benches/sequencer.spice > $(BUILD)/rtl/sequencer.spice
+	sed "s#\$$ROOT#$(CURDIR)#g" tests/cases/cosim_smoke.sp > $(BUILD)/rtl/cosim_smoke.sp
+	@echo "co-simulation smoke test"
+	cd $(BUILD)/rtl && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
+	@grep -x "failures = 0" $(BUILD)/rtl/cosim_smoke.log || { tail -40 $(BUILD)/rtl/cosim_smoke.log; exit 1; }
+	@echo "level shifter at its corners"
+	ngspice -b tests/cases/lvlshift_corners.sp > $(BUILD)/rtl/lvlshift_corners.log 2>&1
+	@grep -x "failures = 0" $(BUILD)/rtl/lvlshift_corners.log || { tail -40 $(BUILD)/rtl/lvlshift_corners.log; exit 1; }
+
 # everything that CI runs
-test: rtl
+test: rtl smoke
 	tclsh tests/run.tcl
 	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
 	  $(MAKE) --no-print-directory pending; exit $$status
+
+# datasheet plots from typical-corner runs
+plots: rtl
+	$(SIGNOFF) sim $(CONFIG) frame --corner tt
+	$(SIGNOFF) sim $(CONFIG) colamp_pm --corner tt
+	$(SIGNOFF) sim $(CONFIG) buffer_pm --corner tt
+	tclsh scripts/plots.tcl
 
 pending:
 	@echo "signoff/pending:"

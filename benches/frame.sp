@@ -105,6 +105,8 @@ save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest)
 tran 1u 1940u
 
+wrdata frame_out.dat v(out) v(xcol.amp_out)
+
 * phase edges from the sequencer
 meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u
 meas tran t_int_end when v(gate_on)=0.5 fall=1 td=5u

@@ -91,8 +91,8 @@ CLOAD out 0 5p
 save v(out) v(sel0) v(sel1) v(xp1.intg)
 tran 1u 80u
 
-meas tran t_sel0 when v(sel0)=1.5 rise=1
-meas tran t_sel1 when v(sel1)=1.5 rise=1
+meas tran t_sel0 when v(sel0)=1.5 rise=1 td=60u
+meas tran t_sel1 when v(sel1)=1.5 rise=1 td=60u
 meas tran intg_fs find v(xp1.intg) at=$&t_sel1
 let t_sel0_us = t_sel0 * 1e6
 let t_sel1_us = t_sel1 * 1e6

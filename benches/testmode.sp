@@ -32,9 +32,10 @@ VCON vcon_source 0 pwl(0 0 1u 1.40)
 RCON vcon_source vcon 100
 VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
 RCLAMP vclamp_source vclamp 100
-* test ramp, 2.0 V over each 1.5 ms integration, returned between frames
-VTEST vtest_source 0 pwl(0 0 10u 0 1910u 2.5333 1950u 2.5333 1960u 0
-+ 2000u 0 3900u 2.5333 3940u 2.5333 3950u 0)
+* test ramps returned between frames: a short first frame, then the judged
+* frame with 2.0 V over its 1.5 ms integration
+VTEST vtest_source 0 pwl(0 0 10u 0 510u 2.5333 550u 2.5333 560u 0
++ 600u 0 2500u 2.5333 2540u 2.5333 2550u 0)
 RTEST vtest_source vtest 100
 
 * bias currents
@@ -46,9 +47,9 @@ IBBUF vdd ibbuf pwl(0 0 1u 2u)
 RBBUF vdd ibbuf 10G
 
 * logic inputs with real edges: two test frames, then a Tint = 0 reference
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 1910u {vddd} 1910.005u 0
-+ 2000u 0 2000.005u {vddd} 3900u {vddd} 3900.005u 0
-+ 4000u 0 4000.005u {vddd} 4390u {vddd} 4390.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 510u {vddd} 510.005u 0
++ 600u 0 600.005u {vddd} 2500u {vddd} 2500.005u 0
++ 2600u 0 2600.005u {vddd} 2990u {vddd} 2990.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -68,21 +69,21 @@ VGUARD2 guard2 0 pulse(0 1 110u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 410u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 1909.9u 8n 8n 8n 32n 663)
+VGUARD4 guard4 0 pulse(0 1 509.9u 8n 8n 8n 32n 663)
 RGUARD4 guard4 0 1Meg
-VGUARD5 guard5 0 pulse(0 1 1999.9u 8n 8n 8n 32n 25)
+VGUARD5 guard5 0 pulse(0 1 599.9u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 2100u 8n 8n 8n 32n 25)
+VGUARD6 guard6 0 pulse(0 1 700u 8n 8n 8n 32n 25)
 RGUARD6 guard6 0 1Meg
-VGUARD7 guard7 0 pulse(0 1 2400u 8n 8n 8n 32n 25)
+VGUARD7 guard7 0 pulse(0 1 1000u 8n 8n 8n 32n 25)
 RGUARD7 guard7 0 1Meg
-VGUARD8 guard8 0 pulse(0 1 3899.9u 8n 8n 8n 32n 663)
+VGUARD8 guard8 0 pulse(0 1 2499.9u 8n 8n 8n 32n 663)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 3999.9u 8n 8n 8n 32n 25)
+VGUARD9 guard9 0 pulse(0 1 2599.9u 8n 8n 8n 32n 25)
 RGUARD9 guard9 0 1Meg
-VGUARD10 guard10 0 pulse(0 1 4099.9u 8n 8n 8n 32n 25)
+VGUARD10 guard10 0 pulse(0 1 2699.9u 8n 8n 8n 32n 25)
 RGUARD10 guard10 0 1Meg
-VGUARD11 guard11 0 pulse(0 1 4389.9u 8n 8n 8n 32n 663)
+VGUARD11 guard11 0 pulse(0 1 2989.9u 8n 8n 8n 32n 663)
 RGUARD11 guard11 0 1Meg
 
 * sequencer in co-simulation
@@ -110,24 +111,24 @@ CLOAD out 0 5p
 .control
 save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
-tran 1u 4420u
+tran 1u 3020u
 
 * second test frame and the reference frame
-meas tran t_start when v(pix_rst)=0.5 fall=1 td=1990u
-meas tran t_end when v(gate_on)=0.5 fall=1 td=1990u
+meas tran t_start when v(pix_rst)=0.5 fall=1 td=590u
+meas tran t_end when v(gate_on)=0.5 fall=1 td=590u
 meas tran ramp_start find v(vtest) at=$&t_start
 meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
 
-meas tran t_test0 when v(row0)=0.5 fall=1 td=3890u
-meas tran t_test1 when v(row1)=0.5 fall=1 td=3890u
-meas tran t_test2 when v(row2)=0.5 fall=1 td=3890u
-meas tran t_test3 when v(row3)=0.5 fall=1 td=3890u
-meas tran t_ref0 when v(row0)=0.5 fall=1 td=4380u
-meas tran t_ref1 when v(row1)=0.5 fall=1 td=4380u
-meas tran t_ref2 when v(row2)=0.5 fall=1 td=4380u
-meas tran t_ref3 when v(row3)=0.5 fall=1 td=4380u
+meas tran t_test0 when v(row0)=0.5 fall=1 td=2490u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=2490u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=2490u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=2490u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=2980u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=2980u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=2980u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=2980u
 
 * output in the valid window of each row
 let t_read = t_test0 + 0.8u

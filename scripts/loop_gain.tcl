@@ -79,6 +79,9 @@ proc loop_figures {rows} {
 }
 
 # arguments: [-worst NAME] [run folder]; NAME takes the lowest margin of all loops
+if {[file normalize [info script]] ne [file normalize $::argv0]} {
+    return
+}
 figures::main {
     set worst_name ""
     if {[lindex $argv 0] eq "-worst"} {

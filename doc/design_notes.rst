@@ -1,0 +1,110 @@
+Design notes
+============
+
+These notes record each failure met while the first cut of the column was
+designed, with its cause and the fix. Figures are from the schematic at the
+typical corner unless a corner is named.
+
+Column and benches
+------------------
+
+Level shifters shorted to their own inputs
+   The first whole-column frame drew 2 mA and every row read VCLAMP. The
+   column named the shifted nets ``clamp``, ``sample`` and ``test`` beside the
+   ports ``CLAMP``, ``SAMPLE`` and ``TEST``, and SPICE net names are
+   case-blind, so each shifter's output was tied to its input. Every
+   VDD-level net in ``column.spice`` now carries an ``_hv`` suffix. The same
+   slip was met inside the column amplifier (``fb`` against the ``FB`` port)
+   and the co-simulation wrapper (``rst_n``), and was fixed there by renaming.
+
+No operating point for the whole column
+   The integration nodes, the column bus and the CDS nodes have no DC path
+   unless MRST, the amplifier reset and the CDS switches are closed, and
+   d_cosim drives all of its outputs low at the operating point. With the
+   detector currents flowing into floating nodes the solution went to NaN.
+   The column benches now start with every supply, reference, bias current
+   and detector current at zero and ramp them up in the first microsecond.
+   The operating point is then the trivial one, and the column powers up
+   through the sequencer's reset state as it does on the chip.
+
+Co-simulation time reversal
+   Icarus cannot step back in time. When an analog step that ngspice later
+   rejected spanned a sequencer output event, the shim printed "time
+   reversal" and, at the CDS sample edge, the run stopped with "timestep too
+   small". The d_cosim output delay is now 10 ns with 2 ns bridge edges, and
+   the column benches carry bench-only guard sources that put a breakpoint
+   every 8 ns in the windows where the sequencer's outputs can change, so no
+   analog step there is longer than the output delay. The integration period
+   keeps its long steps.
+
+Guard pulses without breakpoints
+   A guard written as ``pulse(0 1 td 4n 4n 0 8n N)`` set no breakpoints after
+   its first edge, because its period left no time at either level. The
+   guards now use equal rise, high and fall times (8 ns) in a 32 ns period.
+
+Sequencer held in an unknown state
+   The sequencer resets on the falling edge of RST_N. A bench that holds
+   RST_N low from time zero but releases it before the first rising clock
+   edge leaves every output at zero with no error. Every bench holds RST_N
+   low for 2 us.
+
+Noise analysis on the wrong input
+   ``noise v(out) vcon_source`` named a node instead of the source element,
+   and ngspice aborted the analysis. The deck names the source ``VCON``.
+
+Column amplifier
+----------------
+
+Low DC gain
+   The first cut gave 71 to 75 dB because the folding sinks sat at 0.13 to
+   0.15 V, where the hv NMOS has an Early voltage near 1.5 V. Wider sinks
+   (256/3 um), 2 um NMOS cascodes and a bias that puts the sinks near 0.16 V
+   give 88 to 90 dB.
+
+Output branch current off by a third
+   The reference diode sat at 0.6 V against sinks at 0.15 V, so the output
+   branch carried 1.66 uA instead of 2.5 uA. The reference is now cascoded
+   to see the sinks' drain voltage.
+
+Zero-current state at power-up
+   The cascode bias fed itself from the PMOS side, which needed the cascode
+   bias, and a power-up hung at OUT 0.2 V drawing 73 uA. The bias branch now
+   mirrors the PMOS cascode stack, which needs only IBCOL, and the amplifier
+   reaches 1.400 V at every corner from a VDD ramp.
+
+Mirror pole
+   A 50/2 um PMOS mirror put a pole near 13 MHz and left 58 degrees. The
+   mirror length is 1 um.
+
+Read-noise share
+   The first cut gave 259 uV of amplifier noise at the output after CDS.
+   Moving current from the output branch to the input tail (10 to 12 uA)
+   brought it to 241 uV. That is above the 155 uV share of the noise budget,
+   but the whole read noise is 278 uV at 85 C against the 400 uV limit.
+
+Output buffer
+-------------
+
+Starved folding sources
+   Folding sources of L = 8 um on the shared PMOS gate got 0.25 uA, and the
+   first stage stuck at the rails at slow_cold. A separate long diode now
+   biases them.
+
+Sinks in triode at slow_cold
+   With long sources and low-gm sinks both sat in triode at slow_cold. The
+   cascode-bias stacks were retuned and the sinks set to 4/4 um.
+
+Bias noise
+   The bias diode's noise reached the output through the 18 uA load mirror
+   (about 20 uV a device). A 1 pF cap_cmim on the PMOS bias line brings it
+   to about 6 uV.
+
+Phase margin against output headroom
+   An output NMOS of L = 1 um, tried for headroom, cut its gm and left
+   56.5 degrees at fast_hot. It is back at 0.5 um, with the headroom taken
+   from the sink side, and the nulling resistor was set for the final output
+   gm (rppd l = 18 um, about 9 kOhm, 69.5 degrees at fast_hot).
+
+Supply current
+   A 20.8 uA output stage put the buffer at 35.6 uA. The output stage now
+   runs at 18 uA and the bias branches at 0.5 uA (33.4 uA at most).

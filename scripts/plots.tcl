@@ -1,0 +1,102 @@
+# datasheet plots from the typical-corner runs
+
+source [file join [file dirname [info script]] figures.tcl]
+source [file join [file dirname [info script]] loop_gain.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+set runs [file join $root build signoff]
+set plots [file join $root doc plots]
+set scratch [file join $root build plots]
+file mkdir $plots $scratch
+
+# write rows of numbers for gnuplot
+proc write_table {path rows} {
+    set channel [open $path w]
+    foreach row $rows {
+        puts $channel [join $row " "]
+    }
+    close $channel
+}
+
+# loop gain magnitude and phase from a double-injection file
+proc loop_table {source target} {
+    global pi
+    set rows {}
+    set previous {}
+    set offset 0.0
+    foreach row [figures::read_columns $source 6] {
+        lassign $row frequency vr vi frequency2 ir ii
+        lassign [combine [list $vr $vi] [list $ir $ii]] tr ti
+        set phase [expr {atan2($ti, $tr) * 180.0 / $pi}]
+
+        # unwrap the phase along the sweep
+        if {$previous ne {}} {
+            while {$phase + $offset - $previous > 180.0} { set offset [expr {$offset - 360.0}] }
+            while {$phase + $offset - $previous < -180.0} { set offset [expr {$offset + 360.0}] }
+        }
+        set phase [expr {$phase + $offset}]
+        set previous $phase
+        lappend rows [list $frequency [expr {20.0 * log10(hypot($tr, $ti))}] $phase]
+    }
+    write_table $target $rows
+}
+
+proc gnuplot {script} {
+    global scratch
+    set path [file join $scratch plot.gp]
+    set channel [open $path w]
+    puts $channel $script
+    close $channel
+    exec gnuplot $path
+}
+
+# frame readout at tt
+puts "plotting the frame readout"
+set frame [file join $runs comread.sim.frame spec frame tt frame_out.dat]
+set readout {}
+foreach row [figures::read_columns $frame 4] {
+    lassign $row time out time2 amp
+    if {$time >= 1.9100e-3 && $time <= 1.9305e-3} {
+        lappend readout [list [expr {($time - 1.9100e-3) * 1e6}] $out $amp]
+    }
+}
+write_table [file join $scratch readout.dat] $readout
+gnuplot [string map [list @DATA@ [file join $scratch readout.dat] @OUT@ [file join $plots frame_readout.png]] {
+set terminal pngcairo size 720,400 font ",10"
+set output "@OUT@"
+set title "Readout of P0 (dark reference) and P1 to P3 (0.2, 0.425, 0.65 nA), schematic, tt"
+set xlabel "time after INT falls (us)"
+set ylabel "V"
+set key bottom left
+set grid
+plot "@DATA@" using 1:3 with lines title "column amplifier output", \
+     "@DATA@" using 1:2 with lines lw 2 title "OUT (5 pF)"
+}]
+
+# loop gains at tt
+foreach {bench files title png} {
+    colamp_pm {loop_reset loop_transfer} "Column amplifier loop gain, 2 pF bus, schematic, tt" colamp_loop.png
+    buffer_pm {loop_1v00 loop_1v50 loop_2v09} "Output buffer loop gain at unity gain, 5 pF, schematic, tt" buffer_loop.png
+} {
+    puts "plotting $bench"
+    set lines {}
+    foreach name $files {
+        set table [file join $scratch $bench.$name.dat]
+        loop_table [file join $runs comread.sim.$bench spec $bench tt $name.dat] $table
+        lappend lines "\"$table\" using 1:2 axes x1y1 with lines title \"[string map {loop_ {} v .} $name] |T| (dB)\""
+        lappend lines "\"$table\" using 1:3 axes x1y2 with lines dashtype 2 title \"[string map {loop_ {} v .} $name] phase (deg)\""
+    }
+    gnuplot "set terminal pngcairo size 720,400 font \",10\"
+set output \"[file join $plots $png]\"
+set title \"$title\"
+set logscale x
+set xrange \[100:1e9\]
+set xlabel \"Hz\"
+set ylabel \"dB\"
+set y2label \"degrees\"
+set y2tics
+set ytics nomirror
+set grid
+plot [join $lines {, }]"
+}
+puts "plots written to $plots"

@@ -1,0 +1,63 @@
+# comread
+
+comread is a snapshot infrared readout column IP in IHP SG13G2, built on the
+3.3 V sg13_hv MOS. One column holds direct-injection pixels, a folded-cascode
+charge amplifier on the column bus, correlated double sampling, a
+rail-to-rail output buffer, and a SystemVerilog sequencer that runs the frame
+from a 10 MHz clock and the INT pin. The detector bias is set by a replica of
+the injection transistor referenced to VDETREF, so it needs no trim. The
+datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
+```
+ DETCOM --detector-- DET --+-- MDI (common-gate PMOS) --> intg (Cint 0.5 pF) --MSEL--+
+          Cinj 0.25 pF |   |       ^                       | MRST to VRST            |
+   VTEST --[test]------+   +-MPRE  gate line <-- dibias (replica of MDI, VDETREF)      |
+                             to VDETREF                                               |
+   column bus 2 pF <------------------------------------------------------------------+
+      |
+      +--> colamp (folded cascode, Ca 0.5 pF, reset) --> cds (Cc 1 pF, Cs 1 pF) --> outbuf --> OUT (5 pF)
+
+   CLK, INT, RST_N --> comread_seq (SystemVerilog) --> level shifters --> MRST, gate line,
+                       preset, amplifier reset, clamp, sample, row selects
+```
+
+## Results
+
+Every figure below is from the schematic (transistors with estimated wire
+loads and junction areas); no block is drawn yet. Each was printed by
+`signoff run signoff/comread.toml` on this revision, which runs every bench at
+the four corners of the specification (tt 3.3 V 27 C; slow_cold ss 3.0 V
+-40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C, capacitors and
+resistors at their matching corners). The worst corner is named.
+
+RESULTS_TABLE
+
+Rows that are not met, or whose bench or part is not built yet, are listed
+with their reasons in [signoff/pending](signoff/pending), which CI prints.
+
+## Set-up
+
+You need, on the PATH: `signoff` (the sign-off command), ngspice 45 with
+XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13,
+Tcl 8.6, GNU make and patch, and the IHP SG13G2 PDK under `$PDK_ROOT`.
+`signoff` is the project's sign-off: only its last line `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
+
+    make sim     # one frame of the whole column at the typical corner
+    make test    # the measurement tests, then signoff run on every configuration
+
+`make test` is what CI runs (`.ci/run`); it takes about 20 minutes on eight
+cores. `make plots` redraws the datasheet plots from the typical-corner runs
+and needs gnuplot.
+
+## Layout of the project
+
+| Folder | Contents |
+|---|---|
+| circuits/ | one SPICE subcircuit a block; `column.spice` is the top level |
+| benches/ | ngspice testbenches, the bench detector model and the co-simulation wrapper |
+| rtl/ | the sequencer `comread_seq` |
+| scripts/ | Tcl measurements that turn bench output into figures, and the plots |
+| signoff/ | the configuration, the copied limits, and the pending list |
+| tests/ | tests of the measurement scripts (`tests/run.tcl`), their cases, and planted faults |
+| doc/ | datasheet, design review, design notes, plots |
