@@ -29,8 +29,8 @@ proc combine {tv ti} {
         [list [expr {$vr + $ir + 2.0}] [expr {$vi + $ii}]]]
 }
 
-# unity-gain frequency, phase margin and low-frequency gain of a loop-gain sweep
-proc loop_figures {rows} {
+# frequency, |T| and unwrapped phase in degrees for each row of a sweep
+proc loop_points {rows} {
     global pi
     set points {}
     set phase_previous {}
@@ -53,6 +53,12 @@ proc loop_figures {rows} {
         set phase_previous $phase
         lappend points [list $frequency $magnitude $phase]
     }
+    return $points
+}
+
+# unity-gain frequency, phase margin and low-frequency gain of a loop-gain sweep
+proc loop_figures {rows} {
+    set points [loop_points $rows]
     lassign [lindex $points 0] first_frequency first_magnitude first_phase
     if {$first_magnitude <= 1.0} {
         error "loop gain is below unity at the first frequency"

@@ -18,25 +18,12 @@ proc write_table {path rows} {
     close $channel
 }
 
-# loop gain magnitude and phase from a double-injection file
+# loop gain in dB and degrees from a double-injection file
 proc loop_table {source target} {
-    global pi
     set rows {}
-    set previous {}
-    set offset 0.0
-    foreach row [figures::read_columns $source 6] {
-        lassign $row frequency vr vi frequency2 ir ii
-        lassign [combine [list $vr $vi] [list $ir $ii]] tr ti
-        set phase [expr {atan2($ti, $tr) * 180.0 / $pi}]
-
-        # unwrap the phase along the sweep
-        if {$previous ne {}} {
-            while {$phase + $offset - $previous > 180.0} { set offset [expr {$offset - 360.0}] }
-            while {$phase + $offset - $previous < -180.0} { set offset [expr {$offset + 360.0}] }
-        }
-        set phase [expr {$phase + $offset}]
-        set previous $phase
-        lappend rows [list $frequency [expr {20.0 * log10(hypot($tr, $ti))}] $phase]
+    foreach point [loop_points [figures::read_columns $source 6]] {
+        lassign $point frequency magnitude phase
+        lappend rows [list $frequency [expr {20.0 * log10($magnitude)}] $phase]
     }
     write_table $target $rows
 }
