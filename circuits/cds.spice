@@ -16,11 +16,15 @@ XCC8 x IN cap_cmim w=9.075u l=9.075u
 
 * Clamp x to VCLAMP
 XMCLN x CLAMP VCLAMP VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small for low charge injection
 XMCLP x CLAMPB VCLAMP VDD sg13_hv_pmos w=1u l=0.4u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS, 10.5 kOhm worst
 
 * Sample x onto H
 XMSAN x SAMPLE H VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u $ small for low charge injection
 XMSAP x SAMPLEB H VDD sg13_hv_pmos w=1u l=0.4u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u $ twice the NMOS, 10.5 kOhm worst
 
 * Hold on Cs, eight 0.125 pF units
 XCS1 H VSS cap_cmim w=9.075u l=9.075u
