@@ -64,7 +64,11 @@ second. The severities are the reviewers' own.
        and from the CDS hold node to VCLAMP. They exist only in those benches.
      - ``noise`` and ``colamp_pm`` print the operating point and give no
        figure unless the amplifier output is within 10 mV of VCON and the
-       hold node within 10 mV of VCLAMP (``scripts/noise_total.tcl``).
+       hold node within 10 mV of VCLAMP (``scripts/noise_total.tcl``). The
+       amplifier's share of the noise was compared with the hand value once,
+       in a scratch .noise run of the amplifier with its transfer load
+       (241 uV against 155 uV, within a factor of 2). No bench repeats that
+       comparison yet, and ``signoff/pending`` lists it.
    * - R5
      - A settling bench that reads only a full-scale pixel measures the
        smaller, falling step and misses the larger rising step of an empty

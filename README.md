@@ -25,12 +25,31 @@ datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 Every figure below is from the schematic (transistors with estimated wire
 loads and junction areas); no block is drawn yet. Each was printed by
-`signoff run signoff/comread.toml` on this revision, which runs every bench at
-the four corners of the specification (tt 3.3 V 27 C; slow_cold ss 3.0 V
--40 C; slow_hot ss 3.0 V 85 C; fast_hot ff 3.6 V 85 C, capacitors and
-resistors at their matching corners). The worst corner is named.
+`signoff run signoff/comread.toml`, the run that `make test` makes, on
+2026-12-20. It runs every bench at the four corners of the specification
+(tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot
+ff 3.6 V 85 C, with capacitors and resistors at their matching corners) and
+writes the figures to `build/signoff/comread/spec/values.csv`. The worst
+corner is named.
 
-RESULTS_TABLE
+| Row | Limit | tt | Worst corner | Bench |
+|---|---|---|---|---|
+| function_tt: signal error against I*Tint/Cint, whole column | 2.0 %FS | 1.40 | (tt only) | frame |
+| function: the same at every corner | 3.0 %FS | 1.40 | 1.92 (fast_hot) | frame |
+| power per column | 250 uW | 181 | (tt only) | frame |
+| readback in test mode, untrimmed | 3.0 % | 1.16 | 1.16 (tt) | testmode |
+| read noise at 85 C, .noise estimate plus CDS kTC | 400 uV | 278 | 294 (fast_hot) | noise |
+| pixel reset kTC at the output, 85 C (reported apart) | none | 49.7 | 52.4 (fast_hot) | noise |
+| detector bias spread, sigma of 30 mismatch samples | 5.0 mV | 1.41 | 1.44 (fast_hot) | biasspread |
+| column amplifier phase margin, reset | 60 deg | 68.9 | 68.2 (slow_cold) | colamp_pm |
+| column amplifier phase margin, transfer | 60 deg | 81.3 | 80.5 (fast_hot) | colamp_pm |
+| buffer phase margin, lowest over 1.00 to 2.09 V | 60 deg | 79.1 | 69.5 (fast_hot) | buffer_pm |
+| settling to 0.1% after row select | 2.0 us | 0.56 | 0.62 (slow_hot) | settle |
+| model agreement, INL, sequencer bench and reset test, flow | | not built | | pending |
+
+The readout noise figures are estimates from ngspice's .noise in the transfer
+configuration, doubled for the two CDS samples, plus the computed kTC of the
+clamp and sample, because ngspice has no periodic noise analysis.
 
 Rows that are not met, or whose bench or part is not built yet, are listed
 with their reasons in [signoff/pending](signoff/pending), which CI prints.
