@@ -12,36 +12,11 @@
 
 .options method=gear reltol=1e-4
 
-* supplies and references through their source resistance
-* Every source ramps up from zero in the first microsecond. The operating point
-* is then the trivial one, and the column powers up as on the chip, because the
-* switched-capacitor nodes have no DC path before the sequencer's reset state.
-VDD vdd_source 0 pwl(0 0 1u {vdd})
-RVDD vdd_source vdd 1
-VDDD vddd_source 0 pwl(0 0 1u {vddd})
-RVDDD vddd_source vddd 1
-VROWS vrows_source 0 pwl(0 0 1u {vdd})
-RROWS vrows_source vrows 1
-VDETREF vdetref_source 0 pwl(0 0 1u 2.60)
-RDETREF vdetref_source vdetref 100
-VDETCOM detcom_source 0 pwl(0 0 1u 2.62)
-RDETCOM detcom_source detcom 100
-VRST vrst_source 0 pwl(0 0 1u 0.20)
-RRST vrst_source vrst 100
-VCON vcon_source 0 pwl(0 0 1u 1.40)
-RCON vcon_source vcon 100
-VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
-RCLAMP vclamp_source vclamp 100
+.include benches/supplies.spice
+
+* test input, held at zero
 VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
-
-* bias currents
-IBDI ibdi 0 pwl(0 0 1u 100n)
-RBDI ibdi 0 10G
-IBCOL vdd ibcol pwl(0 0 1u 2u)
-RBCOL vdd ibcol 10G
-IBBUF vdd ibbuf pwl(0 0 1u 2u)
-RBBUF vdd ibbuf 10G
 
 * logic inputs with real edges, short reset build
 VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 70u {vddd} 70.005u 0)

@@ -12,39 +12,13 @@
 
 .options method=gear reltol=1e-4
 
-* supplies and references through their source resistance
-* Every source ramps up from zero in the first microsecond. The operating point
-* is then the trivial one, and the column powers up as on the chip, because the
-* switched-capacitor nodes have no DC path before the sequencer's reset state.
-VDD vdd_source 0 pwl(0 0 1u {vdd})
-RVDD vdd_source vdd 1
-VDDD vddd_source 0 pwl(0 0 1u {vddd})
-RVDDD vddd_source vddd 1
-VROWS vrows_source 0 pwl(0 0 1u {vdd})
-RROWS vrows_source vrows 1
-VDETREF vdetref_source 0 pwl(0 0 1u 2.60)
-RDETREF vdetref_source vdetref 100
-VDETCOM detcom_source 0 pwl(0 0 1u 2.62)
-RDETCOM detcom_source detcom 100
-VRST vrst_source 0 pwl(0 0 1u 0.20)
-RRST vrst_source vrst 100
-VCON vcon_source 0 pwl(0 0 1u 1.40)
-RCON vcon_source vcon 100
-VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
-RCLAMP vclamp_source vclamp 100
+.include benches/supplies.spice
+
 * test ramps returned between frames: a short first frame, then the judged
 * frame with 2.0 V over its 1.5 ms integration
 VTEST vtest_source 0 pwl(0 0 10u 0 510u 2.5333 550u 2.5333 560u 0
 + 600u 0 2500u 2.5333 2540u 2.5333 2550u 0)
 RTEST vtest_source vtest 100
-
-* bias currents
-IBDI ibdi 0 pwl(0 0 1u 100n)
-RBDI ibdi 0 10G
-IBCOL vdd ibcol pwl(0 0 1u 2u)
-RBCOL vdd ibcol 10G
-IBBUF vdd ibbuf pwl(0 0 1u 2u)
-RBBUF vdd ibbuf 10G
 
 * logic inputs with real edges: two test frames, then a Tint = 0 reference
 VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 510u {vddd} 510.005u 0
