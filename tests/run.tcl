@@ -43,10 +43,11 @@ proc expect_figure {label script arguments name expected tolerance} {
     check $label $ok "status $status, $name = '$value', expected $expected: $output"
 }
 
-# expect the script to refuse its input
-proc expect_failure {label script arguments} {
+# expect the script to refuse its input with the given reason
+proc expect_failure {label script arguments reason} {
     lassign [run_script $script $arguments] status output
-    check $label [expr {$status != 0}] "exit status 0 on bad input: $output"
+    set ok [expr {$status != 0 && [string first $reason $output] >= 0}]
+    check $label $ok "expected a failure saying '$reason', got status $status: $output"
 }
 
 puts "frame_error.tcl"
@@ -54,22 +55,22 @@ expect_figure "exact signal gives zero error" frame_error.tcl $cases/frame_exact
 expect_figure "full-scale pixel alone" frame_error.tcl $cases/frame_exact pixel3_error_pct 0.0 1e-6
 expect_figure "worst of 1% and 2%" frame_error.tcl $cases/frame_worst_a signal_error_pct 2.0 1e-6
 expect_figure "worst of 2% and 1%" frame_error.tcl $cases/frame_worst_b signal_error_pct 2.0 1e-6
-expect_failure "missing Cint" frame_error.tcl $cases/frame_missing
-expect_failure "garbled output value" frame_error.tcl $cases/frame_garbled
-expect_failure "missing log" frame_error.tcl $scratch/nothing
+expect_failure "missing Cint" frame_error.tcl $cases/frame_missing "missing figure cint_pf"
+expect_failure "garbled output value" frame_error.tcl $cases/frame_garbled "not a number"
+expect_failure "missing log" frame_error.tcl $scratch/nothing "cannot read"
 
 puts "readback.tcl"
 expect_figure "exact readback" readback.tcl $cases/readback_exact readback_error_pct 0.0 1e-6
 expect_figure "worst of 1% and 2%" readback.tcl $cases/readback_worst_a readback_error_pct 2.0 1e-6
 expect_figure "worst of 2% and 1%" readback.tcl $cases/readback_worst_b readback_error_pct 2.0 1e-6
-expect_failure "zero step" readback.tcl $cases/readback_zero_step
-expect_failure "missing log" readback.tcl $scratch/nothing
+expect_failure "zero step" readback.tcl $cases/readback_zero_step "step is zero"
+expect_failure "missing log" readback.tcl $scratch/nothing "cannot read"
 
 puts "noise_total.tcl"
 expect_figure "read noise of known terms" noise_total.tcl $cases/noise_known read_noise_uv 165.58 0.05
 expect_figure "sampling kTC" noise_total.tcl $cases/noise_known ktc_uv 86.12 0.05
 expect_figure "pixel reset kTC" noise_total.tcl $cases/noise_known pixel_ktc_uv 49.72 0.05
-expect_failure "operating point off VCLAMP" noise_total.tcl $cases/noise_off_point
+expect_failure "operating point off VCLAMP" noise_total.tcl $cases/noise_off_point "operating point"
 
 puts "settle.tcl"
 # tau ln(step/band): 0.1 us rising over 0.6 V, 0.2 us falling over 0.975 V
@@ -87,10 +88,10 @@ file copy $scratch/settle_a/run.log $scratch/settle_garbled/run.log
 set channel [open $scratch/settle_garbled/settle.dat w]
 puts $channel "0.0 1.5\n1e-9 nan?"
 close $channel
-expect_failure "garbled waveform" settle.tcl $scratch/settle_garbled
+expect_failure "garbled waveform" settle.tcl $scratch/settle_garbled "not a number"
 file mkdir $scratch/settle_missing
 file copy $scratch/settle_a/run.log $scratch/settle_missing/run.log
-expect_failure "missing waveform" settle.tcl $scratch/settle_missing
+expect_failure "missing waveform" settle.tcl $scratch/settle_missing "cannot read"
 
 puts "loop_gain.tcl"
 write_loop_case $scratch/loop_a/loop_one.dat 60.0 0.1
@@ -105,14 +106,14 @@ write_loop_case $scratch/loop_d/loop_a.dat 70.0 0.1
 write_loop_case $scratch/loop_d/loop_b.dat 45.0 0.1
 expect_figure "worst of 70 and 45" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
 write_loop_case $scratch/loop_e/loop_one.dat 60.0 0.1 -1.0
-expect_failure "positive feedback" loop_gain.tcl $scratch/loop_e
+expect_failure "positive feedback" loop_gain.tcl $scratch/loop_e "positive feedback"
 file mkdir $scratch/loop_f
-expect_failure "no loop data" loop_gain.tcl $scratch/loop_f
+expect_failure "no loop data" loop_gain.tcl $scratch/loop_f "no loop_"
 file mkdir $scratch/loop_g
 set channel [open $scratch/loop_g/loop_one.dat w]
 puts $channel "1e3 100 0 1e3 100"
 close $channel
-expect_failure "short row" loop_gain.tcl $scratch/loop_g
+expect_failure "short row" loop_gain.tcl $scratch/loop_g "expected 6 columns"
 
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
