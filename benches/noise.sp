@@ -55,6 +55,7 @@ VTPROBE t_probe 0 1
 RTPROBE t_probe 0 1 tc1=1
 
 .control
+echo "note: the read noise is an estimate, from .noise of the transfer configuration plus the computed CDS kTC"
 op
 let amp_v = v(amp_out)
 let hold_v = v(hold)
