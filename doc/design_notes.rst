@@ -48,6 +48,13 @@ Sequencer held in an unknown state
    edge leaves every output at zero with no error. Every bench holds RST_N
    low for 2 us.
 
+Settling measured from a power-up glitch
+   The first whole sign-off run reported 2.18 us of settling at slow_cold.
+   The bench took the first rising edge of the row select, and at -40 C the
+   row driver's latch powered up high for a moment at 0.5 us, so the
+   measurement window missed the readout. The bench now looks for the
+   select edges after 60 us, and slow_cold settles in 0.58 us.
+
 Noise analysis on the wrong input
    ``noise v(out) vcon_source`` named a node instead of the source element,
    and ngspice aborted the analysis. The deck names the source ``VCON``.

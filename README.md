@@ -65,7 +65,7 @@ signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run`); it takes about 20 minutes on eight
+`make test` is what CI runs (`.ci/run`); it takes about 12 minutes on eight
 cores. `make plots` redraws the datasheet plots from the typical-corner runs
 and needs gnuplot.
 
