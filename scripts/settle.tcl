@@ -29,26 +29,25 @@ proc settle_time {rows edge} {
     global band window
     set end [expr {$edge + $window}]
     set final [value_at $rows $end]
-    set last $edge
-    set previous {}
-    foreach row $rows {
+    set outside {}
+    set following {}
+    foreach row $rows next [lrange $rows 1 end] {
         lassign $row time value
         if {$time > $end} {
             break
         }
         if {$time > $edge && abs($value - $final) > $band} {
-            set last $time
             set outside $row
+            set following $next
         }
     }
-    if {$last == $edge} {
+    if {$outside eq {}} {
         return 0.0
     }
 
     # interpolate to the band edge between the last outside point and the next one
-    set after [lsearch -index 0 -real -sorted -increasing -bisect $rows $last]
-    lassign [lindex $rows [expr {$after + 1}]] time1 value1
     lassign $outside time0 value0
+    lassign $following time1 value1
     set error0 [expr {abs($value0 - $final)}]
     set error1 [expr {abs($value1 - $final)}]
     if {$error1 >= $error0} {
