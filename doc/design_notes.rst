@@ -55,6 +55,13 @@ Settling measured from a power-up glitch
    measurement window missed the readout. The bench now looks for the
    select edges after 60 us, and slow_cold settles in 0.58 us.
 
+Co-simulation model out of scope
+   The d_cosim ``.model`` was first defined in the shared bridge subcircuit
+   and the instance in an outer one, and ngspice did not find it, because a
+   ``.model`` inside a subcircuit is not visible to a subcircuit nested in
+   it. Each outer wrapper (``sequencer``, ``sequencer_short``) now holds its
+   own model and instance, and only the bridges are shared.
+
 Noise analysis on the wrong input
    ``noise v(out) vcon_source`` named a node instead of the source element,
    and ngspice aborted the analysis. The deck names the source ``VCON``.
