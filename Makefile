@@ -3,11 +3,15 @@
 SIGNOFF ?= signoff
 CONFIG := signoff/comread.toml
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
+LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl sim smoke test pending plots clean
+.PHONY: all rtl layout sim smoke test pending plots clean
 
-all: rtl
+all: rtl layout
 
 # sequencer for co-simulation, full and short reset phase
 rtl: $(BUILD)/rtl/comread_seq.vvp $(BUILD)/rtl/comread_seq_short.vvp
@@ -19,6 +23,15 @@ $(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv
 $(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -Pcomread_seq.RESET_CYCLES=200 -Pcomread_seq.PRESET_CYCLES=50 -o $@ $<
+
+# drawn cells, one Magic script each, run in build/layout
+layout: $(LAYOUTS)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	mkdir -p $(BUILD)/layout
+	rm -f $@
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "no layout written: $@"; exit 1; }
 
 # one frame at the typical corner
 sim: rtl
@@ -36,10 +49,14 @@ smoke: rtl
 	@grep -x "failures = 0" $(BUILD)/rtl/lvlshift_corners.log || { tail -40 $(BUILD)/rtl/lvlshift_corners.log; exit 1; }
 
 # everything that CI runs
-test: rtl smoke
+test: rtl layout smoke
 	tclsh tests/run.tcl
-	@status=0; $(SIGNOFF) run $(CONFIG) || status=$$?; \
-	  $(MAKE) --no-print-directory pending; exit $$status
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  echo "signoff run $$config"; \
+	  $(SIGNOFF) run $$config || status=$$?; \
+	done; \
+	$(MAKE) --no-print-directory pending; exit $$status
 
 # datasheet plots from typical-corner runs
 plots: rtl

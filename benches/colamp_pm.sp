@@ -1,4 +1,8 @@
 * colamp loop gain, reset and transfer
+
+.include circuits/colamp.spice
+.include circuits/pixel.spice
+.include circuits/cds.spice
 .param transfer=0
 .param inject_v=1 inject_i=0
 
