@@ -9,6 +9,7 @@
 .include circuits/lvlshift.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
+.include benches/array.spice
 
 .options method=gear reltol=1e-4
 
@@ -19,7 +20,7 @@ VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
 
 * logic inputs with real edges
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 1910u {vddd} 1910.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 2010u {vddd} 2010.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -35,11 +36,11 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 110u 8n 8n 8n 32n 25)
+VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 410u 8n 8n 8n 32n 25)
+VGUARD3 guard3 0 pulse(0 1 510u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 1909.9u 8n 8n 8n 32n 663)
+VGUARD4 guard4 0 pulse(0 1 2009.9u 8n 8n 8n 32n 663)
 RGUARD4 guard4 0 1Meg
 
 * sequencer in co-simulation
@@ -65,6 +66,9 @@ Xd2 det2 detcom detector iph=0.425n
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
 Xd3 det3 detcom detector iph=0.65n
 
+* rest of the array on the gate line
+Xarray vgl vdetref vrst vdd 0 array_load
+
 * pad and board load
 CLOAD out 0 5p
 
@@ -75,10 +79,10 @@ RCINT cint_probe 0 1Meg
 .control
 save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(det1) v(det2) v(det3)
-+ v(xcol.amp_out) v(cint_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
++ v(xcol.amp_out) v(vgl) v(det_preset) v(cint_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
 + v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest)
-tran 1u 1940u
+tran 1u 2040u
 
 wrdata frame_out.dat v(out) v(xcol.amp_out)
 
@@ -104,7 +108,7 @@ meas tran vout2 find v(out) at=$&t_read2
 meas tran vout3 find v(out) at=$&t_read3
 
 * detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
-let extra_na = (10p + 0.02/10G - 0.1p*(1 - exp(-0.02/0.025865))) * 1e9
+let extra_na = (10p + 0.02/10G + 0.1p*(1 - exp(-0.02/0.025865))) * 1e9
 let current1_na = 0.2 + extra_na
 let current2_na = 0.425 + extra_na
 let current3_na = 0.65 + extra_na
@@ -140,6 +144,13 @@ echo "colamp_max_v = $&colamp_max_v"
 echo "intg_max_v = $&intg_max_v"
 echo "mdi_vsd_min_v = $&mdi_vsd_min_v"
 echo "p0_change_mv = $&p0_change_mv"
+
+* gate line at the preset's release against its level late in integration
+meas tran t_preset_end when v(det_preset)=0.5 fall=1 td=5u
+meas tran vg_release find v(vgl) at=$&t_preset_end
+meas tran vg_late find v(vgl) at=$&t_late
+let gate_line_error_mv = (vg_release - vg_late) * 1000
+echo "gate_line_error_mv = $&gate_line_error_mv"
 
 * power of the column over the frame, supplies and bias inputs
 let supply_power = -(v(vdd_source)*i(vdd) + v(vddd_source)*i(vddd) + v(vdetref_source)*i(vdetref) + v(vcon_source)*i(vcon) + v(vclamp_source)*i(vclamp) + v(vrst_source)*i(vrst))

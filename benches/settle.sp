@@ -9,6 +9,7 @@
 .include circuits/lvlshift.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
+.include benches/array.spice
 
 .options method=gear reltol=1e-4
 
@@ -58,6 +59,9 @@ Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
 RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
 Xd1 det1 detcom detector iph=24.4n
+
+* rest of the array on the gate line
+Xarray vgl vdetref vrst vdd 0 array_load
 
 * pad and board load
 CLOAD out 0 5p

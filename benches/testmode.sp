@@ -9,21 +9,22 @@
 .include circuits/lvlshift.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
+.include benches/array.spice
 
 .options method=gear reltol=1e-4
 
 .include benches/supplies.spice
 
-* test ramps returned between frames: a short first frame, then the judged
-* frame with 2.0 V over its 1.5 ms integration
-VTEST vtest_source 0 pwl(0 0 10u 0 510u 2.5333 550u 2.5333 560u 0
-+ 600u 0 2500u 2.5333 2540u 2.5333 2550u 0)
+* test ramps returned between frames: a Tint = 0 frame with a fast ramp,
+* then the judged frame with 2.0 V over its 1.5 ms integration
+VTEST vtest_source 0 pwl(0 0 10u 0 400u 2.5333 425u 2.5333 435u 0
++ 560u 0 2460u 2.5333 2485u 2.5333 2495u 0)
 RTEST vtest_source vtest 100
 
-* logic inputs with real edges: two test frames, then a Tint = 0 reference
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 510u {vddd} 510.005u 0
-+ 600u 0 600.005u {vddd} 2500u {vddd} 2500.005u 0
-+ 2600u 0 2600.005u {vddd} 2990u {vddd} 2990.005u 0)
+* logic inputs with real edges: the ramp frames, then a Tint = 0 reference
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 400u {vddd} 400.005u 0
++ 460u 0 460.005u {vddd} 2460u {vddd} 2460.005u 0
++ 2510u 0 2510.005u {vddd} 2810u {vddd} 2810.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -39,26 +40,24 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 110u 8n 8n 8n 32n 25)
+VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 410u 8n 8n 8n 32n 25)
+VGUARD3 guard3 0 pulse(0 1 399.9u 8n 8n 8n 32n 663)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 509.9u 8n 8n 8n 32n 663)
+VGUARD4 guard4 0 pulse(0 1 459.9u 8n 8n 8n 32n 25)
 RGUARD4 guard4 0 1Meg
-VGUARD5 guard5 0 pulse(0 1 599.9u 8n 8n 8n 32n 25)
+VGUARD5 guard5 0 pulse(0 1 660u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 700u 8n 8n 8n 32n 25)
+VGUARD6 guard6 0 pulse(0 1 960u 8n 8n 8n 32n 25)
 RGUARD6 guard6 0 1Meg
-VGUARD7 guard7 0 pulse(0 1 1000u 8n 8n 8n 32n 25)
+VGUARD7 guard7 0 pulse(0 1 2459.9u 8n 8n 8n 32n 663)
 RGUARD7 guard7 0 1Meg
-VGUARD8 guard8 0 pulse(0 1 2499.9u 8n 8n 8n 32n 663)
+VGUARD8 guard8 0 pulse(0 1 2509.9u 8n 8n 8n 32n 25)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 2599.9u 8n 8n 8n 32n 25)
+VGUARD9 guard9 0 pulse(0 1 2710u 8n 8n 8n 32n 25)
 RGUARD9 guard9 0 1Meg
-VGUARD10 guard10 0 pulse(0 1 2699.9u 8n 8n 8n 32n 25)
+VGUARD10 guard10 0 pulse(0 1 2809.9u 8n 8n 8n 32n 663)
 RGUARD10 guard10 0 1Meg
-VGUARD11 guard11 0 pulse(0 1 2989.9u 8n 8n 8n 32n 663)
-RGUARD11 guard11 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
@@ -79,48 +78,51 @@ Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
 Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
 
+* rest of the array on the gate line
+Xarray vgl vdetref vrst vdd 0 array_load
+
 * pad and board load
 CLOAD out 0 5p
 
 .control
 save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
-tran 1u 3020u
+tran 1u 2840u
 
 * second test frame and the reference frame
-meas tran t_start when v(pix_rst)=0.5 fall=1 td=590u
-meas tran t_end when v(gate_on)=0.5 fall=1 td=590u
+meas tran t_start when v(pix_rst)=0.5 fall=1 td=450u
+meas tran t_end when v(gate_on)=0.5 fall=1 td=450u
 meas tran ramp_start find v(vtest) at=$&t_start
 meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
 
-meas tran t_test0 when v(row0)=0.5 fall=1 td=2490u
-meas tran t_test1 when v(row1)=0.5 fall=1 td=2490u
-meas tran t_test2 when v(row2)=0.5 fall=1 td=2490u
-meas tran t_test3 when v(row3)=0.5 fall=1 td=2490u
-meas tran t_ref0 when v(row0)=0.5 fall=1 td=2980u
-meas tran t_ref1 when v(row1)=0.5 fall=1 td=2980u
-meas tran t_ref2 when v(row2)=0.5 fall=1 td=2980u
-meas tran t_ref3 when v(row3)=0.5 fall=1 td=2980u
+meas tran t_test0 when v(row0)=0.5 fall=1 td=2450u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=2450u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=2450u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=2450u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=2800u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=2800u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=2800u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=2800u
 
 * output in the valid window of each row
-let t_read = t_test0 + 0.8u
-meas tran test0 find v(out) at=$&t_read
-let t_read = t_test1 + 0.8u
-meas tran test1 find v(out) at=$&t_read
-let t_read = t_test2 + 0.8u
-meas tran test2 find v(out) at=$&t_read
-let t_read = t_test3 + 0.8u
-meas tran test3 find v(out) at=$&t_read
-let t_read = t_ref0 + 0.8u
-meas tran ref0 find v(out) at=$&t_read
-let t_read = t_ref1 + 0.8u
-meas tran ref1 find v(out) at=$&t_read
-let t_read = t_ref2 + 0.8u
-meas tran ref2 find v(out) at=$&t_read
-let t_read = t_ref3 + 0.8u
-meas tran ref3 find v(out) at=$&t_read
+let t_read_test0 = t_test0 + 0.8u
+let t_read_test1 = t_test1 + 0.8u
+let t_read_test2 = t_test2 + 0.8u
+let t_read_test3 = t_test3 + 0.8u
+let t_read_ref0 = t_ref0 + 0.8u
+let t_read_ref1 = t_ref1 + 0.8u
+let t_read_ref2 = t_ref2 + 0.8u
+let t_read_ref3 = t_ref3 + 0.8u
+meas tran test0 find v(out) at=$&t_read_test0
+meas tran test1 find v(out) at=$&t_read_test1
+meas tran test2 find v(out) at=$&t_read_test2
+meas tran test3 find v(out) at=$&t_read_test3
+meas tran ref0 find v(out) at=$&t_read_ref0
+meas tran ref1 find v(out) at=$&t_read_ref1
+meas tran ref2 find v(out) at=$&t_read_ref2
+meas tran ref3 find v(out) at=$&t_read_ref3
 
 echo "test0_v = $&test0"
 echo "test1_v = $&test1"

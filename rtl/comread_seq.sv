@@ -2,8 +2,8 @@
 `timescale 1ns/1ps
 
 module comread_seq #(
-    parameter int RESET_CYCLES  = 4000,
-    parameter int PRESET_CYCLES = 1000,
+    parameter int RESET_CYCLES  = 5000,
+    parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
     parameter int ROW_CYCLES    = 50
 ) (

@@ -31,6 +31,26 @@ proc figures::need {values name} {
     return [expr {double($value)}]
 }
 
+# require PREFIX<n>_ figures for exactly the listed n
+proc figures::need_exactly {values prefix numbers} {
+    set found {}
+    foreach name [dict keys $values] {
+        if {[regexp "^${prefix}(\\d+)_\[a-z\]+\$" $name -> number]} {
+            lappend found [scan $number %d]
+        }
+    }
+    foreach number $numbers {
+        if {$number ni $found} {
+            error "missing figure for ${prefix}${number}"
+        }
+    }
+    foreach number $found {
+        if {$number ni $numbers} {
+            error "unexpected figure for ${prefix}${number}"
+        }
+    }
+}
+
 # whitespace-separated numeric columns, as ngspice wrdata writes them
 proc figures::read_columns {path count} {
     if {![file readable $path]} {

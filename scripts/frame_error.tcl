@@ -6,8 +6,11 @@ source [file join [file dirname [info script]] figures.tcl]
 set chain_gain 0.5
 set full_scale 1.95
 
+# lit pixels that the frame bench reads, after the zero-charge pixel 0
+set lit_pixels {1 2 3}
+
 proc frame_errors {values} {
-    global chain_gain full_scale
+    global chain_gain full_scale lit_pixels
     set tint [expr {[figures::need $values tint_us] * 1e-6}]
     set cint [expr {[figures::need $values cint_pf] * 1e-12}]
     set reference [figures::need $values vout0_v]
@@ -16,16 +19,14 @@ proc frame_errors {values} {
     }
 
     # each lit pixel against the zero-charge pixel
+    figures::need_exactly $values vout [list 0 {*}$lit_pixels]
     set errors {}
-    for {set pixel 1} {[dict exists $values vout${pixel}_v]} {incr pixel} {
+    foreach pixel $lit_pixels {
         set output [figures::need $values vout${pixel}_v]
         set current [expr {[figures::need $values current${pixel}_na] * 1e-9}]
         set measured [expr {($reference - $output) / $chain_gain}]
         set expected [expr {$current * $tint / $cint}]
         lappend errors [expr {abs($measured - $expected) / $full_scale * 100.0}]
-    }
-    if {[llength $errors] == 0} {
-        error "no lit pixel in the log"
     }
     return $errors
 }
@@ -33,10 +34,8 @@ proc frame_errors {values} {
 figures::main {
     set folder [figures::run_folder $argv]
     set errors [frame_errors [figures::read_log [file join $folder run.log]]]
-    set pixel 1
-    foreach error $errors {
+    foreach pixel $lit_pixels error $errors {
         figures::emit pixel${pixel}_error_pct $error
-        incr pixel
     }
     figures::emit signal_error_pct [tcl::mathfunc::max {*}$errors]
 }

@@ -7,6 +7,9 @@ set band [expr {0.001 * 0.5 * 1.95}]
 # the sample switch opens 2.5 us after select; the final value is taken just before
 set window 2.45e-6
 
+# rows that the settling bench selects
+set rows_read {0 1}
+
 # value of a sampled waveform at time t, by linear interpolation
 proc value_at {rows t} {
     set previous [lindex $rows 0]
@@ -61,15 +64,13 @@ figures::main {
     set folder [figures::run_folder $argv]
     set values [figures::read_log [file join $folder run.log]]
     set rows [figures::read_columns [file join $folder settle.dat] 2]
+    figures::need_exactly $values t_sel $rows_read
     set times {}
-    for {set row 0} {[dict exists $values t_sel${row}_us]} {incr row} {
+    foreach row $rows_read {
         set edge [expr {[figures::need $values t_sel${row}_us] * 1e-6}]
         set time [settle_time $rows $edge]
         figures::emit settle_row${row}_us [expr {$time * 1e6}]
         lappend times $time
-    }
-    if {[llength $times] == 0} {
-        error "no row-select edge in the log"
     }
     figures::emit settle_time_us [expr {[tcl::mathfunc::max {*}$times] * 1e6}]
 }

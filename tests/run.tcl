@@ -58,6 +58,7 @@ expect_figure "worst of 2% and 1%" frame_error.tcl $cases/frame_worst_b signal_e
 expect_failure "missing Cint" frame_error.tcl $cases/frame_missing "missing figure cint_pf"
 expect_failure "garbled output value" frame_error.tcl $cases/frame_garbled "not a number"
 expect_failure "missing log" frame_error.tcl $scratch/nothing "cannot read"
+expect_failure "lost pixel" frame_error.tcl $cases/frame_lost_pixel "missing figure for vout2"
 
 puts "readback.tcl"
 expect_figure "exact readback" readback.tcl $cases/readback_exact readback_error_pct 0.0 1e-6
@@ -65,6 +66,8 @@ expect_figure "worst of 1% and 2%" readback.tcl $cases/readback_worst_a readback
 expect_figure "worst of 2% and 1%" readback.tcl $cases/readback_worst_b readback_error_pct 2.0 1e-6
 expect_failure "zero step" readback.tcl $cases/readback_zero_step "step is zero"
 expect_failure "missing log" readback.tcl $scratch/nothing "cannot read"
+expect_failure "lost pixel" readback.tcl $cases/readback_lost_pixel "missing figure for test3"
+expect_failure "pixel the bench does not read" readback.tcl $cases/readback_extra_pixel "unexpected figure for test4"
 
 puts "noise_total.tcl"
 expect_figure "read noise of known terms" noise_total.tcl $cases/noise_known read_noise_uv 165.58 0.05
@@ -92,6 +95,12 @@ expect_failure "garbled waveform" settle.tcl $scratch/settle_garbled "not a numb
 file mkdir $scratch/settle_missing
 file copy $scratch/settle_a/run.log $scratch/settle_missing/run.log
 expect_failure "missing waveform" settle.tcl $scratch/settle_missing "cannot read"
+file mkdir $scratch/settle_lost_row
+file copy $scratch/settle_a/settle.dat $scratch/settle_lost_row/settle.dat
+set channel [open $scratch/settle_lost_row/run.log w]
+puts $channel "t_sel0_us = 10"
+close $channel
+expect_failure "lost row" settle.tcl $scratch/settle_lost_row "missing figure for t_sel1"
 
 puts "loop_gain.tcl"
 write_loop_case $scratch/loop_a/loop_one.dat 60.0 0.1
