@@ -9,7 +9,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout sim smoke test pending plots clean
+.PHONY: all rtl layout sim smoke test crossings droop detector pending plots clean
 
 all: rtl layout
 
@@ -57,6 +57,12 @@ test: rtl layout smoke
 	  $(SIGNOFF) run $$config || status=$$?; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
+
+# crossings of process, supply, temperature and passives, outside CI
+CROSSINGS := x_slow_cold_3v6,x_fast_hot_3v0,x_slow_bcs_cold,x_fast_wcs_cold,x_fast_wcs_hot
+crossings: rtl layout
+	$(SIGNOFF) sim benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift \
+	  --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 # datasheet plots from typical-corner runs
 plots: rtl

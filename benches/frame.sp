@@ -60,11 +60,11 @@ Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample 
 Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
 RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
-Xd1 det1 detcom detector iph=0.2n
+Xd1 det1 detcom detector iph=0.2n rd={detector_rd} cd={detector_cd}
 Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
-Xd2 det2 detcom detector iph=0.425n
+Xd2 det2 detcom detector iph=0.425n rd={detector_rd} cd={detector_cd}
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
-Xd3 det3 detcom detector iph=0.65n
+Xd3 det3 detcom detector iph=0.65n rd={detector_rd} cd={detector_cd}
 
 * rest of the array on the gate line
 Xarray vgl vdetref vrst vdd 0 array_load
@@ -72,14 +72,20 @@ Xarray vgl vdetref vrst vdd 0 array_load
 * pad and board load
 CLOAD out 0 5p
 
-* corner's Cint in pF on a bench-only probe node
+* detector shunt resistance and capacitance, swept by the detector target
+.param detector_rd=10G detector_cd=0.3p
+
+* bench-only probe nodes: the current in Rd at the nominal 20 mV bias in nA,
+* and the corner's Cint in pF
+VRDPROBE rd_probe 0 {0.02/detector_rd*1e9}
+RRDPROBE rd_probe 0 1Meg
 VCINT cint_probe 0 {0.5*cap_carea/1.5e-15}
 RCINT cint_probe 0 1Meg
 
 .control
 save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(det1) v(det2) v(det3)
-+ v(xcol.amp_out) v(vgl) v(det_preset) v(cint_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
++ v(xcol.amp_out) v(vgl) v(det_preset) v(cint_probe) v(rd_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
 + v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest)
 tran 1u 2040u
@@ -108,7 +114,7 @@ meas tran vout2 find v(out) at=$&t_read2
 meas tran vout3 find v(out) at=$&t_read3
 
 * detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
-let extra_na = (10p + 0.02/10G + 0.1p*(1 - exp(-0.02/0.025865))) * 1e9
+let extra_na = (10p + 0.1p*(1 - exp(-0.02/0.025865))) * 1e9 + v(rd_probe)[0]
 let current1_na = 0.2 + extra_na
 let current2_na = 0.425 + extra_na
 let current3_na = 0.65 + extra_na

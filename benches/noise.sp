@@ -76,5 +76,11 @@ noise v(out) VCON dec 20 100 100meg
 setplot noise2
 let onoise_uv = onoise_total * 1e6
 echo "onoise_uv = $&onoise_uv"
+
+* amplifier's share, at its own output
+noise v(amp_out) VCON dec 20 100 100meg
+setplot noise4
+let amp_onoise_uv = onoise_total * 1e6
+echo "amp_onoise_uv = $&amp_onoise_uv"
 .endc
 .end

@@ -74,6 +74,9 @@ expect_figure "read noise of known terms" noise_total.tcl $cases/noise_known rea
 expect_figure "sampling kTC" noise_total.tcl $cases/noise_known ktc_uv 86.12 0.05
 expect_figure "pixel reset kTC" noise_total.tcl $cases/noise_known pixel_ktc_uv 49.72 0.05
 expect_failure "operating point off VCLAMP" noise_total.tcl $cases/noise_off_point "operating point"
+# 300 uV at the amplifier output is 212.1 uV at OUT over two samples, 1.37 times the estimate
+expect_figure "amplifier share" noise_total.tcl $cases/noise_known amplifier_noise_uv 212.13 0.05
+expect_failure "amplifier share far above the estimate" noise_total.tcl $cases/noise_amplifier_high "factor of 2"
 
 puts "settle.tcl"
 # tau ln(step/band): 0.1 us rising over 0.6 V, 0.2 us falling over 0.975 V
