@@ -62,24 +62,18 @@ XMP9 mir bcp pa VDD sg13_hv_pmos w=128u l=1u ng=16
 XMP10 OUT bcp pb VDD sg13_hv_pmos w=128u l=1u ng=16
 + as=26.72p ad=24.32p ps=150.68u pd=134.08u $ matches XMP9
 
-* Feed back through Ca, four 0.125 pF units
+* Feed back through Ca, four 0.125 pF units in the pixel's 8.4u x 9.8u unit
 * The bottom plates sit on OUT, so their substrate capacitance is driven and
 * stays off the summing node.
-XCA1 COL OUT cap_cmim w=9.075u l=9.075u
-XCA2 COL OUT cap_cmim w=9.075u l=9.075u
-XCA3 COL OUT cap_cmim w=9.075u l=9.075u
-XCA4 COL OUT cap_cmim w=9.075u l=9.075u
+XCA1 COL OUT cap_cmim w=8.4u l=9.8u
+XCA2 COL OUT cap_cmim w=8.4u l=9.8u
+XCA3 COL OUT cap_cmim w=8.4u l=9.8u
+XCA4 COL OUT cap_cmim w=8.4u l=9.8u
 
 * Reset across Ca
 XMRN COL RST OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u $ reset switch, 5.4 kOhm worst with XMRP
 XMRP COL RSTB OUT VDD sg13_hv_pmos w=2u l=0.4u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u $ twice XMRN for a flat on-resistance
-
-* Add wire loads
-XWFB FB VSS cparasitic c=5f
-XWFOLDO fold_out VSS cparasitic c=5f
-XWFOLDR fold_ref VSS cparasitic c=5f
-XWOUT OUT VSS cparasitic c=10f
 
 .ends colamp

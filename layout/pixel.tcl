@@ -61,7 +61,7 @@ proc place {cell x y {orientation ""}} {
 puts "generating devices"
 
 # Generate the transistors, each with its own guard ring
-device pixel_mdi sg13_hv_pmos {w 2 l 3 nf 1 guard 1}
+device pixel_mdi sg13_hv_pmos {w 0.5 l 12 nf 1 guard 1}
 device pixel_mpre sg13_hv_pmos {w 0.5 l 0.5 nf 1 guard 1}
 device pixel_mrst sg13_hv_nmos {w 0.5 l 0.8 nf 1 guard 1}
 device pixel_msel sg13_hv_nmos {w 1 l 0.45 nf 1 guard 1}
@@ -76,8 +76,10 @@ puts "placing devices"
 load pixel -silent
 box values 0 0 0 0
 
-# Place the transistors, MDI in the middle with its gate along the row under VG
-place pixel_mdi 15 15 270
+# Place the transistors, MDI in the middle with its channel along the row.
+# MDI sits 0.6 um below the VG line so that the line overlaps its upper gate
+# bar and still clears the source and drain pads by the Metal2 space.
+place pixel_mdi 15 14.4
 place pixel_mpre 15 21 270
 place pixel_mrst 11 8 180
 place pixel_msel 19 8
@@ -135,16 +137,27 @@ stack 4.8 3 2 5
 stack 25.2 3 2 5
 
 # Join intg: MDI drain, MRST and MSEL
-rect m3 14.9 1.62 15.1 13.41
-contact 15 13.31
+rect m3 14.9 1.62 15.1 8.1
 rect m3 11.49 7.9 18.685 8.1
 contact 11.59 8
 contact 18.585 8
 
+# Bring the MDI drain down the left end, over the VRST drop
+contact 8.81 14.4
+rect m3 8.71 8.45 8.91 14.4
+rect m3 8.71 8.45 11.69 8.65
+rect m3 11.49 8.0 11.69 8.65
+
 # Join DET: MDI source and MPRE drain
-rect m3 14.9 16.59 15.1 28.38
-contact 15 16.69
+rect m3 14.9 16.9 15.1 28.38
 contact 15 20.56
+
+# Bring the MDI source across COL on Metal2
+contact 21.19 14.4
+rect m3 21.09 14.4 21.29 17.1
+via via2 m2 m3 21.19 17
+via via2 m2 m3 15 17
+rect m2 15 16.9 21.19 17.1
 
 # Connect MPRE source to VDETREF
 rect m2 14.85 21.5 15.15 22.9
@@ -165,15 +178,17 @@ rect m2 10.11 7.78 10.51 8.22
 rect m2 11.49 7.78 11.89 8.22
 rect m2 18.885 8.575 19.115 9.25
 rect m2 14.78 20.2 15.22 20.66
+rect m2 8.51 14.18 8.91 14.62
+rect m2 21.09 14.18 21.49 14.62
 
 # Tie the guard rings to VSS and VDD
 rect m1 10.85 2.8 11.15 7.2
 via via1 m1 m2 11 3
 rect m1 18.85 2.8 19.15 6.95
 via via1 m1 m2 19 3
-rect m1 13.35 17.12 13.65 25.1
+rect m1 13.35 15.2 13.65 25.1
 via via1 m1 m2 13.5 25
-rect m1 16.35 17.12 16.65 25.1
+rect m1 16.35 15.2 16.65 25.1
 via via1 m1 m2 16.5 25
 rect m1 14.85 21.95 15.15 25.1
 via via1 m1 m2 15 25
