@@ -62,13 +62,13 @@ XMP9 mir bcp pa VDD sg13_hv_pmos w=128u l=1u ng=16
 XMP10 OUT bcp pb VDD sg13_hv_pmos w=128u l=1u ng=16
 + as=26.72p ad=24.32p ps=150.68u pd=134.08u $ matches XMP9
 
-* Feed back through Ca, four 0.125 pF units in the pixel's 8.4u x 9.8u unit
+* Feed back through Ca, four units in the pixel's 8.4u x 9.64u unit
 * The bottom plates sit on OUT, so their substrate capacitance is driven and
 * stays off the summing node.
-XCA1 COL OUT cap_cmim w=8.4u l=9.8u
-XCA2 COL OUT cap_cmim w=8.4u l=9.8u
-XCA3 COL OUT cap_cmim w=8.4u l=9.8u
-XCA4 COL OUT cap_cmim w=8.4u l=9.8u
+XCA1 COL OUT cap_cmim w=8.4u l=9.64u
+XCA2 COL OUT cap_cmim w=8.4u l=9.64u
+XCA3 COL OUT cap_cmim w=8.4u l=9.64u
+XCA4 COL OUT cap_cmim w=8.4u l=9.64u
 
 * Reset across Ca
 XMRN COL RST OUT VSS sg13_hv_nmos w=1u l=0.45u ng=1

@@ -24,15 +24,19 @@ XMPRE DET PRE_B VDETREF VDD sg13_hv_pmos w=0.5u l=0.5u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * small, because its drain sits on the detector node
 
-* Cint, four 0.125 pF units
-* drawn 8.4u x 9.8u, the area of a 9.075u square, so that three columns fit the 30 um pitch
-XCI1 intg VSS cap_cmim w=8.4u l=9.8u
-XCI2 intg VSS cap_cmim w=8.4u l=9.8u
-XCI3 intg VSS cap_cmim w=8.4u l=9.8u
-XCI4 intg VSS cap_cmim w=8.4u l=9.8u
+* Cint, four units of about 0.121 pF
+* The unit is drawn 8.4u x 9.64u, so that three columns fit the 30 um pitch.
+* Its area is 1.7% under a 0.125 pF unit, because each unit brings about 2 fF
+* of plate fringe in the extracted layout. Ca is built from the same unit, so
+* Ca with its fringe, and Cint with the integration node's wiring, both come
+* to about 0.5 pF.
+XCI1 intg VSS cap_cmim w=8.4u l=9.64u
+XCI2 intg VSS cap_cmim w=8.4u l=9.64u
+XCI3 intg VSS cap_cmim w=8.4u l=9.64u
+XCI4 intg VSS cap_cmim w=8.4u l=9.64u
 
 * Cinj, two units, top plate on the detector node
-XCJ1 DET INJ cap_cmim w=8.4u l=9.8u
-XCJ2 DET INJ cap_cmim w=8.4u l=9.8u
+XCJ1 DET INJ cap_cmim w=8.4u l=9.64u
+XCJ2 DET INJ cap_cmim w=8.4u l=9.64u
 
 .ends pixel

@@ -322,13 +322,13 @@ puts "colamp: placing Ca and its dummy ring"
 
 # Place Ca inside a ring of dummies, in the pixel's unit and orientation
 set platex 9.6
-set platey 11.0
+set platey 10.84
 set gap 3.3
 set pitchx [expr {$platex + $gap}]
 set pitchy [expr {$platey + $gap}]
 set cap_x0 [expr {($width - 4 * $platex - 3 * $gap) / 2.0}]
 set cap_y0 [expr {$pmos_top + 2.0}]
-set capcell [magic::gencell_makecell sg13g2::cap_cmim w 8.4 l 9.8 ccov 70 doports 0]
+set capcell [magic::gencell_makecell sg13g2::cap_cmim w 8.4 l 9.64 ccov 70 doports 0]
 for {set i 0} {$i < 4} {incr i} {
     set cx($i) [snap [expr {$cap_x0 + $platex / 2.0 + $i * $pitchx}]]
     set cy($i) [snap [expr {$cap_y0 + $platey / 2.0 + $i * $pitchy}]]
@@ -342,7 +342,7 @@ for {set i 0} {$i < 4} {incr i} {
 set halfx [expr {$platex / 2.0}]
 set halfy [expr {$platey / 2.0}]
 set tophalfx 2.8
-set tophalfy 4.7
+set tophalfy 4.62
 
 # Join the dummy plates in a ring on both metals
 foreach {i0 j0 i1 j1} {

@@ -66,11 +66,11 @@ device pixel_mpre sg13_hv_pmos {w 0.5 l 0.5 nf 1 guard 1}
 device pixel_mrst sg13_hv_nmos {w 0.5 l 0.8 nf 1 guard 1}
 device pixel_msel sg13_hv_nmos {w 1 l 0.45 nf 1 guard 1}
 
-# Generate the MIM unit. It is drawn 8.4 x 9.8 um, the area of a 9.075 um
-# square, because three columns of squares with their Metal5 enclosure and the
-# 0.6 um wide-metal space need 31.4 um. The 70% contact cover narrows the top
-# plates to cut the coupling between the Cint and Cinj plates.
-device pixel_cmim cap_cmim {w 8.4 l 9.8 nx 1 ny 1 ccov 70}
+# Generate the MIM unit. It is drawn 8.4 um wide, because three columns of
+# squares with their Metal5 enclosure and the 0.6 um wide-metal space would
+# need 31.4 um. The 70% contact cover narrows the top plates to cut the
+# coupling between the Cint and Cinj plates.
+device pixel_cmim cap_cmim {w 8.4 l 9.64 nx 1 ny 1 ccov 70}
 
 puts "placing devices"
 load pixel -silent
@@ -86,7 +86,7 @@ place pixel_msel 19 8
 
 # Place the 2 x 3 capacitor array, Cinj in the middle column, and join each column's top plates
 foreach x {4.8 15.0 25.2} {
-    foreach y {9.5 20.5} {
+    foreach y {9.58 20.42} {
         place pixel_cmim $x $y
     }
     rect m6 [expr {$x - 2.8}] 14.2 [expr {$x + 2.8}] 15.8
