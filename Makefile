@@ -9,9 +9,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout sim smoke test crossings droop detector pending plots clean
+.PHONY: all rtl layout netlists sim smoke test crossings droop detector pending plots clean
 
-all: rtl layout
+all: rtl layout netlists
 
 # sequencer for co-simulation, full and short reset phase
 rtl: $(BUILD)/rtl/comread_seq.vvp $(BUILD)/rtl/comread_seq_short.vvp
@@ -33,8 +33,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl
 	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > $*.log 2>&1 < /dev/null
 	@test -s $@ || { tail -20 $(BUILD)/layout/$*.log; echo "no layout written: $@"; exit 1; }
 
+# Extract the column amplifier and merge its parallel fingers, which the
+# column benches simulate in place of Magic's one instance a finger
+netlists: $(BUILD)/merged/colamp.spice
+
+$(BUILD)/merged/colamp.spice: $(BUILD)/layout/colamp.gds circuits/colamp.spice scripts/merge_fingers.tcl
+	mkdir -p $(BUILD)/merged
+	$(SIGNOFF) extract signoff/colamp.toml colamp
+	tclsh scripts/merge_fingers.tcl $(BUILD)/extracted/colamp.spice $@
+
 # one frame at the typical corner
-sim: rtl
+sim: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 
 # sequencer in co-simulation and the level shifter at its corners
@@ -49,7 +58,7 @@ smoke: rtl
 	@grep -x "failures = 0" $(BUILD)/rtl/lvlshift_corners.log || { tail -40 $(BUILD)/rtl/lvlshift_corners.log; exit 1; }
 
 # everything that CI runs
-test: rtl layout smoke
+test: rtl layout netlists smoke
 	tclsh tests/run.tcl
 	@status=0; for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
@@ -60,12 +69,12 @@ test: rtl layout smoke
 
 # crossings of process, supply, temperature and passives, outside CI
 CROSSINGS := x_slow_cold_3v6,x_fast_hot_3v0,x_slow_bcs_cold,x_fast_wcs_cold,x_fast_wcs_hot
-crossings: rtl layout
+crossings: rtl layout netlists
 	$(SIGNOFF) sim benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift \
-	  --corner $(CROSSINGS) -j 4 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+	  --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
 
 # datasheet plots from typical-corner runs
-plots: rtl
+plots: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	$(SIGNOFF) sim $(CONFIG) colamp_pm --corner tt
 	$(SIGNOFF) sim $(CONFIG) buffer_pm --corner tt

@@ -1,9 +1,9 @@
 Design notes
 ============
 
-These notes record each failure met while the first cut of the column was
-designed, with its cause and the fix. Figures are from the schematic at the
-typical corner unless a corner is named.
+These notes record each failure met while the column was designed and drawn,
+with its cause and the fix. Figures are from the schematic at the typical
+corner unless a corner or the extracted layout is named.
 
 Column and benches
 ------------------
@@ -65,6 +65,66 @@ Co-simulation model out of scope
 Noise analysis on the wrong input
    ``noise v(out) vcon_source`` named a node instead of the source element,
    and ngspice aborted the analysis. The deck names the source ``VCON``.
+
+Benches that read a stale value
+   The test-mode bench reused one time vector for the read point of every
+   row, and ngspice keeps a vector's old value when a ``let`` fails, so a
+   missed row edge would have read the previous row's output and passed. The
+   frame and settling scripts also stopped at the first missing pixel, so a
+   lost pixel dropped out of the worst case. Each row now has its own
+   vector, and every script requires exactly the pixels its bench reads and
+   fails on a missing or an extra one.
+
+Amplifier noise share from device totals
+   The per-device integrated noise that ngspice writes after ``.noise``
+   (``onoise_total_<device>``) does not add up to ``onoise_total`` for the
+   kit's compact models, so it cannot split the read noise. The noise bench
+   runs a second ``.noise`` to the amplifier output instead, and the script
+   takes that through the nominal CDS gain over two samples.
+
+Pixel and gate line
+-------------------
+
+Dark integration nodes rising during readout
+   A 512-row column holds its last row for 2.56 ms with the gate line off.
+   With the line at VDD, the 3.4 V from MDI's gate to a dark drain drew
+   16 pA of gate-induced drain leakage at fast_hot, and a dark pixel rose by
+   87 mV (4.4% of full scale) before it was read. The leakage scales with
+   the drain width and with the gate voltage. MDI is now 0.5/12 um (the same
+   gate area, so the same matching), and the line's off level is VDETREF,
+   which still holds MDI off because a detector node can only float up to
+   its diode's forward voltage above DETCOM. The dark pixel now moves 6 mV
+   and a full-scale one 0.3 mV at fast_hot (0.29% of full scale), from
+   ``benches/droop.sp``.
+
+Gate line still moving when the preset opens
+   The gate line carries 512 MDI gates and their wiring (about 6 pF more
+   than the first estimate), and only IBDI's 100 nA pulls it down from its
+   off level. At fast_hot it was still 78 mV high when the preset opened at
+   100 us, so lit detector nodes floated up before settling. The line now
+   swings from VDETREF rather than VDD, and the reset phase is 5000 clocks
+   with the preset on for the first 2000, so the line has 200 us and the
+   detector nodes keep their 300 us after the preset. The frame bench
+   prints the line's error at the preset's release (under 0.4 mV at every
+   corner).
+
+Layout
+------
+
+MIM units wider than a third of the pitch
+   Three columns of 9.075 um squares with their Metal5 enclosure and the
+   wide-metal space need 31.4 um, over the 30 um pixel pitch. The unit is
+   drawn 8.4 um wide, and the amplifier's Ca uses the same unit.
+
+Plate fringe of the capacitor unit
+   The extracted amplifier carried 8.3 fF from COL to OUT on top of Ca,
+   about 2 fF for each unit from its top plate to the bottom plate's
+   enclosure, which the kit's cap_cmim model leaves to the extraction. The
+   larger feedback capacitance cut the chain gain by 1.7% and put the signal
+   error at 2.84% of full scale at tt against the 2% limit. The unit is now
+   8.4 x 9.64 um, so that Ca with its fringe, and Cint with the integration
+   node's wiring, both come to about 0.5 pF. The error is 1.24% at tt and
+   1.84% at fast_hot with both blocks extracted.
 
 Column amplifier
 ----------------

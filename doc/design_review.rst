@@ -2,11 +2,13 @@ Design review
 =============
 
 The column plan was reviewed twice before design work, by reading the
-specification and the plan and working concrete cases by hand. Nothing was
-simulated in either review. Each fault found is listed below with the case
-that showed it, how it was fixed in the design, and the bench or row that now
-covers it. Findings R1 to R6 come from the first review and R7 and R8 from the
-second. The severities are the reviewers' own.
+specification and the plan and working concrete cases by hand, and the first
+cut was reviewed once more by reading its circuits, benches and scripts.
+Nothing was simulated in the reviews. Each fault found is listed below with
+the case that showed it, how it was fixed in the design, and the bench or row
+that now covers it. Findings R1 to R6 come from the first review, R7 and R8
+from the second and R9 to R15 from the review of the first cut. The
+severities are the reviewers' own where they gave one.
 
 .. list-table::
    :header-rows: 1
@@ -23,7 +25,7 @@ second. The severities are the reviewers' own.
        charge out of DET, so the second frame reads about zero.
      - serious
      - Each pixel has a preset PMOS (MPRE) from DET to VDETREF, on for the
-       first 1000 clocks of every reset phase and off 300 us before MRST
+       first 2000 clocks of every reset phase and off 300 us before MRST
        opens.
      - ``testmode`` runs two ramp frames with VTEST returned between them and
        judges the second (row ``readback``).
@@ -36,11 +38,8 @@ second. The severities are the reviewers' own.
        stack is sized for 0.25 V from either rail at 85 C.
      - ``frame`` prints ``colamp_min_v``, ``intg_max_v`` and
        ``mdi_vsd_min_v`` at every corner (rows ``function`` and
-       ``function_tt``). The crossing of fast_hot at 3.0 V was run once
-       (``signoff sim signoff/comread.toml frame --corner fast_hot --at
-       vdd=3.0``): the amplifier output spans 0.35 to 2.66 V, the
-       integration node reaches 2.35 V, MDI keeps 0.26 V, and the signal
-       error is 1.99% of full scale.
+       ``function_tt``). The fast, hot, 3.0 V crossing is in
+       ``doc/corners.rst``.
    * - R3
      - The zero-charge pixel P0, with no detector, drains DET through MDI's
        weak-inversion tail and puts 1 to 2% of full scale into Cint.
@@ -49,12 +48,10 @@ second. The severities are the reviewers' own.
        1 MOhm bench resistor, so MDI stops within a microsecond of the
        preset's release.
      - ``frame`` prints ``p0_change_mv``, the change of P0's integration
-       node over Tint, which must stay within 1 mV. It is 0.006 mV at tt and
-       slow_cold. At 85 C it reaches 1.2 mV (slow_hot) and 4.0 mV (fast_hot)
-       from the reverse leakage of MDI's drain junction to its well (1.2 pA
-       at fast_hot), which every pixel collects alike, so the reference
-       subtraction removes it. The 1 mV bound is therefore held at 27 C and
-       -40 C only.
+       node over Tint, which must stay within 1 mV. With both blocks
+       extracted it is 0.004 mV at tt and slow_cold, 0.31 mV at slow_hot and
+       0.71 mV at fast_hot, where the leakage of MDI's drain to its well
+       (about 0.3 pA for the 0.5 um drain) dominates.
    * - R4
      - In the transfer configuration the summing node and the CDS nodes have
        no DC path, so an operating point leaves the amplifier at a rail and
@@ -65,10 +62,11 @@ second. The severities are the reviewers' own.
      - ``noise`` and ``colamp_pm`` print the operating point and give no
        figure unless the amplifier output is within 10 mV of VCON and the
        hold node within 10 mV of VCLAMP (``scripts/noise_total.tcl``). The
-       amplifier's share of the noise was compared with the hand value once,
-       in a scratch .noise run of the amplifier with its transfer load
-       (241 uV against 155 uV, within a factor of 2). No bench repeats that
-       comparison yet, and ``signoff/pending`` lists it.
+       noise bench also runs ``.noise`` to the amplifier output and prints
+       the amplifier's share at OUT over two samples
+       (``amplifier_noise_uv``), and the script gives no read-noise figure
+       unless that share is within a factor of 2 of the hand value of
+       155 uV.
    * - R5
      - A settling bench that reads only a full-scale pixel measures the
        smaller, falling step and misses the larger rising step of an empty
@@ -104,3 +102,67 @@ second. The severities are the reviewers' own.
      - ``buffer_pm`` measures the loop gain at 1.00, 1.25, 1.50, 1.75 and
        2.09 V and reports the lowest margin.
      - ``buffer_pm`` (row ``buffer_pm``).
+   * - R9
+     - MDI works in weak inversion, so the detector bias moves by
+       n UT ln(I2/I1) over the signal range and the current lost in a lower
+       Rd, and the charge on a larger Cd, move with it. A weaker detector
+       than the bench's can fail the function row.
+     - (none given)
+     - The datasheet states the lowest Rd and the highest Cd at which the
+       function limit holds.
+     - ``make detector`` sweeps Rd and Cd in the frame at tt and fast_hot;
+       the results are in the datasheet's detector section.
+   * - R10
+     - The folding nodes carry the drains of XM1 and XMN4 and the source of
+       XMN6, so their drawn wiring lowers the non-dominant pole and the
+       68 degree reset-loop margin of the schematic.
+     - (none given)
+     - The amplifier is floorplanned with the input pair beside the folding
+       sinks and cascodes, and its margin is judged on the extracted layout.
+     - ``colamp_pm`` on the extracted amplifier in ``signoff/colamp.toml``
+       and ``signoff/comread.toml`` (rows ``ota_pm_reset`` and
+       ``ota_pm_transfer``).
+   * - R11
+     - The gate line carries 512 MDI gates and their wiring, 5 to 7 pF, not
+       the 1 pF of the first cut, and only IBDI's 100 nA pulls it down. At
+       fast_hot it was still about 0.2 V high when the preset opened.
+     - (none given)
+     - The column benches load the line with the other 508 gates and the
+       extracted wiring (11.7 fF a pixel), the line swings from VDETREF
+       rather than VDD, and the preset holds for 2000 of the 5000 reset
+       clocks.
+     - ``frame`` prints ``gate_line_error_mv``, the line's distance from its
+       final level when the preset opens, at every corner.
+   * - R12
+     - ``testmode`` reused one ``t_read`` vector for every row, and a failed
+       ``let`` keeps the old value, so a missed row edge would read the
+       previous row and pass. The frame and settling scripts stopped at the
+       first missing pixel.
+     - (none given)
+     - One vector a row. Each script requires exactly the pixels its bench
+       reads.
+     - ``tests/run.tcl``: a frame log and a test-mode log that lack a pixel,
+       one with an extra pixel, and a settling log that lacks a row must fail.
+   * - R13
+     - The benches read 4 rows in 20 us, while a 512-row column holds its
+       last row for 2.56 ms with the gate line off, and leakage into the
+       integration node differs from row to row.
+     - (none given)
+     - MDI narrowed to 0.5/12 um and the line's off level moved to VDETREF,
+       after the bench showed 87 mV of gate-induced drain leakage on a dark
+       pixel at fast_hot (design notes).
+     - ``make droop`` runs ``benches/droop.sp`` at the hot corners; the
+       results are in ``doc/corners.rst``.
+   * - R14
+     - The diode term in the frame's expected detector current had the wrong
+       sign (the diode is reverse-biased by 20 mV, so its current adds).
+     - (none given, 0.02% of full scale)
+     - The sign is corrected.
+     - ``frame`` (rows ``function`` and ``function_tt``).
+   * - R15
+     - The test-mode bench at slow_cold was CI's longest run, and extracted
+       netlists slow every column bench.
+     - (none given)
+     - The first test frame is a Tint = 0 frame and the reference frame
+       ends early in its reset phase; the judged frame is unchanged.
+     - CI time, recorded in the README.

@@ -127,5 +127,26 @@ puts $channel "1e3 100 0 1e3 100"
 close $channel
 expect_failure "short row" loop_gain.tcl $scratch/loop_g "expected 6 columns"
 
+puts "merge_fingers.tcl"
+set merged $scratch/merged.spice
+lassign [run_script merge_fingers.tcl [list $cases/merge_fingers/extracted.spice $merged]] status output
+set text ""
+if {$status == 0} {
+    set channel [open $merged r]
+    set text [read $channel]
+    close $channel
+}
+check "parallel fingers, either way round, become one instance" \
+    [regexp -line {^X1 A G B VSS sg13_hv_nmos ad=1.5p as=1.9p l=3u pd=8u pre_layout=0 ps=10u w=8u m=3$} $text] $output
+check "end finger of other geometry stays apart" \
+    [regexp -line {^X4 A G B VSS sg13_hv_nmos ad=2.7p as=1.9p .* w=8u$} $text] $output
+check "capacitors pass through" [regexp -line {^Cw0 A B 1.5e-15$} $text] $output
+check "four fingers counted in two instances" [string match "*4 MOS fingers into 2 instances*" $output] $output
+expect_failure "parameter with no value" merge_fingers.tcl \
+    [list $cases/merge_fingers/garbled.spice $scratch/garbled.spice] "unparsed parameter"
+expect_failure "no subcircuit" merge_fingers.tcl \
+    [list $cases/merge_fingers/no_subcircuit.spice $scratch/bare.spice] "no .subckt"
+expect_failure "missing netlist" merge_fingers.tcl [list $scratch/nothing.spice $scratch/none.spice] "couldn't open"
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
