@@ -7,6 +7,7 @@ MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 BUILD := build
+COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
 .PHONY: all rtl layout netlists sim smoke test crossings droop detector pending plots clean
@@ -20,9 +21,9 @@ $(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv
 	mkdir -p $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ $<
 
-$(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv
+$(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv Makefile
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Pcomread_seq.RESET_CYCLES=200 -Pcomread_seq.PRESET_CYCLES=50 -o $@ $<
+	$(IVERILOG) -g2012 -Pcomread_seq.RESET_CYCLES=1500 -Pcomread_seq.PRESET_CYCLES=500 -o $@ $<
 
 # drawn cells, one Magic script each, run in build/layout
 layout: $(LAYOUTS)
@@ -67,11 +68,21 @@ test: rtl layout netlists smoke
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
-# crossings of process, supply, temperature and passives, outside CI
+# Records outside CI: the crossings, the detector sweeps and the readout droop.
+# Each keeps its log in build/, and its figures go into doc/.
 CROSSINGS := x_slow_cold_3v6,x_fast_hot_3v0,x_slow_bcs_cold,x_fast_wcs_cold,x_fast_wcs_hot
+RECORD = $(SIGNOFF) sim $(1) -j 3 --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1; \
+	status=$$?; grep -v '^ ' $(BUILD)/$(2).log; exit $$status
+
 crossings: rtl layout netlists
-	$(SIGNOFF) sim benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift \
-	  --corner $(CROSSINGS) -j 3 --out $(BUILD)/crossings 2>&1 | tee $(BUILD)/crossings.log
+	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
+
+detector: rtl layout netlists
+	$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)1G$(COMMA)300M$(COMMA)100M,detector_rd)
+	$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)3p$(COMMA)10p,detector_cd)
+
+droop: layout netlists
+	$(call RECORD,benches/crossings.toml droop --corner tt$(COMMA)slow_hot$(COMMA)fast_hot$(COMMA)x_fast_hot_3v0,droop)
 
 # datasheet plots from typical-corner runs
 plots: rtl layout netlists
@@ -79,6 +90,10 @@ plots: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) colamp_pm --corner tt
 	$(SIGNOFF) sim $(CONFIG) buffer_pm --corner tt
 	tclsh scripts/plots.tcl
+	klayout -b -r scripts/layout_png.py -rd source=$(BUILD)/layout/pixel.gds \
+	  -rd target=doc/plots/pixel_layout.png -rd pixels=500
+	klayout -b -r scripts/layout_png.py -rd source=$(BUILD)/layout/colamp.gds \
+	  -rd target=doc/plots/colamp_layout.png -rd pixels=900
 
 pending:
 	@echo "signoff/pending:"

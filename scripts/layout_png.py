@@ -2,16 +2,16 @@
 
 import pya
 
-gds = source
-png = target
-width = int(pixels)
-
 view = pya.LayoutView()
-view.load_layout(gds, True)
+view.load_layout(source, True)
 view.max_hier()
 view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
-view.set_config("text-visible", "true")
 view.zoom_fit()
-view.save_image(png, width, width)
-print("wrote " + png)
+
+# Keep the cell's aspect ratio at the requested height
+box = view.active_cellview().cell.dbbox()
+height = int(pixels)
+width = max(1, int(height * box.width() / box.height()))
+view.save_image(target, width, height)
+print("wrote %s, %d x %d pixels, cell %.2f x %.2f um" % (target, width, height, box.width(), box.height()))

@@ -9,6 +9,8 @@ set window 2.45e-6
 
 # rows that the settling bench selects
 set rows_read {0 1}
+# the lit pixel's integration node before readout, below which its step is no full-scale step
+set full_scale_floor 1.8
 
 # value of a sampled waveform at time t, by linear interpolation
 proc value_at {rows t} {
@@ -65,6 +67,10 @@ figures::main {
     set values [figures::read_log [file join $folder run.log]]
     set rows [figures::read_columns [file join $folder settle.dat] 2]
     figures::need_exactly $values t_sel $rows_read
+    set lit [figures::need $values intg_fs_v]
+    if {$lit < $full_scale_floor} {
+        error "the full-scale pixel reached only $lit V before readout"
+    }
     set times {}
     foreach row $rows_read {
         set edge [expr {[figures::need $values t_sel${row}_us] * 1e-6}]

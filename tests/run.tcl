@@ -102,8 +102,15 @@ file mkdir $scratch/settle_lost_row
 file copy $scratch/settle_a/settle.dat $scratch/settle_lost_row/settle.dat
 set channel [open $scratch/settle_lost_row/run.log w]
 puts $channel "t_sel0_us = 10"
+puts $channel "intg_fs_v = 2.15"
 close $channel
 expect_failure "lost row" settle.tcl $scratch/settle_lost_row "missing figure for t_sel1"
+file mkdir $scratch/settle_dim
+file copy $scratch/settle_a/settle.dat $scratch/settle_dim/settle.dat
+set channel [open $scratch/settle_dim/run.log w]
+puts $channel "t_sel0_us = 10\nt_sel1_us = 20\nintg_fs_v = 0.21"
+close $channel
+expect_failure "lit pixel that never integrated" settle.tcl $scratch/settle_dim "reached only 0.21 V"
 
 puts "loop_gain.tcl"
 write_loop_case $scratch/loop_a/loop_one.dat 60.0 0.1

@@ -20,9 +20,9 @@ vreset reset_source 0 pwl(0 0 300n 0 305n {vddd})
 rreset reset_source rst_n 1k
 
 * INT: a normal frame with a rise during readout, then a frame with Tint = 0
-vint int_source 0 pwl(0 0 1u 0 1.005u {vddd} 40u {vddd} 40.005u 0
-+ 45u 0 45.005u {vddd} 47u {vddd} 47.005u 0
-+ 65u 0 65.005u {vddd} 75u {vddd} 75.005u 0)
+vint int_source 0 pwl(0 0 1u 0 1.005u {vddd} 190u {vddd} 190.005u 0
++ 195u 0 195.005u {vddd} 197u {vddd} 197.005u 0
++ 215u 0 215.005u {vddd} 275u {vddd} 275.005u 0)
 rint int_source int 1k
 
 xsequencer int rst_n pix_rst gate_on det_preset col_rst clamp sample row0 row1 row2 row3 overrun
@@ -67,7 +67,7 @@ pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
 save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv)
 echo "running two frames of sequencer_short"
-tran 100n 100u
+tran 100n 300u
 rusage time
 
 let half = v(vdd)[0] / 2
@@ -96,8 +96,8 @@ meas tran reset_rise when v(pix_rst_hv)=$&half rise=2
 meas tran int_overrun_rise when v(int)=$&logic_half rise=2
 meas tran overrun_rise when v(overrun)=$&logic_half rise=1
 meas tran overrun_fall when v(overrun)=$&logic_half fall=1
-meas tran overrun_peak max v(overrun) from=41u to=64u
-meas tran gate_during_readout max v(gate_on_hv) from=41u to=64u
+meas tran overrun_peak max v(overrun) from=191u to=214u
+meas tran gate_during_readout max v(gate_on_hv) from=191u to=214u
 
 * second frame: INT falls inside the reset phase
 meas tran gate_rise_2 when v(gate_on_hv)=$&half rise=2
@@ -138,7 +138,7 @@ let zero_tint_readout = (reset_rise_2 - gate_fall_2) / clock
 
 * compare with the expected counts
 set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock readout_clocks overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
-set expected = ( 50 200 10 13 14 39 40 40 50 164 190 200 1 50 0 14 200 )
+set expected = ( 500 1500 10 13 14 39 40 40 50 164 190 200 1 500 0 14 200 )
 let failures = 0
 echo "clock counts:"
 foreach count $counts

@@ -21,6 +21,7 @@ proc write_settle_case {folder tau_rise tau_fall} {
     set channel [open [file join $folder run.log] w]
     puts $channel "t_sel0_us = 10"
     puts $channel "t_sel1_us = 20"
+    puts $channel "intg_fs_v = 2.15"
     close $channel
 }
 
