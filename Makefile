@@ -10,7 +10,7 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test crossings droop detector pending plots clean
+.PHONY: all rtl layout netlists sim smoke test crossings droop gateline detector pending plots clean
 
 all: rtl layout netlists
 
@@ -77,12 +77,16 @@ RECORD = $(SIGNOFF) sim $(1) -j 3 --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1; 
 crossings: rtl layout netlists
 	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
 
+# A detector that misses the function limit is a result here, so make goes on.
 detector: rtl layout netlists
-	$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)1G$(COMMA)300M$(COMMA)100M,detector_rd)
-	$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)3p$(COMMA)10p,detector_cd)
+	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)2G$(COMMA)1G$(COMMA)300Meg,detector_rd)
+	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)3p$(COMMA)10p,detector_cd)
 
 droop: layout netlists
 	$(call RECORD,benches/crossings.toml droop --corner tt$(COMMA)slow_hot$(COMMA)fast_hot$(COMMA)x_fast_hot_3v0,droop)
+
+gateline:
+	$(call RECORD,benches/crossings.toml gateline --corner tt$(COMMA)slow_cold$(COMMA)slow_hot$(COMMA)fast_hot,gateline)
 
 # datasheet plots from typical-corner runs
 plots: rtl layout netlists

@@ -11,7 +11,9 @@
 .include benches/sequencer.spice
 .include benches/array.spice
 
-.options method=gear reltol=1e-4
+* solve with KLU, because the default sparse solver spent most of a slow_cold
+* run refactoring the matrix
+.options method=gear reltol=1e-4 klu
 
 .include benches/supplies.spice
 

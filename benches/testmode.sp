@@ -11,20 +11,22 @@
 .include benches/sequencer.spice
 .include benches/array.spice
 
-.options method=gear reltol=1e-4
+* solve with KLU, because the default sparse solver spent most of a slow_cold
+* run refactoring the matrix
+.options method=gear reltol=1e-4 klu
 
 .include benches/supplies.spice
 
-* test ramps returned between frames: a Tint = 0 frame with a fast ramp,
-* then the judged frame with 2.0 V over its 1.5 ms integration
-VTEST vtest_source 0 pwl(0 0 10u 0 400u 2.5333 425u 2.5333 435u 0
-+ 560u 0 2460u 2.5333 2485u 2.5333 2495u 0)
+* test ramps returned between frames: a short Tint = 0 frame with a fast
+* ramp, then the judged frame with 2.0 V over its 1.5 ms integration
+VTEST vtest_source 0 pwl(0 0 10u 0 60u 2.5333 70u 2.5333 80u 0
++ 210u 0 2110u 2.5333 2135u 2.5333 2145u 0)
 RTEST vtest_source vtest 100
 
 * logic inputs with real edges: the ramp frames, then a Tint = 0 reference
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 400u {vddd} 400.005u 0
-+ 460u 0 460.005u {vddd} 2460u {vddd} 2460.005u 0
-+ 2510u 0 2510.005u {vddd} 2810u {vddd} 2810.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 60u {vddd} 60.005u 0
++ 110u 0 110.005u {vddd} 2110u {vddd} 2110.005u 0
++ 2160u 0 2160.005u {vddd} 2410u {vddd} 2410.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -40,24 +42,22 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
+VGUARD2 guard2 0 pulse(0 1 59.9u 8n 8n 8n 32n 663)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 399.9u 8n 8n 8n 32n 663)
+VGUARD3 guard3 0 pulse(0 1 109.9u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 459.9u 8n 8n 8n 32n 25)
+VGUARD4 guard4 0 pulse(0 1 310u 8n 8n 8n 32n 25)
 RGUARD4 guard4 0 1Meg
-VGUARD5 guard5 0 pulse(0 1 660u 8n 8n 8n 32n 25)
+VGUARD5 guard5 0 pulse(0 1 610u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 960u 8n 8n 8n 32n 25)
+VGUARD6 guard6 0 pulse(0 1 2109.9u 8n 8n 8n 32n 663)
 RGUARD6 guard6 0 1Meg
-VGUARD7 guard7 0 pulse(0 1 2459.9u 8n 8n 8n 32n 663)
+VGUARD7 guard7 0 pulse(0 1 2159.9u 8n 8n 8n 32n 25)
 RGUARD7 guard7 0 1Meg
-VGUARD8 guard8 0 pulse(0 1 2509.9u 8n 8n 8n 32n 25)
+VGUARD8 guard8 0 pulse(0 1 2360u 8n 8n 8n 32n 25)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 2710u 8n 8n 8n 32n 25)
+VGUARD9 guard9 0 pulse(0 1 2409.9u 8n 8n 8n 32n 663)
 RGUARD9 guard9 0 1Meg
-VGUARD10 guard10 0 pulse(0 1 2809.9u 8n 8n 8n 32n 663)
-RGUARD10 guard10 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
@@ -87,24 +87,24 @@ CLOAD out 0 5p
 .control
 save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
-tran 1u 2840u
+tran 1u 2440u
 
 * second test frame and the reference frame
-meas tran t_start when v(pix_rst)=0.5 fall=1 td=450u
-meas tran t_end when v(gate_on)=0.5 fall=1 td=450u
+meas tran t_start when v(pix_rst)=0.5 fall=1 td=100u
+meas tran t_end when v(gate_on)=0.5 fall=1 td=100u
 meas tran ramp_start find v(vtest) at=$&t_start
 meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
 
-meas tran t_test0 when v(row0)=0.5 fall=1 td=2450u
-meas tran t_test1 when v(row1)=0.5 fall=1 td=2450u
-meas tran t_test2 when v(row2)=0.5 fall=1 td=2450u
-meas tran t_test3 when v(row3)=0.5 fall=1 td=2450u
-meas tran t_ref0 when v(row0)=0.5 fall=1 td=2800u
-meas tran t_ref1 when v(row1)=0.5 fall=1 td=2800u
-meas tran t_ref2 when v(row2)=0.5 fall=1 td=2800u
-meas tran t_ref3 when v(row3)=0.5 fall=1 td=2800u
+meas tran t_test0 when v(row0)=0.5 fall=1 td=2100u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=2100u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=2100u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=2100u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=2400u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=2400u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=2400u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=2400u
 
 * output in the valid window of each row
 let t_read_test0 = t_test0 + 0.8u

@@ -101,12 +101,22 @@ Pins
 Frame timing
 ------------
 
-A rising INT starts a frame. For RESET_CYCLES clocks (4000, 400 us) MRST
+A rising INT starts a frame. For RESET_CYCLES clocks (5000, 500 us) MRST
 holds every integration node at VRST while the gate line is on, and the
-detector preset is closed for the first 1000 of them. MRST then opens and
-integration runs until INT falls, so Tint is the INT high time less the reset
-phase. The falling INT turns the gate line off and starts the readout, one
-row every 50 clocks.
+detector preset is closed for the first PRESET_CYCLES (2000) of them. MRST
+then opens and integration runs until INT falls, so Tint is the INT high time
+less the reset phase. The falling INT turns the gate line off and starts the
+readout, one row every 50 clocks.
+
+The gate line carries the gates of every injection transistor in the column
+and their wiring, and only the replica's IBDI current pulls it down from its
+off level when the reset phase starts. For 512 rows it comes within 1 mV of
+its level 106 to 117 us after the switch closes (``make gateline``,
+schematic bias block with the extracted pixel's wiring per row, four
+corners). Keep PRESET_CYCLES at least that long, and keep 300 us from the
+preset's release to the end of the reset phase, which the detector node
+needs to settle at 0.2 nA. Between frames the line sits at VDETREF, which
+holds every injection transistor off.
 
 .. list-table:: Events within one row, in clocks from the row start
    :header-rows: 1

@@ -75,12 +75,29 @@ Benches that read a stale value
    vector, and every script requires exactly the pixels its bench reads and
    fails on a missing or an extra one.
 
+Column benches slowed by the drawn amplifier
+   Magic writes every finger of a drawn transistor as its own instance, so
+   the extracted amplifier has 230 MOS instances against 24 in the
+   schematic, and a typical frame took 8 minutes instead of 3. Identical
+   fingers on the same nets are exactly parallel, so ``make netlists`` merges
+   them into 39 instances with m (``scripts/merge_fingers.tcl``), and the
+   column benches simulate that netlist with the same figures to five
+   digits. At slow_cold the default sparse solver then spent 142 of 333
+   seconds refactoring the matrix, and KLU brought the run to 145 seconds
+   with the same timepoints. The transient column benches use KLU; the
+   noise bench does not, because KLU breaks ``.noise``.
+
 Amplifier noise share from device totals
    The per-device integrated noise that ngspice writes after ``.noise``
    (``onoise_total_<device>``) does not add up to ``onoise_total`` for the
    kit's compact models, so it cannot split the read noise. The noise bench
    runs a second ``.noise`` to the amplifier output instead, and the script
    takes that through the nominal CDS gain over two samples.
+
+Detector resistance read as milliohms
+   The first detector sweep gave signal errors of 10^10 %FS at Rd = 300M
+   and 100M, because SPICE reads M as milli. The sweep values are written
+   with Meg.
 
 Pixel and gate line
 -------------------
@@ -107,6 +124,15 @@ Gate line still moving when the preset opens
    detector nodes keep their 300 us after the preset. The frame bench
    prints the line's error at the preset's release (under 0.4 mV at every
    corner).
+
+Settling bench with a dark full-scale pixel
+   After the gate line got its real load, the settling bench's lit pixel
+   stayed near VRST at most crossings, because the short sequencer build
+   (20 us reset phase) opened MRST long before the line came down from its
+   off level, and the bench still reported a settling time, for a small
+   step. The short build now has a 150 us reset phase with a 50 us preset,
+   and the settling script refuses a run whose lit pixel is under 1.8 V
+   before readout.
 
 Layout
 ------
