@@ -80,7 +80,7 @@ crossings: rtl layout netlists
 # A detector that misses the function limit is a result here, so make goes on.
 detector: rtl layout netlists
 	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)2G$(COMMA)1G$(COMMA)300Meg,detector_rd)
-	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)3p$(COMMA)10p,detector_cd)
+	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)2p$(COMMA)3p$(COMMA)10p,detector_cd)
 
 droop: layout netlists
 	$(call RECORD,benches/crossings.toml droop --corner tt$(COMMA)slow_hot$(COMMA)fast_hot$(COMMA)x_fast_hot_3v0,droop)
