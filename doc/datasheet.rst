@@ -206,14 +206,24 @@ of at most 2 pF, each with the other at the bench value. A larger Cd
 slows the detector node's settling after the preset (about C n UT/I, so
 0.2 nA on 3 pF needs more than the 300 us the reset phase leaves).
 
+During readout the gate line sits at VDETREF, and each detector node floats
+up until its own forward current carries the photocurrent. The bench
+detector stops about 0.25 V above VDETREF at full scale, where MDI passes
+under 2 pA at the worst corner (see the next section). A detector whose
+forward voltage at the highest photocurrent is much above that lets MDI
+pass signal into its pixel after integration.
+
 Performance
 -----------
 
-Every figure is from the schematic, with estimated wire loads and junction
-areas, as printed by ``signoff run signoff/comread.toml`` on 2026-12-20 at
-the four corners (tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss
-3.0 V 85 C; fast_hot ff 3.6 V 85 C). No block is drawn yet, so no figure is
-from an extracted layout.
+The figures below were printed by ``signoff run`` on
+``signoff/comread.toml``, ``signoff/pixel.toml`` and ``signoff/colamp.toml``
+(the run that ``make test`` makes) on 2026-12-20, at the four corners (tt
+3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff
+3.6 V 85 C, with capacitors and resistors at their matching corners). The
+pixel and the column amplifier are their extracted layouts in every bench.
+The bias block, the CDS, the buffer and the level shifters are schematics
+with estimated wire loads and junction areas.
 
 .. list-table::
    :header-rows: 1
@@ -224,56 +234,73 @@ from an extracted layout.
      - Worst, corner
    * - Signal error against I Tint/Cint, whole column
      - 2 %FS at tt, 3 %FS at every corner
-     - 1.40 %FS
-     - 1.92 %FS, fast_hot
+     - 1.24 %FS
+     - 1.85 %FS, fast_hot
    * - Power per column (VDD, bias inputs and references)
      - 250 uW at tt
-     - 181 uW
+     - 182 uW
      -
-   * - Test-mode readback error, untrimmed
+   * - Test-mode readback error, untrimmed, whole column
      - 3 %
-     - 1.16 %
-     - 1.16 %, tt
+     - 1.71 %
+     - 1.76 %, fast_hot
+   * - Test-mode readback error of the pixel alone (integration node)
+     - 3 %
+     - 1.80 %
+     - 1.88 %, fast_hot
    * - Read noise at the output, 85 C (estimate from .noise plus CDS kTC)
      - 400 uV rms
-     - 278 uV
-     - 294 uV, fast_hot
+     - 276 uV
+     - 292 uV, fast_hot
+   * - Column amplifier's share of the read noise, 85 C
+     -
+     - 259 uV
+     - 271 uV, fast_hot
    * - Pixel reset kTC at the output, 85 C (reported apart)
      -
      - 49.7 uV
      - 52.4 uV, fast_hot
    * - Detector bias spread, sigma of 30 mismatch samples
      - 5 mV
-     - 1.41 mV
-     - 1.44 mV, fast_hot
-   * - Column amplifier phase margin, reset and transfer, 2 pF bus
+     - 1.23 mV
+     - 1.25 mV, fast_hot
+   * - Column amplifier phase margin, reset, 2 pF bus
      - 60 degrees
-     - 68.9 and 81.3
-     - 68.2, slow_cold (reset)
+     - 67.5
+     - 66.8, fast_hot
+   * - Column amplifier phase margin, transfer, 2 pF bus
+     - 60 degrees
+     - 80.5
+     - 79.6, fast_hot
    * - Buffer phase margin at unity gain, 5 pF, 1.00 to 2.09 V
      - 60 degrees
      - 79.1
      - 69.5, fast_hot
    * - Settling to 0.1 % of full scale after row select
      - 2 us
-     - 0.56 us
-     - 0.62 us, slow_hot
+     - 0.57 us
+     - 0.61 us, slow_hot
 
-The crossing of the fast process at 85 C with the lowest supply (3.0 V) was
-run once for the frame: the signal error is 1.99 %FS and the amplifier
-output spans 0.35 to 2.66 V.
+The pixel's own readback and the amplifier's reset-loop margin are also
+judged on each block alone (``signoff/pixel.toml`` and
+``signoff/colamp.toml``), with the same result to 0.1 degree for the margin.
+At full scale the amplifier output comes within 0.34 V of ground and MDI
+keeps 0.26 V from source to drain at fast_hot, and the zero-charge pixel's
+integration node moves by at most 0.70 mV over Tint. The crossings of
+process, supply, temperature and passives are in ``doc/corners.rst``, and
+every row holds there too.
 
 .. figure:: plots/frame_readout.png
 
-   Readout of four pixels at tt (schematic): P0 with no detector is the
-   zero-charge reference, P1 to P3 carry 0.2, 0.425 and 0.65 nA. The
-   amplifier output steps by 2 VCON - Vint on each row select and OUT
-   follows at half that step.
+   Readout of four pixels at tt (extracted pixel and amplifier): P0 with no
+   detector is the zero-charge reference, P1 to P3 carry 0.2, 0.425 and
+   0.65 nA. The amplifier output steps by 2 VCON - Vint on each row select
+   and OUT follows at half that step.
 
 .. figure:: plots/colamp_loop.png
 
    Loop gain of the column amplifier with the 2 pF bus and the CDS load,
-   in reset and in transfer (schematic, tt).
+   in reset and in transfer (extracted amplifier, tt).
 
 .. figure:: plots/buffer_loop.png
 
@@ -281,7 +308,9 @@ output spans 0.35 to 2.66 V.
    levels (schematic, tt).
 
 The plots are generated by ``make plots`` (``scripts/plots.tcl``) from the
-typical-corner runs of ``frame``, ``colamp_pm`` and ``buffer_pm``.
+typical-corner runs of ``frame``, ``colamp_pm`` and ``buffer_pm``, and the
+layout pictures by KLayout in batch (``scripts/layout_png.py``, a KLayout
+macro, because KLayout runs Python or Ruby) from the built GDS.
 
 Readout of a whole column
 -------------------------

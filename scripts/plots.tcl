@@ -39,19 +39,20 @@ proc gnuplot {script} {
 
 # frame readout at tt
 puts "plotting the frame readout"
-set frame [file join $runs comread.sim.frame spec frame tt frame_out.dat]
+set frame [file join $runs comread.sim.frame spec frame tt]
+set int_end [figures::need [figures::read_log [file join $frame run.log]] t_int_end]
 set readout {}
-foreach row [figures::read_columns $frame 4] {
+foreach row [figures::read_columns [file join $frame frame_out.dat] 4] {
     lassign $row time out time2 amp
-    if {$time >= 1.9100e-3 && $time <= 1.9305e-3} {
-        lappend readout [list [expr {($time - 1.9100e-3) * 1e6}] $out $amp]
+    if {$time >= $int_end && $time <= $int_end + 20.5e-6} {
+        lappend readout [list [expr {($time - $int_end) * 1e6}] $out $amp]
     }
 }
 write_table [file join $scratch readout.dat] $readout
 gnuplot [string map [list @DATA@ [file join $scratch readout.dat] @OUT@ [file join $plots frame_readout.png]] {
 set terminal pngcairo size 720,400 font ",10"
 set output "@OUT@"
-set title "Readout of P0 (dark reference) and P1 to P3 (0.2, 0.425, 0.65 nA), schematic, tt"
+set title "Readout of P0 (dark reference) and P1 to P3 (0.2, 0.425, 0.65 nA), extracted pixel and amplifier, tt"
 set xlabel "time after INT falls (us)"
 set ylabel "V"
 set key bottom left
@@ -62,7 +63,7 @@ plot "@DATA@" using 1:3 with lines title "column amplifier output", \
 
 # loop gains at tt
 foreach {bench files title png} {
-    colamp_pm {loop_reset loop_transfer} "Column amplifier loop gain, 2 pF bus, schematic, tt" colamp_loop.png
+    colamp_pm {loop_reset loop_transfer} "Column amplifier loop gain, 2 pF bus, extracted, tt" colamp_loop.png
     buffer_pm {loop_1v00 loop_1v50 loop_2v09} "Output buffer loop gain at unity gain, 5 pF, schematic, tt" buffer_loop.png
 } {
     puts "plotting $bench"

@@ -98,18 +98,18 @@ expect_failure "garbled waveform" settle.tcl $scratch/settle_garbled "not a numb
 file mkdir $scratch/settle_missing
 file copy $scratch/settle_a/run.log $scratch/settle_missing/run.log
 expect_failure "missing waveform" settle.tcl $scratch/settle_missing "cannot read"
-file mkdir $scratch/settle_lost_row
-file copy $scratch/settle_a/settle.dat $scratch/settle_lost_row/settle.dat
-set channel [open $scratch/settle_lost_row/run.log w]
-puts $channel "t_sel0_us = 10"
-puts $channel "intg_fs_v = 2.15"
-close $channel
+# a settling case with the known waveform and its own log
+proc settle_log_case {folder text} {
+    global scratch
+    file mkdir $folder
+    file copy $scratch/settle_a/settle.dat $folder/settle.dat
+    set channel [open $folder/run.log w]
+    puts $channel $text
+    close $channel
+}
+settle_log_case $scratch/settle_lost_row "t_sel0_us = 10\nintg_fs_v = 2.15"
 expect_failure "lost row" settle.tcl $scratch/settle_lost_row "missing figure for t_sel1"
-file mkdir $scratch/settle_dim
-file copy $scratch/settle_a/settle.dat $scratch/settle_dim/settle.dat
-set channel [open $scratch/settle_dim/run.log w]
-puts $channel "t_sel0_us = 10\nt_sel1_us = 20\nintg_fs_v = 0.21"
-close $channel
+settle_log_case $scratch/settle_dim "t_sel0_us = 10\nt_sel1_us = 20\nintg_fs_v = 0.21"
 expect_failure "lit pixel that never integrated" settle.tcl $scratch/settle_dim "reached only 0.21 V"
 
 puts "loop_gain.tcl"
