@@ -13,6 +13,9 @@ proc merge_fingers {text} {
         if {[regexp -nocase {^\s*\.subckt\s} $line]} {
             set subcircuit 1
         }
+        if {[string match "+*" [string trimleft $line]]} {
+            error "continuation line, which this merge does not join: $line"
+        }
         set fields [regexp -all -inline {\S+} $line]
         if {![regexp -nocase {^X\S*\s+(\S+\s+){4}sg13_\S+} $line]} {
             lappend lines [list text $line]

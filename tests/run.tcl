@@ -151,6 +151,8 @@ check "capacitors pass through" [regexp -line {^Cw0 A B 1.5e-15$} $text] $output
 check "four fingers counted in two instances" [string match "*4 MOS fingers into 2 instances*" $output] $output
 expect_failure "parameter with no value" merge_fingers.tcl \
     [list $cases/merge_fingers/garbled.spice $scratch/garbled.spice] "unparsed parameter"
+expect_failure "continued instance line" merge_fingers.tcl \
+    [list $cases/merge_fingers/continued.spice $scratch/continued.spice] "continuation line"
 expect_failure "no subcircuit" merge_fingers.tcl \
     [list $cases/merge_fingers/no_subcircuit.spice $scratch/bare.spice] "no .subckt"
 expect_failure "missing netlist" merge_fingers.tcl [list $scratch/nothing.spice $scratch/none.spice] "couldn't open"
