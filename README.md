@@ -72,9 +72,9 @@ on the pending list.
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run`); it takes about CITIME minutes on
-eight cores. `make plots` redraws the datasheet plots and needs gnuplot and
-KLayout. `make crossings`, `make detector`, `make droop` and `make gateline`
+`make test` is what CI runs (`.ci/run`); it took 14 minutes on a clean
+clone with eight cores. `make plots` redraws the datasheet plots and needs
+gnuplot and KLayout. `make crossings`, `make detector`, `make droop` and `make gateline`
 rerun the records kept in `doc/`, outside CI.
 
 ## Layout of the project
