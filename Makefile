@@ -85,7 +85,7 @@ detector: rtl layout netlists
 droop: layout netlists
 	$(call RECORD,benches/crossings.toml droop --corner tt$(COMMA)slow_hot$(COMMA)fast_hot$(COMMA)x_fast_hot_3v0,droop)
 
-gateline:
+gateline: layout netlists
 	$(call RECORD,benches/crossings.toml gateline --corner tt$(COMMA)slow_cold$(COMMA)slow_hot$(COMMA)fast_hot,gateline)
 
 # datasheet plots from typical-corner runs

@@ -16,7 +16,7 @@ XMTP VG ON_B IBDI VDD sg13_hv_pmos w=4u l=0.4u ng=1
 * line off level
 * VDETREF rather than VDD holds every MDI off, because a detector node can
 * only float up to its diode's forward voltage above DETCOM. At VDD the
-* 3.4 V across MDI's gate and drain drew tens of pA of gate-induced drain
+* 3.4 V across MDI's gate and drain drew 16 pA of gate-induced drain
 * leakage into dark integration nodes during readout.
 XMOFF VG ON VDETREF VDD sg13_hv_pmos w=4u l=0.4u ng=1
 + as=1.36p ad=1.36p ps=8.68u pd=8.68u
