@@ -26,8 +26,10 @@ module comread_seq #(
     localparam int SELECT_ON    = 14;
     localparam int SAMPLE_OFF   = 39;
     localparam int SELECT_OFF   = 40;
+    localparam int COL_RST_ON   = 41;
 
-    localparam int PHASE_BITS = $clog2(RESET_CYCLES + 1);
+    localparam int PHASE_CYCLES = (PRESET_CYCLES > RESET_CYCLES) ? PRESET_CYCLES : RESET_CYCLES;
+    localparam int PHASE_BITS   = $clog2(PHASE_CYCLES + 1);
     localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
     localparam int ROW_BITS   = (ROWS > 1) ? $clog2(ROWS) : 1;
 
@@ -35,6 +37,14 @@ module comread_seq #(
     localparam logic [PHASE_BITS-1:0] PRESET_LAST = PHASE_BITS'(PRESET_CYCLES - 1);
     localparam logic [CLOCK_BITS-1:0] CLOCK_LAST  = CLOCK_BITS'(ROW_CYCLES - 1);
     localparam logic [ROW_BITS-1:0]   ROW_LAST    = ROW_BITS'(ROWS - 1);
+
+    // refuse timing that the phase machine cannot produce
+    if (RESET_CYCLES < 1 || PRESET_CYCLES < 1)
+        $error("RESET_CYCLES and PRESET_CYCLES must be at least 1");
+    if (PRESET_CYCLES > RESET_CYCLES)
+        $error("PRESET_CYCLES must not exceed RESET_CYCLES");
+    if (ROW_CYCLES <= COL_RST_ON)
+        $error("ROW_CYCLES must exceed %0d", COL_RST_ON);
 
     typedef enum logic [1:0] {
         IDLE,
@@ -58,11 +68,13 @@ module comread_seq #(
     logic [ROWS-1:0]       row_onehot;
 
     // synchronise INT and find its edges
+    // The stages reset high, so that releasing rst_n while INT is high is
+    // not taken for a rise. A frame needs INT seen low, then high.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            int_meta <= 1'b0;
-            int_sync <= 1'b0;
-            int_last <= 1'b0;
+            int_meta <= 1'b1;
+            int_sync <= 1'b1;
+            int_last <= 1'b1;
         end else begin
             int_meta <= int_in;
             int_sync <= int_meta;
@@ -118,8 +130,9 @@ module comread_seq #(
                         if (phase_count == PRESET_LAST)
                             det_preset <= 1'b0;
                         if (phase_count == RESET_LAST) begin
-                            state   <= INTEGRATE;
-                            pix_rst <= 1'b0;
+                            state      <= INTEGRATE;
+                            pix_rst    <= 1'b0;
+                            det_preset <= 1'b0;
                         end
                     end
                 end
@@ -140,7 +153,7 @@ module comread_seq #(
                     end
 
                     // drive the row's switch events
-                    case (int'(next_clock))
+                    case (next_clock)
                         0: begin
                             col_rst <= 1'b1;
                             clamp   <= 1'b1;
@@ -150,10 +163,8 @@ module comread_seq #(
                         CLAMP_OFF:   clamp   <= 1'b0;
                         SELECT_ON:   row_sel <= row_onehot;
                         SAMPLE_OFF:  sample  <= 1'b0;
-                        SELECT_OFF: begin
-                            row_sel <= '0;
-                            col_rst <= 1'b1;
-                        end
+                        SELECT_OFF:  row_sel <= '0;
+                        COL_RST_ON:  col_rst <= 1'b1;
                         default: ;
                     endcase
                 end

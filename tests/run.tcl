@@ -157,5 +157,11 @@ expect_failure "no subcircuit" merge_fingers.tcl \
     [list $cases/merge_fingers/no_subcircuit.spice $scratch/bare.spice] "no .subckt"
 expect_failure "missing netlist" merge_fingers.tcl [list $scratch/nothing.spice $scratch/none.spice] "couldn't open"
 
+# tests of the model, sequencer and flow scripts, one file each
+foreach suite [lsort [glob -nocomplain -directory [file join $root tests] *.test.tcl]] {
+    puts [file rootname [file rootname [file tail $suite]]]
+    source $suite
+}
+
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

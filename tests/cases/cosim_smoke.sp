@@ -13,14 +13,14 @@
 vsupply vdd 0 {vdd}
 vlogic vddd 0 {vddd}
 
-* release reset after three clocks
+* hold reset for 2 us
 * Outputs stay low until the first rising clock edge under reset, because
 * d_cosim starts every output at zero.
-vreset reset_source 0 pwl(0 0 300n 0 305n {vddd})
+vreset reset_source 0 pwl(0 0 2u 0 2.005u {vddd})
 rreset reset_source rst_n 1k
 
 * INT: a normal frame with a rise during readout, then a frame with Tint = 0
-vint int_source 0 pwl(0 0 1u 0 1.005u {vddd} 190u {vddd} 190.005u 0
+vint int_source 0 pwl(0 0 3u 0 3.005u {vddd} 190u {vddd} 190.005u 0
 + 195u 0 195.005u {vddd} 197u {vddd} 197.005u 0
 + 215u 0 215.005u {vddd} 275u {vddd} 275.005u 0)
 rint int_source int 1k
@@ -138,7 +138,7 @@ let zero_tint_readout = (reset_rise_2 - gate_fall_2) / clock
 
 * compare with the expected counts
 set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock readout_clocks overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
-set expected = ( 500 1500 10 13 14 39 40 40 50 164 190 200 1 500 0 14 200 )
+set expected = ( 500 1500 10 13 14 39 40 41 50 164 190 200 1 500 0 14 200 )
 let failures = 0
 echo "clock counts:"
 foreach count $counts
