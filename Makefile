@@ -10,7 +10,7 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test crossings droop gateline detector pending plots clean
+.PHONY: all rtl layout netlists sim smoke test model sequencer crossings droop gateline detector pending plots clean
 
 all: rtl layout netlists
 
@@ -58,6 +58,17 @@ smoke: rtl
 	ngspice -b tests/cases/lvlshift_corners.sp > $(BUILD)/rtl/lvlshift_corners.log 2>&1
 	@grep -x "failures = 0" $(BUILD)/rtl/lvlshift_corners.log || { tail -40 $(BUILD)/rtl/lvlshift_corners.log; exit 1; }
 
+# column model against the transistors at the typical corner
+model: rtl layout netlists
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
+
+# sequencer testbench and reset test in Icarus
+sequencer:
+	mkdir -p $(BUILD)/sequencer
+	tclsh scripts/sequencer.tcl $(BUILD)/sequencer > $(BUILD)/sequencer.log 2>&1 || { cat $(BUILD)/sequencer.log; exit 1; }
+	@grep -e '^[^ ]' -e 'FAIL' $(BUILD)/sequencer.log
+	@grep -qx "failures = 0" $(BUILD)/sequencer.log && grep -qx "unknown_outputs = 0" $(BUILD)/sequencer.log
+
 # everything that CI runs
 test: rtl layout netlists smoke
 	tclsh tests/run.tcl
@@ -93,6 +104,7 @@ plots: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	$(SIGNOFF) sim $(CONFIG) colamp_pm --corner tt
 	$(SIGNOFF) sim $(CONFIG) buffer_pm --corner tt
+	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	tclsh scripts/plots.tcl
 	klayout -b -r scripts/layout_png.py -rd source=$(BUILD)/layout/pixel.gds \
 	  -rd target=doc/plots/pixel_layout.png -rd pixels=500

@@ -134,7 +134,9 @@ holds every injection transistor off.
    * - 39
      - sample opens, 2.5 us after select
    * - 40
-     - row select off, amplifier reset closes
+     - row select off
+   * - 41
+     - amplifier reset closes
    * - 41 to 49
      - output valid
 
@@ -142,6 +144,15 @@ The sequencer reacts to an INT edge about three clocks late, because INT
 passes a two-stage synchroniser. A falling INT inside the reset phase gives a
 frame with Tint = 0. A rising INT during readout is ignored, keeps the gate
 line off and pulses ``overrun`` for one clock.
+
+RST_N is asynchronous. While it is low every output holds its reset value
+(pixels in reset, gate line off, amplifier reset, clamp and sample closed, no
+row selected). Hold it low for at least 2 us at power-up. The synchroniser
+resets as if INT were high, so a frame starts only on an INT rise seen after
+RST_N is released: releasing RST_N while INT is high starts nothing, and the
+next frame needs INT low, then high. PRESET_CYCLES must not exceed
+RESET_CYCLES, and ROW_CYCLES must be at least 42; elaboration stops with an
+error otherwise.
 
 Test mode
 ---------

@@ -29,7 +29,7 @@ module comread_seq #(
     localparam int COL_RST_ON   = 41;
 
     localparam int PHASE_CYCLES = (PRESET_CYCLES > RESET_CYCLES) ? PRESET_CYCLES : RESET_CYCLES;
-    localparam int PHASE_BITS   = $clog2(PHASE_CYCLES + 1);
+    localparam int PHASE_BITS   = (PHASE_CYCLES > 0) ? $clog2(PHASE_CYCLES + 1) : 1;
     localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
     localparam int ROW_BITS   = (ROWS > 1) ? $clog2(ROWS) : 1;
 
@@ -44,7 +44,7 @@ module comread_seq #(
     if (PRESET_CYCLES > RESET_CYCLES)
         $error("PRESET_CYCLES must not exceed RESET_CYCLES");
     if (ROW_CYCLES <= COL_RST_ON)
-        $error("ROW_CYCLES must exceed %0d", COL_RST_ON);
+        $error("ROW_CYCLES must exceed 41");
 
     typedef enum logic [1:0] {
         IDLE,

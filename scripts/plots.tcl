@@ -87,4 +87,41 @@ set ytics nomirror
 set grid
 plot [join $lines {, }]"
 }
+# transfer curve at tt: the model over the span, the transistor frame's pixels
+puts "plotting the transfer curve"
+set model_run [file join $runs comread.sim.model spec model tt]
+set frame_values [figures::read_log [file join $model_run frame run.log]]
+set tint [expr {[figures::need $frame_values tint_us] * 1e-6}]
+set cint [expr {[figures::need $frame_values cint_pf] * 1e-12}]
+set span_values [figures::read_log [file join $model_run model_span run.log]]
+set channel [open [file join $model_run model_span currents.txt] r]
+set currents [regexp -all -inline {\S+} [read $channel]]
+close $channel
+set rows {}
+foreach current $currents point [lsort -integer [lmap name [dict keys $span_values] {
+    if {![regexp {^vout(\d+)_v$} $name -> number]} continue
+    set number
+}]] {
+    lappend rows [list [expr {$current * $tint / $cint}] [figures::need $span_values vout${point}_v]]
+}
+write_table [file join $scratch transfer_model.dat] $rows
+set rows [list [list 0.0 [figures::need $frame_values vout0_v]]]
+foreach pixel {1 2 3} {
+    set current [expr {[figures::need $frame_values current${pixel}_na] * 1e-9}]
+    lappend rows [list [expr {$current * $tint / $cint}] [figures::need $frame_values vout${pixel}_v]]
+}
+write_table [file join $scratch transfer_transistors.dat] $rows
+gnuplot [string map [list @MODEL@ [file join $scratch transfer_model.dat] \
+    @TRANSISTORS@ [file join $scratch transfer_transistors.dat] @OUT@ [file join $plots transfer.png]] {
+set terminal pngcairo size 720,400 font ",10"
+set output "@OUT@"
+set title "Transfer at tt: real-number model and transistor frame (extracted pixel and amplifier)"
+set xlabel "integrated signal I*Tint/Cint (V)"
+set ylabel "OUT (V)"
+set key top right
+set grid
+plot "@MODEL@" using 1:2 with lines lw 2 title "model", \
+     "@TRANSISTORS@" using 1:2 with points pt 7 ps 1.2 title "transistors"
+}]
+
 puts "plots written to $plots"

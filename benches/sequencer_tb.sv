@@ -1,0 +1,526 @@
+// comread sequencer testbench
+`timescale 1ns/1ps
+
+module sequencer_tb
+    import comread_parameters::*;
+#(
+    parameter int RESET_CYCLES  = 5000,
+    parameter int PRESET_CYCLES = 2000,
+    parameter int ROWS          = 4,
+    parameter int ROW_CYCLES    = 50,
+    parameter bit ONE_FRAME     = 0
+);
+
+    localparam int  PERIOD      = 100;      // ns
+    localparam int  DRIVE_DELAY = 30;       // ns after a rising edge
+    localparam int  FULL_TINT   = 15000;    // clocks, 1.5 ms
+    localparam real TOLERANCE   = 1e-6;     // V
+
+    // clock of each event within a row
+    localparam int COL_RST_OFF = 10;
+    localparam int CLAMP_OFF   = 13;
+    localparam int SELECT_ON   = 14;
+    localparam int SAMPLE_OFF  = 39;
+    localparam int SELECT_OFF  = 40;
+    localparam int COL_RST_ON  = 41;
+
+    localparam int READOUT_CYCLES = ROWS * ROW_CYCLES;
+
+    logic            clk = 1'b0;
+    logic            rst_n;
+    logic            int_in;
+    real             current [ROWS];
+    real             v_out;
+    logic            pix_rst;
+    logic            gate_on;
+    logic            det_preset;
+    logic            col_rst;
+    logic            clamp;
+    logic            sample;
+    logic [ROWS-1:0] row_sel;
+    logic            overrun;
+
+    comread_column #(
+        .RESET_CYCLES (RESET_CYCLES),
+        .PRESET_CYCLES(PRESET_CYCLES),
+        .ROWS         (ROWS),
+        .ROW_CYCLES   (ROW_CYCLES)
+    ) column (
+        .clk       (clk),
+        .rst_n     (rst_n),
+        .int_in    (int_in),
+        .current   (current),
+        .v_out     (v_out),
+        .pix_rst   (pix_rst),
+        .gate_on   (gate_on),
+        .det_preset(det_preset),
+        .col_rst   (col_rst),
+        .clamp     (clamp),
+        .sample    (sample),
+        .row_sel   (row_sel),
+        .overrun   (overrun)
+    );
+
+    always #(PERIOD / 2) clk = ~clk;
+
+    int failures = 0;
+
+    task automatic fail(string message);
+        failures++;
+        $display("FAIL %s", message);
+    endtask
+
+    task automatic expect_count(string what, int seen, int expected);
+        if (seen != expected)
+            fail($sformatf("%s: expected %0d, seen %0d", what, expected, seen));
+    endtask
+
+    function automatic int smaller(int a, int b);
+        return (a < b) ? a : b;
+    endfunction
+
+    // Expected output voltage
+
+    // injection efficiency, quadratic in ln(I) through the three points
+    function automatic real efficiency(real i);
+        real x [3];
+        real eta [3];
+        real term;
+        real sum;
+        x[0]   = $ln(CURRENT_LOW);
+        x[1]   = $ln(CURRENT_MID);
+        x[2]   = $ln(CURRENT_HIGH);
+        eta[0] = ETA_LOW;
+        eta[1] = ETA_MID;
+        eta[2] = ETA_HIGH;
+        sum    = 0.0;
+        for (int point = 0; point < 3; point++) begin
+            term = eta[point];
+            for (int other = 0; other < 3; other++)
+                if (other != point)
+                    term *= ($ln(i) - x[other]) / (x[point] - x[other]);
+            sum += term;
+        end
+        return sum;
+    endfunction
+
+    // gate line turn-off step, linear between the points and flat beyond
+    function automatic real turn_off_step(real i);
+        real at [4];
+        real step [4];
+        at[0]   = 0.0;
+        at[1]   = CURRENT_LOW;
+        at[2]   = CURRENT_MID;
+        at[3]   = CURRENT_HIGH;
+        step[0] = STEP_DARK;
+        step[1] = STEP_LOW;
+        step[2] = STEP_MID;
+        step[3] = STEP_HIGH;
+        if (i <= at[0])
+            return step[0];
+        for (int point = 1; point < 4; point++)
+            if (i <= at[point])
+                return step[point - 1] + (step[point] - step[point - 1]) * (i - at[point - 1]) / (at[point] - at[point - 1]);
+        return step[3];
+    endfunction
+
+    // pixel, amplifier, CDS and buffer in turn
+    // The CDS reference is the amplifier output after col_rst opens, which
+    // is V_AMP_RESET, because no row is selected while clamp is on.
+    function automatic real expected_output(real i, real tint);
+        real v_pixel;
+        real v_amplifier;
+        real v_hold;
+        v_pixel = V_RESET + turn_off_step(i);
+        if (i > 0.0)
+            v_pixel += efficiency(i) * i * tint / C_INT;
+        v_amplifier = V_AMP_RESET - (C_INT / C_A) * (v_pixel - V_CON) / (1.0 + 1.0 / LOOP_GAIN) + V_SELECT;
+        v_hold      = V_CLAMP + CDS_GAIN * (v_amplifier - V_AMP_RESET) + CDS_OFFSET;
+        return BUFFER_GAIN * v_hold + BUFFER_OFFSET;
+    endfunction
+
+    // Monitor
+    // Outputs change on the rising edge and are sampled on the falling
+    // edge, so an edge seen at a falling edge belongs to the clock counted
+    // just before it.
+
+    int cycle = 0;
+
+    always @(posedge clk)
+        cycle <= cycle + 1;
+
+    // frame records
+    int frame_starts = 0;
+    int readouts     = 0;
+    int overruns     = 0;
+    int last_window;
+    int last_reset;
+    int last_preset;
+    int last_tint;
+    int rows_read;
+
+    // monitor state
+    bit       in_frame     = 1'b0;
+    bit       reading      = 1'b0;
+    bit       reset_pulsed = 1'b0;
+    bit [4:0] off_pattern  = '0;
+    int       frame_start;
+    int       preset_fall;
+    int       reset_fall;
+    int       readout_start;
+    int       overrun_rise;
+    logic     was_pix_rst;
+    logic     was_gate_on;
+    logic     was_det_preset;
+    logic     was_overrun;
+
+    always @(negedge rst_n)
+        reset_pulsed = 1'b1;
+
+    // selected rows as text, short enough for 512 rows
+    function automatic string rows_text(logic [ROWS-1:0] value);
+        string text;
+        if ($isunknown(value))
+            return "unknown";
+        if (value == '0)
+            return "none";
+        text = "";
+        for (int row = 0; row < ROWS; row++)
+            if (value[row])
+                text = {text, (text == "") ? "" : " ", $sformatf("%0d", row)};
+        return {"row ", text};
+    endfunction
+
+    // report a mismatch once, when it starts
+    task automatic report_level(int index, string message);
+        if (!off_pattern[index])
+            fail(message);
+        off_pattern[index] = 1'b1;
+    endtask
+
+    task automatic watch_frame();
+        if (gate_on && !was_gate_on) begin
+            frame_starts++;
+            if (in_frame || reading)
+                fail($sformatf("clock %0d: gate_on rose inside a frame", cycle));
+            if (pix_rst !== 1'b1)
+                fail($sformatf("clock %0d: frame started with pix_rst %b, expected 1", cycle, pix_rst));
+            if (!(det_preset && !was_det_preset))
+                fail($sformatf("clock %0d: det_preset did not rise with gate_on", cycle));
+            in_frame    = 1'b1;
+            frame_start = cycle;
+            preset_fall = -1;
+            reset_fall  = -1;
+        end else if (det_preset && !was_det_preset) begin
+            fail($sformatf("clock %0d: det_preset rose without a frame start", cycle));
+        end
+
+        if (!det_preset && was_det_preset) begin
+            if (!in_frame)
+                fail($sformatf("clock %0d: det_preset fell outside a frame", cycle));
+            preset_fall = cycle;
+        end
+
+        if (!pix_rst && was_pix_rst) begin
+            if (!in_frame)
+                fail($sformatf("clock %0d: pix_rst fell outside a frame", cycle));
+            reset_fall = cycle;
+        end
+
+        if (!gate_on && was_gate_on) begin
+            if (!in_frame) begin
+                fail($sformatf("clock %0d: gate_on fell outside a frame", cycle));
+            end else begin
+                if (pix_rst !== 1'b0)
+                    fail($sformatf("clock %0d: pix_rst %b at the end of integration, expected 0", cycle, pix_rst));
+                if (det_preset !== 1'b0)
+                    fail($sformatf("clock %0d: det_preset %b at the end of integration, expected 0", cycle, det_preset));
+                last_window   = cycle - frame_start;
+                last_preset   = preset_fall - frame_start;
+                last_reset    = reset_fall - frame_start;
+                last_tint     = cycle - reset_fall;
+                in_frame      = 1'b0;
+                reading       = 1'b1;
+                readout_start = cycle;
+                rows_read     = 0;
+            end
+        end
+
+        if (pix_rst && !was_pix_rst) begin
+            if (!reading || cycle - readout_start != READOUT_CYCLES)
+                fail($sformatf("clock %0d: pix_rst rose, expected at the end of a readout", cycle));
+            reading = 1'b0;
+            readouts++;
+        end
+    endtask
+
+    // levels of col_rst, clamp, sample and row_sel at each clock
+    task automatic watch_rows();
+        int              position;
+        int              row;
+        int              clock;
+        bit              in_rows;
+        string           where;
+        logic            want_col_rst;
+        logic            want_clamp;
+        logic            want_sample;
+        logic [ROWS-1:0] want_row_sel;
+        real             expected;
+
+        position = cycle - readout_start;
+        row      = position / ROW_CYCLES;
+        clock    = position % ROW_CYCLES;
+        in_rows  = reading && position < READOUT_CYCLES;
+
+        if (in_rows) begin
+            want_col_rst = !(clock >= COL_RST_OFF && clock < COL_RST_ON);
+            want_clamp   = clock < CLAMP_OFF;
+            want_sample  = clock < SAMPLE_OFF;
+            want_row_sel = (clock >= SELECT_ON && clock < SELECT_OFF) ? ROWS'(1) << row : '0;
+        end else begin
+            want_col_rst = 1'b1;
+            want_clamp   = 1'b1;
+            want_sample  = 1'b1;
+            want_row_sel = '0;
+        end
+
+        // build the messages only on a mismatch, to keep long runs fast
+        if (col_rst !== want_col_rst || clamp !== want_clamp || sample !== want_sample
+                || row_sel !== want_row_sel || !$onehot0(row_sel)) begin
+            if (in_rows)
+                where = $sformatf("row %0d clock %0d", row, clock);
+            else
+                where = $sformatf("clock %0d outside a readout", cycle);
+            if (col_rst !== want_col_rst)
+                report_level(0, $sformatf("%s: col_rst %b, expected %b", where, col_rst, want_col_rst));
+            if (clamp !== want_clamp)
+                report_level(1, $sformatf("%s: clamp %b, expected %b", where, clamp, want_clamp));
+            if (sample !== want_sample)
+                report_level(2, $sformatf("%s: sample %b, expected %b", where, sample, want_sample));
+            if (row_sel !== want_row_sel)
+                report_level(3, $sformatf("%s: row_sel %s, expected %s", where, rows_text(row_sel), rows_text(want_row_sel)));
+            if (!$onehot0(row_sel))
+                report_level(4, $sformatf("%s: %s selected at once", where, rows_text(row_sel)));
+        end
+        if (col_rst === want_col_rst) off_pattern[0] = 1'b0;
+        if (clamp === want_clamp)     off_pattern[1] = 1'b0;
+        if (sample === want_sample)   off_pattern[2] = 1'b0;
+        if (row_sel === want_row_sel) off_pattern[3] = 1'b0;
+        if ($onehot0(row_sel))        off_pattern[4] = 1'b0;
+
+        // check the held output at the last clock of the row
+        if (in_rows && clock == ROW_CYCLES - 1) begin
+            expected = expected_output(current[row], last_tint * PERIOD * 1e-9);
+            if (!(v_out >= expected - TOLERANCE && v_out <= expected + TOLERANCE))
+                fail($sformatf("row %0d: v_out %.6f V, expected %.6f V for %.3g A over %0d clocks",
+                               row, v_out, expected, current[row], last_tint));
+            rows_read++;
+        end
+    endtask
+
+    task automatic watch_overrun();
+        if (overrun && !was_overrun) begin
+            overruns++;
+            overrun_rise = cycle;
+            if (!reading)
+                fail($sformatf("clock %0d: overrun rose outside a readout", cycle));
+        end
+        if (overrun && was_overrun && cycle == overrun_rise + 1)
+            fail($sformatf("clock %0d: overrun still high, expected a pulse of 1 clock", cycle));
+    endtask
+
+    always @(negedge clk) begin
+        // drop the frame in progress on any reset
+        if (!rst_n || reset_pulsed) begin
+            reset_pulsed = 1'b0;
+            in_frame     = 1'b0;
+            reading      = 1'b0;
+            off_pattern  = '0;
+        end else begin
+            watch_frame();
+            watch_rows();
+            watch_overrun();
+        end
+        was_pix_rst    = pix_rst;
+        was_gate_on    = gate_on;
+        was_det_preset = det_preset;
+        was_overrun    = overrun;
+    end
+
+    // Stimulus
+
+    // wait for rising edges, then move off the edge
+    task automatic pause(int clocks);
+        repeat (clocks) @(posedge clk);
+        #DRIVE_DELAY;
+    endtask
+
+    task automatic expect_reset_values(string label);
+        if (pix_rst !== 1'b1)    fail($sformatf("%s: pix_rst %b, expected 1", label, pix_rst));
+        if (gate_on !== 1'b0)    fail($sformatf("%s: gate_on %b, expected 0", label, gate_on));
+        if (det_preset !== 1'b0) fail($sformatf("%s: det_preset %b, expected 0", label, det_preset));
+        if (col_rst !== 1'b1)    fail($sformatf("%s: col_rst %b, expected 1", label, col_rst));
+        if (clamp !== 1'b1)      fail($sformatf("%s: clamp %b, expected 1", label, clamp));
+        if (sample !== 1'b1)     fail($sformatf("%s: sample %b, expected 1", label, sample));
+        if (row_sel !== '0)      fail($sformatf("%s: row_sel %s, expected none", label, rows_text(row_sel)));
+        if (overrun !== 1'b0)    fail($sformatf("%s: overrun %b, expected 0", label, overrun));
+    endtask
+
+    // assert rst_n between clock edges, hold it, then release it
+    task automatic pulse_reset(string label, int clocks);
+        rst_n = 1'b0;
+        #1;
+        expect_reset_values({label, ", 1 ns after rst_n fell"});
+        pause(clocks);
+        expect_reset_values({label, ", at the end of the reset"});
+        rst_n = 1'b1;
+    endtask
+
+    task automatic expect_no_frame(string label, int clocks);
+        int starts;
+        starts = frame_starts;
+        pause(clocks);
+        expect_count({label, ": frames started"}, frame_starts - starts, 0);
+        if (gate_on !== 1'b0)
+            fail($sformatf("%s: gate_on %b, expected 0", label, gate_on));
+    endtask
+
+    // INT high for a window of clocks, leaving INT low
+    task automatic drive_window(string label, int window);
+        $display("%s: INT high for %0d clocks", label, window);
+        int_in = 1'b1;
+        pause(window);
+        int_in = 1'b0;
+    endtask
+
+    task automatic await_readout(string label, int done);
+        int clocks;
+        clocks = 0;
+        while (readouts == done && clocks < READOUT_CYCLES + 20) begin
+            @(posedge clk);
+            clocks++;
+        end
+        #DRIVE_DELAY;
+        if (readouts == done)
+            fail($sformatf("%s: readout did not end within the %0d clocks waited", label, clocks));
+    endtask
+
+    // phase lengths of the last frame against its INT window
+    task automatic check_frame(string label, int window, int starts);
+        int reset;
+        reset = smaller(window, RESET_CYCLES);
+        expect_count({label, ": frames started"}, frame_starts - starts, 1);
+        expect_count({label, ": gate_on clocks"}, last_window, window);
+        expect_count({label, ": pix_rst clocks after the frame start"}, last_reset, reset);
+        expect_count({label, ": det_preset clocks"}, last_preset, smaller(window, PRESET_CYCLES));
+        expect_count({label, ": Tint clocks"}, last_tint, window - reset);
+        expect_count({label, ": rows read"}, rows_read, ROWS);
+    endtask
+
+    task automatic run_frame(string label, int window);
+        int starts;
+        int done;
+        starts = frame_starts;
+        done   = readouts;
+        drive_window(label, window);
+        await_readout(label, done);
+        check_frame(label, window, starts);
+    endtask
+
+    // Scenarios
+
+    // Raise INT again in the middle of row 1 and hold it past the end of
+    // the readout. The rise must be flagged and dropped, not kept for later.
+    task automatic overrun_frame(string label, int window);
+        int starts;
+        int done;
+        int pulses;
+        starts = frame_starts;
+        done   = readouts;
+        pulses = overruns;
+        drive_window(label, window);
+        pause(3 + ROW_CYCLES + 20);
+        $display("%s: INT rises in row 1", label);
+        int_in = 1'b1;
+        await_readout(label, done);
+        check_frame(label, window, starts);
+        expect_no_frame({label, ", INT held high after the readout"}, 100);
+        int_in = 1'b0;
+        expect_no_frame({label, ", INT low again"}, 20);
+        expect_count({label, ": overrun pulses"}, overruns - pulses, 1);
+    endtask
+
+    task automatic reset_in_integration(string label);
+        int starts;
+        starts = frame_starts;
+        $display("%s: INT rises, rst_n falls %0d clocks later", label, RESET_CYCLES + 1000);
+        int_in = 1'b1;
+        pause(RESET_CYCLES + 1000);
+        expect_count({label, ": frames started"}, frame_starts - starts, 1);
+        pulse_reset(label, 10);
+        $display("%s: rst_n released with INT high", label);
+        expect_no_frame({label, ", after the release"}, 100);
+        int_in = 1'b0;
+        expect_no_frame({label, ", INT low again"}, 20);
+    endtask
+
+    task automatic reset_in_readout(string label, int window);
+        int done;
+        int row;
+        done = readouts;
+        row  = ROWS / 2;
+        drive_window(label, window);
+        pause(3 + row * ROW_CYCLES + SELECT_ON + 10);
+        $display("%s: rst_n falls in row %0d", label, row);
+        if (row_sel !== ROWS'(1) << row)
+            fail($sformatf("%s: row_sel %s when rst_n fell, expected row %0d", label, rows_text(row_sel), row));
+        pulse_reset(label, 10);
+        expect_no_frame({label, ", after the release"}, READOUT_CYCLES);
+        expect_count({label, ": readouts ended"}, readouts - done, 0);
+    endtask
+
+    initial begin
+        for (int row = 0; row < ROWS; row++)
+            current[row] = CURRENT_HIGH * ((row * 7) % ROWS) / ((ROWS > 1) ? ROWS - 1 : 1);
+
+        $display("sequencer bench: %0d rows, reset %0d, preset %0d clocks", ROWS, RESET_CYCLES, PRESET_CYCLES);
+
+        // power-up with INT already high
+        rst_n  = 1'b0;
+        int_in = 1'b1;
+        pause(5);
+        expect_reset_values("power-up reset");
+        $display("power-up: rst_n released with INT high");
+        rst_n = 1'b1;
+        expect_no_frame("power-up with INT high", 100);
+        int_in = 1'b0;
+        expect_no_frame("power-up, INT low again", 20);
+
+        overrun_frame("full frame", RESET_CYCLES + FULL_TINT);
+
+        if (!ONE_FRAME) begin
+            run_frame("INT falls in the preset", (PRESET_CYCLES > 1) ? PRESET_CYCLES / 2 : 1);
+            pause(20);
+            if (PRESET_CYCLES < RESET_CYCLES) begin
+                run_frame("INT falls after the preset", (PRESET_CYCLES + RESET_CYCLES) / 2);
+                pause(20);
+            end
+            run_frame("INT falls with the reset phase", RESET_CYCLES);
+            pause(20);
+            run_frame("one clock of integration", RESET_CYCLES + 1);
+            pause(20);
+            reset_in_integration("reset in integration");
+            run_frame("frame after a reset in integration", RESET_CYCLES + FULL_TINT / 2);
+            pause(20);
+            reset_in_readout("reset in readout", RESET_CYCLES + 2000);
+            run_frame("frame after a reset in readout", RESET_CYCLES + FULL_TINT);
+        end
+
+        pause(20);
+        if (overrun !== 1'b0)
+            fail($sformatf("end: overrun %b, expected 0", overrun));
+        $display("failures = %0d", failures);
+        $finish;
+    end
+
+endmodule

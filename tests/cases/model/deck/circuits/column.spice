@@ -1,0 +1,3 @@
+* column
+.subckt column A
+.ends column
