@@ -10,7 +10,7 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test model sequencer crossings droop gateline detector pending plots clean
+.PHONY: all rtl layout netlists sim smoke test model sequencer crossings droop gateline detector noise-spectrum power pending plots clean
 
 all: rtl layout netlists
 
@@ -98,6 +98,15 @@ droop: layout netlists
 
 gateline: layout netlists
 	$(call RECORD,benches/crossings.toml gateline --corner tt$(COMMA)slow_cold$(COMMA)slow_hot$(COMMA)fast_hot,gateline)
+
+# the output noise spectrum and its parts at 85 C, with its plot, and the
+# power of each block over a short frame at tt
+noise-spectrum: layout netlists
+	$(call RECORD,benches/records.toml noise noise_spectrum --corner tt$(COMMA)fast_hot --at temp=85,noise_spectrum)
+	tclsh scripts/noise_plot.tcl $(BUILD)/noise_spectrum doc/plots/noise_density.png
+
+power: rtl layout netlists
+	$(call RECORD,benches/records.toml power --corner tt,power)
 
 # datasheet plots from typical-corner runs
 plots: rtl layout netlists

@@ -53,7 +53,7 @@ Xarray vgl vdetref vrst vdd 0 array_load
 CLOAD out 0 5p
 
 .control
-save v(pix_rst) v(gate_on) v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg)
+save v(pix_rst) v(gate_on) v(detcom) v(det1) v(det2) v(det3) v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg)
 tran 1u 2030u
 
 * integration window at the logic inputs
@@ -75,6 +75,20 @@ meas tran before2_v find v(xp2.intg) at=$&t_before
 meas tran after2_v find v(xp2.intg) at=$&t_after
 meas tran before3_v find v(xp3.intg) at=$&t_before
 meas tran after3_v find v(xp3.intg) at=$&t_after
+
+* detector bias over the integration, DETCOM less DET
+let bias1_wave = v(detcom) - v(det1)
+let bias2_wave = v(detcom) - v(det2)
+let bias3_wave = v(detcom) - v(det3)
+meas tran bias1 avg bias1_wave from=$&t_start to=$&t_before
+meas tran bias2 avg bias2_wave from=$&t_start to=$&t_before
+meas tran bias3 avg bias3_wave from=$&t_start to=$&t_before
+let detector_bias1_mv = bias1 * 1000
+let detector_bias2_mv = bias2 * 1000
+let detector_bias3_mv = bias3 * 1000
+echo "detector_bias1_mv = $&detector_bias1_mv"
+echo "detector_bias2_mv = $&detector_bias2_mv"
+echo "detector_bias3_mv = $&detector_bias3_mv"
 
 * detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
 let extra_na = (10p + 0.1p*(1 - exp(-0.02/0.025865)) + 0.02/10G) * 1e9

@@ -66,15 +66,18 @@ figures::main {
     set folder [figures::run_folder $argv]
 
     # pixel, capacitance, chain and loop gain at this corner
-    set pixel [simulate pixel benches/model_pixel.sp]
+    set pixel_values [simulate pixel benches/model_pixel.sp]
     set cint [simulate cint benches/model_cint.sp]
     set chain [simulate chain benches/model_chain.sp]
     simulate loop benches/colamp_pm.sp
     exec tclsh [file join $root scripts loop_gain.tcl] [file join $folder loop] > [file join $folder loop post.log]
     set loop_db [figures::need [figures::read_log [file join $folder loop post.log]] loop_dc_transfer_db]
 
+    foreach pixel {1 2 3} {
+        figures::emit detector_bias${pixel}_mv [figures::need $pixel_values detector_bias${pixel}_mv]
+    }
     set c_int [expr {[figures::need $cint cint_pf] * 1e-12}]
-    set parameters [model::parameters $pixel $chain $c_int $loop_db]
+    set parameters [model::parameters $pixel_values $chain $c_int $loop_db]
     model::write_package [file join $folder comread_parameters.sv] $parameters \
         "block simulations at corner [need_env SIGNOFF_CORNER]"
     dict for {name value} $parameters {

@@ -1,0 +1,129 @@
+* comread output noise spectrum and its parts
+
+.include circuits/pixel.spice
+.include circuits/colamp.spice
+.include circuits/cds.spice
+.include circuits/outbuf.spice
+
+* Transfer configuration, as in benches/noise.sp
+
+* supplies and references through their source resistance
+VDD vdd_source 0 {vdd}
+RVDD vdd_source vdd 1
+VDETREF vdetref_source 0 2.60
+RDETREF vdetref_source vdetref 100
+VRST vrst_source 0 0.20
+RRST vrst_source vrst 100
+VCON vcon_source 0 dc 1.40 ac 1
+RCON vcon_source vcon 100
+VCLAMP vclamp_source 0 1.50
+RCLAMP vclamp_source vclamp 100
+
+* bias currents
+IBCOL vdd ibcol 2u
+RBCOL vdd ibcol 10G
+IBBUF vdd ibbuf 2u
+RBBUF vdd ibbuf 10G
+
+* transfer: pixel selected, amplifier reset open, clamp open, sample closed
+RSEL vdd sel 1k
+RPIXRST pixrst 0 1k
+RPRE vdd pre_b 1k
+RVG vdd vg 1k
+RINJ inj 0 1k
+RCOLRST colrst 0 1k
+RCOLRSTB vdd colrst_b 1k
+RCLAMPON clamp 0 1k
+RCLAMPB vdd clamp_b 1k
+RSAMPLE vdd sample 1k
+RSAMPLEB sample_b 0 1k
+
+Xpixel det vg inj pixrst sel pre_b vrst vdetref col vdd 0 pixel
+RDET det vdetref 1Meg
+XWCOL col 0 cparasitic c=2p
+Xamp col col amp_out vcon colrst colrst_b ibcol vdd 0 colamp
+Xcds amp_out hold vclamp clamp clamp_b sample sample_b vdd 0 cds
+Xbuf hold out out ibbuf vdd 0 outbuf
+CLOAD out 0 5p
+
+* analysis aids, open across the band: DC paths for the floating nodes
+LAIDCA col amp_out 1G
+LAIDX hold vclamp 1G
+
+* Output buffer alone, unity gain into the pad load
+* Its input is held by the CDS capacitors, Cc and Cs in parallel, as the
+* sample phase leaves it with the amplifier output at AC ground. It has its
+* own supply, so it adds nothing to the noise of the chain above.
+VDDB vddb_source 0 {vdd}
+RVDDB vddb_source vddb 1
+IBBUFB vddb ibbufb 2u
+RBBUFB vddb ibbufb 10G
+VHOLDB holdb_source 0 1.50
+LAIDB holdb_source holdb 1G
+XCHOLDB holdb 0 cap_cmim w=9.075u l=9.075u m=16
+XWHOLDB holdb 0 cparasitic c=12f
+Xbufb holdb outb outb ibbufb vddb 0 outbuf
+CLOADB outb 0 5p
+
+* bench-only probes: corner's Cs and Cint in pF, temperature from a tc1 resistor
+VCAP cap_probe 0 {cap_carea/1.5e-15}
+RCAP cap_probe 0 1Meg
+VTPROBE t_probe 0 1
+RTPROBE t_probe 0 1 tc1=1
+
+.control
+echo "note: every noise figure is an estimate from .noise of a clocked circuit held in one phase, plus the computed kTC"
+op
+let amp_v = v(amp_out)
+let hold_v = v(hold)
+let vcon_v = v(vcon)
+let vclamp_v = v(vclamp)
+let outb_v = v(outb)
+echo "op_amp_out_v = $&amp_v"
+echo "op_hold_v = $&hold_v"
+echo "op_buffer_out_v = $&outb_v"
+let amp_offset_mv = abs(amp_v - vcon_v) * 1000
+let hold_offset_mv = abs(hold_v - vclamp_v) * 1000
+echo "op_amp_offset_mv = $&amp_offset_mv"
+echo "op_hold_offset_mv = $&hold_offset_mv"
+let temp_k = 27 + (1 / abs(i(vtprobe)) - 1) + 273.15
+let cap_scale = v(cap_probe)
+echo "temp_k = $&temp_k"
+echo "cap_scale = $&cap_scale"
+
+* chain at the output
+noise v(out) VCON dec 20 100 100meg
+let onoise_uv = onoise_total * 1e6
+echo "onoise_uv = $&onoise_uv"
+setplot previous
+set out_plot = $curplot
+
+* chain at the amplifier output
+noise v(amp_out) VCON dec 20 100 100meg
+let amp_onoise_uv = onoise_total * 1e6
+echo "amp_onoise_uv = $&amp_onoise_uv"
+setplot previous
+set amp_plot = $curplot
+
+* Buffer alone
+* VCON stands as the analysis' input source only, because the output total
+* is all that is used.
+noise v(outb) VCON dec 20 100 100meg
+let buffer_onoise_uv = onoise_total * 1e6
+echo "buffer_onoise_uv = $&buffer_onoise_uv"
+setplot previous
+set buffer_plot = $curplot
+
+* gain from the amplifier output through the CDS and buffer
+ac dec 20 100 100meg
+let chain_gain = mag(v(out) / v(amp_out))
+set ac_plot = $curplot
+
+* densities in V/sqrt(Hz) against frequency
+setplot $out_plot
+let amp_density = {$amp_plot}.onoise_spectrum
+let buffer_density = {$buffer_plot}.onoise_spectrum
+let gain = {$ac_plot}.chain_gain
+wrdata noise_spectrum.dat onoise_spectrum amp_density buffer_density gain
+.endc
+.end
