@@ -10,7 +10,7 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test model sequencer crossings droop gateline detector noise-spectrum power pending plots clean
+.PHONY: all rtl layout netlists sim smoke test model sequencer flow crossings droop gateline detector noise-spectrum power pending plots clean
 
 all: rtl layout netlists
 
@@ -68,6 +68,10 @@ sequencer:
 	tclsh scripts/sequencer.tcl $(BUILD)/sequencer > $(BUILD)/sequencer.log 2>&1 || { cat $(BUILD)/sequencer.log; exit 1; }
 	@grep -e '^[^ ]' -e 'FAIL' $(BUILD)/sequencer.log
 	@grep -qx "failures = 0" $(BUILD)/sequencer.log && grep -qx "unknown_outputs = 0" $(BUILD)/sequencer.log
+
+# sequencer through the stock OpenROAD flow
+flow:
+	tclsh flow/flow.tcl $(BUILD)/flow
 
 # everything that CI runs
 test: rtl layout netlists smoke

@@ -323,6 +323,196 @@ typical-corner runs of ``frame``, ``colamp_pm`` and ``buffer_pm``, and the
 layout pictures by KLayout in batch (``scripts/layout_png.py``, a KLayout
 macro, because KLayout runs Python or Ruby) from the built GDS.
 
+Noise
+-----
+
+The read noise is an estimate from ngspice's .noise of the transfer phase,
+held still with the pixel selected, plus the computed kTC of the CDS clamp
+and sample, because ngspice has no periodic noise analysis and its devices
+are silent in a transient. The continuous noise at OUT is counted twice, once
+for each CDS sample. ``make noise-spectrum`` records the parts
+(``benches/noise_spectrum.sp``, 2026-12-21, extracted pixel and amplifier,
+schematic CDS and buffer, at 85 C).
+
+.. list-table:: Read noise at OUT, uV rms, 85 C (estimates from .noise)
+   :header-rows: 1
+
+   * - Part
+     - tt
+     - fast_hot
+   * - Column amplifier with the selected pixel and references, through the CDS and buffer
+     - 223.4
+     - 239.5
+   * - Output buffer alone, unity gain, 5 pF
+     - 136.2
+     - 138.7
+   * - CDS clamp and sample kTC (computed)
+     - 86.1
+     - 90.8
+   * - Sum of the parts (root sum of squares)
+     - 275.5
+     - 291.3
+   * - Read noise of the ``noise`` bench
+     - 275.8
+     - 291.6
+   * - Pixel reset kTC, reported apart
+     - 49.7
+     - 52.4
+
+The amplifier's share in the performance table above (259 and 271 uV) is its
+noise at its own output times half the CDS gain and the two samples, with
+no roll-off of the CDS and buffer above about 5 MHz, so it is 13 to 16 %
+above the filtered share here.
+
+.. figure:: plots/noise_density.png
+
+   Output noise density at 85 C, tt and fast_hot: OUT, the column
+   amplifier's share at OUT, and the buffer alone (estimate from .noise;
+   extracted pixel and amplifier, schematic CDS and buffer).
+
+Power by block
+--------------
+
+``make power`` runs ``benches/power.sp``, the column with each block on a
+supply of its own, through one frame of the short sequencer build at tt
+(2026-12-21, extracted pixel and amplifier, the rest schematics). Weighted
+to the phases of a full frame the sum is 182.0 uW, the figure of the
+``frame`` bench.
+
+.. list-table:: Power at tt, average over a short frame
+   :header-rows: 1
+
+   * - Block
+     - uW
+   * - Output buffer, with IBBUF
+     - 115.9
+   * - Column amplifier, with IBCOL
+     - 64.9
+   * - VDETREF (gate-line replica and the array's injection transistors)
+     - 1.92
+   * - Level shifters
+     - 0.23
+   * - Pixels (VDD, wells only)
+     - 0.03
+   * - CDS, VCON, VCLAMP, row drivers
+     - under 0.04 each
+   * - VRST (sinks current)
+     - -0.13
+   * - Sum
+     - 182.9
+
+Column model
+------------
+
+The real-number model in ``model/`` describes each block by its transfer
+equation, and ``model/comread_column.sv`` joins the blocks with the
+sequencer, so that a frame runs in Icarus from the same CLK, RST_N and INT
+as the chip. The blocks are
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Equation
+   * - pixel (``comread_pixel``)
+     - V = VRST' + eta(I) I Tint / Cint + dV_off(I)
+   * - column amplifier (``comread_colamp``)
+     - Vo = Vo,rst - (Cint/Ca) (V - VCON) / (1 + 1/(A beta)) + V_sel
+   * - CDS (``comread_cds``)
+     - Vh = VCLAMP + Gcds (Vo - Vo,rst) + V_inj
+   * - buffer (``comread_outbuf``)
+     - OUT = Gbuf Vh + V_os
+
+VRST' is the integration node just after the reset opens, eta(I) the share
+of the detector current at its nominal 20 mV bias that reaches Cint
+(quadratic in ln I through three currents), dV_off(I) the step as the gate
+line turns off (a pixel without current has its own), V_sel the output step
+of the row select alone and V_inj the CDS switches' injection at zero
+signal. The model leaves out test mode, leakage during readout and noise.
+
+The ``model`` bench (``scripts/model.tcl``) takes every parameter from
+block simulations at the corner, with the extracted pixel and amplifier:
+
+* ``benches/model_pixel.sp``: three lit pixels and one without a detector
+  through a whole frame's reset and 1.5 ms integration, with the bias block
+  and the array on the gate line. It gives VRST', eta, dV_off and the
+  detector bias.
+* ``benches/model_cint.sp``: Cint, from the AC current into the integration
+  node through the closed reset switch.
+* ``benches/model_chain.sp``: four pixels preset across the span and read
+  through the amplifier, CDS and buffer at the sequencer's row timing. Line
+  fits at each block's own nodes give the amplifier's gain and V_sel, Gcds
+  and V_inj, and Gbuf and V_os.
+* ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz. Ca is
+  then taken as Cint over the amplifier's gain times (1 + 1/(A beta)).
+
+The bench writes these into the package ``comread_parameters`` for the
+corner, runs the transistor frame (``benches/frame.sp``) and the model on the
+same pixel currents and INT window, and prints their largest output
+difference. It then runs the model at 56 pixel currents spanning 0.60 to
+1.95 V of integrated signal, for the INL against the best straight line.
+``model/nominal_parameters.sv`` holds the design values, which the
+sequencer's testbench uses.
+
+.. list-table:: Model parameters from the block simulations (extracted pixel and amplifier)
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+@PARAMETERS@
+
+.. list-table:: Model against transistors, %FS of the 0.975 V output signal
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+@AGREEMENT@
+
+Gain error, offset and INL
+--------------------------
+
+The chain's gain error and offset are taken from a straight line through
+the output against the ideal integrated signal I Tint/Cint, with Cint at the
+corner's nominal value. The offset is referred to the integration node and
+taken against the zero-charge pixel P0, and the INL is the largest
+deviation from that line in % of the 1.95 V full scale. The transistor
+figures come from the three lit pixels of the model bench's frame, the model
+figures from its 56 points over the span.
+
+.. list-table:: Transfer figures (model bench; transistors are the extracted pixel and amplifier)
+   :header-rows: 1
+
+   * - Figure
+     - Source
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+@TRANSFER@
+
+The gain is about 1.5 % low because the CDS gain is 0.494 and not 0.5
+(Cp on the coupling node) and because the extracted Cint of 0.508 pF is
+above its nominal 0.5 pF, which the amplifier partly returns (Cint/Ca of
+1.013). The offset is charge that the lit pixels collect and P0 does not:
+the pixel block run shows a steady 2 to 3 pA above the detector current at
+its nominal bias, from the start of integration to its end, so it is not a
+settling transient. Part of it is Rd's current at the real detector bias,
+which is 37 mV at 0.21 nA and 5 mV at 0.66 nA rather than 20 mV (the
+replica sets the bias for 0.4 nA). The gate line's turn-off step differs
+between lit and dark pixels by under 1 mV.
+
+.. figure:: plots/transfer.png
+
+   Output against the ideal integrated signal at tt: the model over the span
+   and the transistor frame's four pixels (extracted pixel and amplifier).
+
 Readout of a whole column
 -------------------------
 

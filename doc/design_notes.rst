@@ -182,6 +182,69 @@ Read-noise share
    brought it to 241 uV. That is above the 155 uV share of the noise budget,
    but the whole read noise is 278 uV at 85 C against the 400 uV limit.
 
+Model and sequencer
+-------------------
+
+A chain bench that ran for two minutes
+   The first chain bench (``benches/model_chain.sp``) took 115 s for 52 us,
+   because ``tran 5n 52u`` caps ngspice's step at 5 ns when no maximum step
+   is given. It now runs ``tran 0.1u 52u`` and reads the same figures to
+   40 uV in about a minute. Its remaining cost is the readout itself, about
+   6,000 time points at 10 ms each with the extracted amplifier.
+
+Loops over row names in ngspice
+   ``meas`` and ``echo`` lines inside a ``foreach`` did not expand
+   ``v(xp$row.intg)`` or ``pix${row}_v`` (the variable name runs on into the
+   suffix), so the first pixel and chain decks printed empty figures. The
+   measures are written out row by row.
+
+Own runs without the OSDI models
+   ngspice runs started by a command bench load the PSP models only through
+   the start-up file that signoff points to (SPICE_USERINIT_DIR). A deck run
+   by hand outside signoff stops with "Unable to find definition of model".
+   The model bench therefore runs only as a command bench.
+
+Refusals that Icarus never printed
+   With RESET_CYCLES = PRESET_CYCLES = 0 the phase counter's width came out
+   as 0, and Icarus stopped on the zero-width cast before the ``$error``
+   could print. Icarus also takes only a plain string in an elaboration
+   ``$error``. The width is now at least 1 and the messages are plain
+   strings, so each refusal prints its reason.
+
+Detector current above its nominal value
+   The model's injection efficiency came out above 1 (1.014 at 0.21 nA,
+   1.003 at 0.66 nA at tt), because the lit pixels collect 2 to 3 pA more
+   than the detector current at its nominal 20 mV bias, steadily over the
+   whole integration. The detector bias is 37 mV at 0.21 nA and 5 mV at
+   0.66 nA, set by the replica for 0.4 nA, which explains part of it
+   through Rd. The model takes the efficiency as measured, so it follows,
+   and the datasheet gives the offset that results.
+
+Slow detailed routing of the sequencer
+   At 40 % core utilisation the detailed router spent 318 s on Metal2 pin
+   access between close cells, and the flow took about 8 minutes. A 30 %
+   core with a placement density of 0.5 and cell padding of 2 and 1 sites
+   brought routing to 161 s and the flow to 5 minutes. A 55 % core was
+   slower again (328 s).
+
+Slack of each corner
+   The flow's metrics keep only the worst slack over both corners, and this
+   OpenROAD's report_worst_slack has no corner option. A final-report hook
+   (``flow/corner_slack.tcl``) writes the slack of each corner with
+   ``report_checks -scenes``, and the flow script reads that.
+
+Repeated keys in the flow's metrics
+   The metrics file repeats keys: the antenna count once for each antenna
+   check, and the instance area first with fill and then without. The
+   reader takes the last value and reads the cell area from the standard
+   cell key. With no violation the antenna log is empty, so the count comes
+   from the routing metrics.
+
+SDC gone before the clock-tree hook
+   The flow clears SDC_FILE before POST_CTS_TCL runs, so the port budgets
+   could not be set again after the tree was built. The configuration
+   passes the SDC's path as COMREAD_SDC.
+
 Output buffer
 -------------
 

@@ -7,7 +7,8 @@ cut was reviewed once more by reading its circuits, benches and scripts.
 Nothing was simulated in the reviews. Each fault found is listed below with
 the case that showed it, how it was fixed in the design, and the bench or row
 that now covers it. Findings R1 to R6 come from the first review, R7 and R8
-from the second and R9 to R15 from the review of the first cut. The
+from the second, R9 to R15 from the review of the first cut, and R16 to R21
+from a reading of the sequencer before its testbench and flow were built. The
 severities are the reviewers' own where they gave one.
 
 .. list-table::
@@ -166,3 +167,53 @@ severities are the reviewers' own where they gave one.
      - The first test frame is a Tint = 0 frame and the reference frame
        ends early in its reset phase; the judged frame is unchanged.
      - CI time, recorded in the README.
+   * - R16
+     - ``case (int'(next_clock))`` stops Yosys's native SystemVerilog front
+       end ("Static cast with non constant expression"), which the stock
+       flow uses unless told otherwise.
+     - (none given)
+     - ``case (next_clock)``, and the flow reads the RTL with slang.
+     - ``sequencer`` elaborates the RTL with both Yosys front ends and counts
+       a refusal as a failure. ``flow`` (slang).
+   * - R17
+     - PHASE_BITS followed RESET_CYCLES alone, so a PRESET_CYCLES above it
+       was cut to that width. With RESET_CYCLES = 200 the preset stayed on
+       through integration.
+     - (none given)
+     - The counter is sized for both, the preset ends with the reset phase
+       at the latest, and elaboration refuses PRESET_CYCLES > RESET_CYCLES
+       (and zero counts, and ROW_CYCLES under 42).
+     - ``sequencer``: runs with reset 200 and preset 100 or 200, and four
+       parameter sets that must be refused with their own message.
+   * - R18
+     - The INT synchroniser reset to 0, so releasing RST_N while INT was
+       high looked like an INT rise and started a frame with no INT edge.
+     - (none given)
+     - The synchroniser resets high, so a frame needs INT seen low, then
+       high.
+     - ``sequencer``: release with INT high, and RST_N in mid-frame with
+       INT held high, must start no frame.
+   * - R19
+     - d_cosim starts every output at 0 and reports only changes, so an
+       output that stays unknown from time zero reads as a clean 0 in the
+       column benches. The smoke test held RST_N low for only 300 ns.
+     - (none given)
+     - The Icarus reset test is the gate for unknown outputs, with RST_N low
+       from time zero and asserted between clock edges. The smoke test holds
+       RST_N low for 2 us.
+     - ``sequencer`` (row ``sequencer_reset``), ``make smoke``.
+   * - R20
+     - Row select and col_rst changed on the same edge (clock 40), so their
+       order at the pixel depended on line skew. The plan asks for select
+       off, then reset.
+     - (none given)
+     - col_rst closes at clock 41.
+     - ``sequencer``: order and spacing of every row event; ``make smoke``
+       counts the clocks.
+   * - R21
+     - The flow must time the array's sequencer (ROWS = 512), not the
+       benches' four rows.
+     - (none given)
+     - The flow sets ROWS = 512 at synthesis.
+     - ``flow`` (rows ``flow_violations``, ``flow_setup_slack``,
+       ``flow_hold_slack``).
