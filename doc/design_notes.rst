@@ -214,11 +214,18 @@ Refusals that Icarus never printed
 Detector current above its nominal value
    The model's injection efficiency came out above 1 (1.014 at 0.21 nA,
    1.003 at 0.66 nA at tt), because the lit pixels collect 2 to 3 pA more
-   than the detector current at its nominal 20 mV bias, steadily over the
-   whole integration. The detector bias is 37 mV at 0.21 nA and 5 mV at
-   0.66 nA, set by the replica for 0.4 nA, which explains part of it
-   through Rd. The model takes the efficiency as measured, so it follows,
+   than the detector current at its nominal 20 mV bias (the model bench at
+   tt). The detector bias is 37 mV at 0.21 nA and 5 mV at 0.66 nA, set by
+   the replica for 0.4 nA, which explains part of it through Rd. The model takes the efficiency as measured, so it follows,
    and the datasheet gives the offset that results.
+
+Noise of the buffer alone
+   The first .noise of the buffer alone named its input hold source, which
+   has no AC value, as the input source, and the analysis stopped without
+   converging. Only the output total is used, so VCON is named as the input
+   source instead. The noise record also read its results from fixed plot
+   names (noise6, ac1), which ngspice numbers across analyses. It now keeps
+   the current plot's name after each analysis.
 
 Slow detailed routing of the sequencer
    At 40 % core utilisation the detailed router spent 318 s on Metal2 pin

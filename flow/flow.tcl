@@ -130,10 +130,10 @@ proc print_figures {work} {
 # stock flow under the run folder
 proc run_flow {folder} {
     global env flow_folder variant
-    set flow_home /opt/orfs/flow
-    if {[info exists env(FLOW_HOME)] && $env(FLOW_HOME) ne ""} {
-        set flow_home $env(FLOW_HOME)
+    if {![info exists env(FLOW_HOME)] || $env(FLOW_HOME) eq ""} {
+        fail "FLOW_HOME is not set"
     }
+    set flow_home $env(FLOW_HOME)
     if {![file exists [file join $flow_home Makefile]]} {
         fail "no flow Makefile in $flow_home"
     }

@@ -102,7 +102,9 @@ foreach current $currents point [lsort -integer [lmap name [dict keys $span_valu
     if {![regexp {^vout(\d+)_v$} $name -> number]} continue
     set number
 }]] {
-    lappend rows [list [expr {$current * $tint / $cint}] [figures::need $span_values vout${point}_v]]
+    if {$current > 0} {
+        lappend rows [list [expr {$current * $tint / $cint}] [figures::need $span_values vout${point}_v]]
+    }
 }
 write_table [file join $scratch transfer_model.dat] $rows
 set rows [list [list 0.0 [figures::need $frame_values vout0_v]]]
@@ -120,7 +122,7 @@ set xlabel "integrated signal I*Tint/Cint (V)"
 set ylabel "OUT (V)"
 set key top right
 set grid
-plot "@MODEL@" using 1:2 with lines lw 2 title "model", \
+plot "@MODEL@" using 1:2 with lines lw 2 title "model, 0.60 to 1.95 V", \
      "@TRANSISTORS@" using 1:2 with points pt 7 ps 1.2 title "transistors"
 }]
 

@@ -28,7 +28,7 @@ and every bench simulates their extracted netlists. The bias block, the CDS,
 the buffer and the level shifters are still schematics with estimated wire
 loads and junction areas. Each figure was printed by `signoff run` on
 `signoff/comread.toml`, `signoff/pixel.toml` or `signoff/colamp.toml`, the
-runs that `make test` makes, on 2026-12-20. They cover the four corners of
+runs that `make test` makes, on 2026-12-21. They cover the four corners of
 the specification (tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss
 3.0 V 85 C; fast_hot ff 3.6 V 85 C, with capacitors and resistors at their
 matching corners), and the worst corner is named.
@@ -47,7 +47,13 @@ matching corners), and the worst corner is named.
 | column amplifier phase margin, transfer | 60 deg | 80.5 | 79.6 (fast_hot) | colamp_pm | pixel, amplifier |
 | buffer phase margin, lowest over 1.00 to 2.09 V | 60 deg | 79.1 | 69.5 (fast_hot) | buffer_pm | none |
 | settling to 0.1% after row select | 2.0 us | 0.57 | 0.61 (slow_hot) | settle | pixel, amplifier |
-| model agreement, INL, sequencer bench and reset test, flow | | not built | | pending | |
+| model_agreement: real-number model against the transistor frame | 2.0 %FS | 0.007 | 0.028 (fast_hot) | model | pixel, amplifier |
+| inl: the model over 0.60 to 1.95 V, 56 points (stretch) | 0.5 %FS | 0.047 | 0.071 (slow_hot) | model | (model) |
+| sequencer_bench: failed checks of the testbench around the model | 0 | 0 | (one run) | sequencer | (logic) |
+| sequencer_reset: outputs unknown after reset, Icarus | 0 | 0 | (one run) | sequencer | (logic) |
+| flow_violations: routing and antenna, stock OpenROAD flow, 512 rows | 0 | 0 | (one run) | flow | (logic) |
+| flow_setup_slack, slow and fast Liberty, 5% derate | 0 ns | 75.8 | (one run) | flow | (logic) |
+| flow_hold_slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 | (one run) | flow | (logic) |
 
 The pixel is 30 x 30 um and the column amplifier 60 x 208.6 um (its column
 circuits alternate above and below the array). The readout noise figures are
@@ -57,6 +63,17 @@ ngspice has no periodic noise analysis. Crossings of process, supply,
 temperature and passives are in [doc/corners.rst](doc/corners.rst); every
 row holds there as well.
 
+The model rows compare the real-number model (`model/`, run in Icarus) with
+a transistor frame at each corner; its parameters come from block
+simulations at the same corner, and the datasheet gives them with the
+chain's gain error, offset and INL. The sequencer rows come from its
+testbench and reset test in Icarus and from the stock OpenROAD flow at 512
+rows (49,452 um2 of standard cells). Four planted faults are caught: a
+shorted nulling resistor in the buffer (`buffer_pm`), a missing CDS hold
+unit (`function_tt`), Ca's units off the summing node in the amplifier's
+layout (LVS of `signoff/colamp.toml`) and the sample opening after the row
+select in the sequencer (`sequencer_bench`).
+
 Rows that are not met, or whose bench or part is not built yet, are listed
 with their reasons in [signoff/pending](signoff/pending), which CI prints.
 
@@ -64,18 +81,22 @@ with their reasons in [signoff/pending](signoff/pending), which CI prints.
 
 You need, on the PATH: `signoff` (the sign-off command), ngspice 45 with
 XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13,
-Magic 8.3, Tcl 8.6, GNU make and patch, and the IHP SG13G2 PDK under
-`$PDK_ROOT`. `signoff` is the project's sign-off: only its last line
+Magic 8.3, Yosys with its built-in slang front end, OpenROAD, Tcl 8.6, GNU
+make and patch, with OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP
+SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only its last line
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
 on the pending list.
 
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run`); it took 14 minutes on a clean
-clone with eight cores. `make plots` redraws the datasheet plots and needs
-gnuplot and KLayout. `make crossings`, `make detector`, `make droop` and `make gateline`
-rerun the records kept in `doc/`, outside CI.
+`make test` is what CI runs (`.ci/run`); it took 23 minutes on a clean
+clone with eight cores. `make model`, `make sequencer` and `make flow` run
+the model bench at tt, the sequencer's testbench and the flow on their own.
+`make plots` redraws the datasheet plots and needs gnuplot and KLayout.
+`make crossings`, `make detector`, `make droop`, `make gateline`,
+`make noise-spectrum` and `make power` rerun the records kept in `doc/`,
+outside CI.
 
 ## Layout of the project
 
@@ -84,8 +105,10 @@ rerun the records kept in `doc/`, outside CI.
 | circuits/ | one SPICE subcircuit a block; `column.spice` is the top level |
 | benches/ | ngspice testbenches, the bench detector model and the co-simulation wrapper |
 | rtl/ | the sequencer `comread_seq` |
+| model/ | the real-number SystemVerilog model, one module a block, and its design values |
+| flow/ | the sequencer's configuration and script for the stock OpenROAD flow |
 | scripts/ | Tcl measurements that turn bench output into figures, the finger merge of extracted netlists, and the plots |
 | layout/ | one Magic script a drawn cell (`make layout` writes build/layout) |
 | signoff/ | the configurations, the copied limits, and the pending list |
-| tests/ | tests of the measurement scripts (`tests/run.tcl`), their cases, and planted faults |
+| tests/ | tests of the measurement and flow scripts (`tests/run.tcl`), their cases, and planted faults |
 | doc/ | datasheet, design review, design notes, plots |
