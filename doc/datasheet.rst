@@ -414,7 +414,8 @@ The read noise is an estimate from ngspice's .noise of the transfer phase,
 held still with the pixel selected, plus the computed kTC of the CDS clamp
 and sample, because ngspice has no periodic noise analysis and its devices
 are silent in a transient. The continuous noise at OUT is counted twice, once
-for each CDS sample. ``make noise-spectrum`` records the parts
+for each CDS sample. That overstates the buffer's share, which follows the
+hold capacitor and reaches a sample of OUT once, so the figures err high. ``make noise-spectrum`` records the parts
 (``benches/noise_spectrum.sp``, 2026-12-21, extracted pixel and amplifier,
 schematic CDS and buffer, at 85 C).
 
