@@ -316,63 +316,104 @@ with estimated wire loads and junction areas.
    * - Parameter
      - Limit
      - tt
-     - Worst, corner
-   * - Signal error against I Tint/Cint, whole column
-     - 2 %FS at tt, 3 %FS at every corner
-     - 1.24 %FS
-     - 1.85 %FS, fast_hot
-   * - Power per column (VDD, bias inputs and references)
-     - 250 uW at tt
-     - 182 uW
+     - slow_cold
+     - slow_hot
+     - fast_hot
+     - Netlist
+   * - Signal error against I Tint/Cint, whole column (%FS)
+     - 2 at tt, 3
+     - 1.24
+     - 0.79
+     - 0.92
+     - 1.85
+     - extracted pixel and amplifier
+   * - Power per column, VDD, bias inputs and references (uW)
+     - 250 at tt
+     - 182
      -
-   * - Test-mode readback error, untrimmed, whole column
-     - 3 %
-     - 1.71 %
-     - 1.76 %, fast_hot
-   * - Test-mode readback error of the pixel alone (integration node)
-     - 3 %
-     - 1.80 %
-     - 1.88 %, fast_hot
-   * - Read noise at the output, 85 C (estimate from .noise plus CDS kTC)
-     - 400 uV rms
-     - 276 uV
-     - 292 uV, fast_hot
-   * - Column amplifier's share of the read noise, 85 C
      -
-     - 259 uV
-     - 271 uV, fast_hot
-   * - Pixel reset kTC at the output, 85 C (reported apart)
      -
-     - 49.7 uV
-     - 52.4 uV, fast_hot
-   * - Detector bias spread, sigma of 30 mismatch samples
-     - 5 mV
-     - 1.23 mV
-     - 1.25 mV, fast_hot
-   * - Column amplifier phase margin, reset, 2 pF bus
-     - 60 degrees
+     - extracted pixel and amplifier
+   * - Test-mode readback error, untrimmed, whole column (%)
+     - 3
+     - 1.71
+     - 1.62
+     - 1.57
+     - 1.76
+     - extracted pixel and amplifier
+   * - Test-mode readback error of the pixel alone (%)
+     - 3
+     - 1.80
+     - 1.62
+     - 1.58
+     - 1.88
+     - extracted pixel
+   * - Read noise at the output at 85 C, estimate from .noise plus CDS kTC (uV rms)
+     - 400
+     - 276
+     - 263
+     - 263
+     - 292
+     - extracted pixel and amplifier
+   * - Pixel reset kTC at the output at 85 C, reported apart (uV rms)
+     -
+     - 49.7
+     - 47.4
+     - 47.4
+     - 52.4
+     - extracted pixel and amplifier
+   * - Detector bias spread, sigma of 30 mismatch samples (mV)
+     - 5
+     - 1.23
+     - 1.20
+     - 1.17
+     - 1.25
+     - extracted pixel, schematic bias block, mismatch
+   * - Column amplifier phase margin, reset, 2 pF bus (degrees)
+     - 60
      - 67.5
-     - 66.8, fast_hot
-   * - Column amplifier phase margin, transfer, 2 pF bus
-     - 60 degrees
+     - 67.0
+     - 69.6
+     - 66.8
+     - extracted amplifier
+   * - Column amplifier phase margin, transfer, 2 pF bus (degrees)
+     - 60
      - 80.5
-     - 79.6, fast_hot
-   * - Buffer phase margin at unity gain, 5 pF, 1.00 to 2.09 V
-     - 60 degrees
+     - 81.1
+     - 82.8
+     - 79.6
+     - extracted amplifier
+   * - Buffer phase margin at unity gain, 5 pF, lowest over 1.00 to 2.09 V (degrees)
+     - 60
      - 79.1
-     - 69.5, fast_hot
-   * - Settling to 0.1 % of full scale after row select
-     - 2 us
-     - 0.57 us
-     - 0.61 us, slow_hot
-   * - Model against the transistor frame, largest output difference
-     - 2 %FS
-     - 0.007 %FS
-     - 0.028 %FS, fast_hot
-   * - INL of the model, 0.60 to 1.95 V (stretch row)
-     - 0.5 %FS
-     - 0.047 %FS
-     - 0.071 %FS, slow_hot
+     - 89.3
+     - 80.1
+     - 69.5
+     - schematic
+   * - Settling to 0.1 % of full scale after row select (us)
+     - 2
+     - 0.57
+     - 0.58
+     - 0.61
+     - 0.55
+     - extracted pixel and amplifier
+   * - Model against the transistor frame, largest output difference (%FS)
+     - 2
+     - 0.007
+     - 0.004
+     - 0.012
+     - 0.028
+     - model and extracted transistors
+   * - INL of the model, 0.60 to 1.95 V, stretch row (%FS)
+     - 0.5
+     - 0.047
+     - 0.041
+     - 0.071
+     - 0.048
+     - model
+
+The read noise rows run every corner at 85 C, so slow_cold and slow_hot give
+the same figure there. Power is a row of the typical corner only.
 
 The pixel's own readback and the amplifier's reset-loop margin are also
 judged on each block alone (``signoff/pixel.toml`` and
