@@ -570,7 +570,8 @@ block simulations at the corner, with the extracted pixel and amplifier:
   fits at each block's own nodes give the amplifier's gain and V_sel, Gcds
   and V_inj, and Gbuf and V_os.
 * ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz. Ca is
-  then taken as Cint over the amplifier's gain times (1 + 1/(A beta)).
+  then Cint / (Gt (1 + 1/(A beta))), with Gt the amplifier's gain from the
+  chain bench.
 
 The bench writes these into the package ``comread_parameters`` for the
 corner, runs the transistor frame (``benches/frame.sp``) and the model on the
