@@ -90,7 +90,7 @@ on the pending list.
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run`); it took 21 to 25 minutes on a clean
+`make test` is what CI runs (`.ci/run`); it took 21 to 26 minutes on a clean
 clone with eight cores. `make model`, `make sequencer` and `make flow` run
 the model bench at tt, the sequencer's testbench and the flow on their own.
 `make plots` redraws the datasheet plots and needs gnuplot and KLayout.
