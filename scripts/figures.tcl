@@ -10,6 +10,11 @@ proc figures::read_log {path} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    return [figures::parse $text]
+}
+
+# every "name = number" line of a script's output
+proc figures::parse {text} {
     set values [dict create]
     foreach line [split $text \n] {
         if {[regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $line -> name value]} {

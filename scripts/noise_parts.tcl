@@ -87,13 +87,7 @@ proc read_noise_figures {folder} {
     if {[catch {exec tclsh [file join $script_folder noise_total.tcl] $folder 2>@1} output]} {
         error "noise_total.tcl: $output"
     }
-    set values [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
-            dict set values $name $value
-        }
-    }
-    return $values
+    return [figures::parse $output]
 }
 
 proc noise_parts {folder} {
