@@ -1,5 +1,7 @@
 * level shifter across corners
 
+* make smoke fills in the project's and the PDK's paths
+
 * Placeholder circuit. The corner circuits are built below with circbyline,
 * because a process corner is a .lib section and cannot be changed by alter.
 vplaceholder placeholder 0 0
@@ -7,13 +9,13 @@ vplaceholder placeholder 0 0
 .control
 * Quote the paths so that their case survives circbyline.
 setcs quote = '"'
-setcs hv_library = '"/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"'
-setcs lv_library = '"/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"'
-setcs circuit = $quote$inputdir/../../circuits/lvlshift.spice$quote
+setcs hv_library = '"$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib"'
+setcs lv_library = '"$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"'
+setcs circuit = $quote$ROOT/circuits/lvlshift.spice$quote
 
 * load the compact models
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
 * corner table: four sign-off corners, then two crossings
 set names = ( tt slow_cold slow_hot fast_hot slow_cold_high_vdd sf_cold_high_vdd )
