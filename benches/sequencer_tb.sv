@@ -15,6 +15,7 @@ module sequencer_tb
     localparam int  DRIVE_DELAY = 30;       // ns after a rising edge
     localparam int  FULL_TINT   = 15000;    // clocks, 1.5 ms
     localparam real TOLERANCE   = 1e-6;     // V
+    localparam real FULL_CURRENT = 0.65e-9; // A, full scale in 1.5 ms
 
     // clock of each event within a row
     localparam int COL_RST_OFF = 10;
@@ -23,6 +24,7 @@ module sequencer_tb
     localparam int SAMPLE_OFF  = 39;
     localparam int SELECT_OFF  = 40;
     localparam int COL_RST_ON  = 41;
+    localparam int PRESET_HOLD = 5;         // readout clock at which the preset returns
 
     localparam int READOUT_CYCLES = ROWS * ROW_CYCLES;
 
@@ -81,47 +83,41 @@ module sequencer_tb
 
     // Expected output voltage
 
-    // injection efficiency, quadratic in ln(I) through the three points
+    // injection efficiency, straight in ln(I) between the calibration
+    // points and flat beyond them
     function automatic real efficiency(real i);
-        real x [3];
-        real eta [3];
-        real term;
-        real sum;
-        x[0]   = $ln(CURRENT_LOW);
-        x[1]   = $ln(CURRENT_MID);
-        x[2]   = $ln(CURRENT_HIGH);
-        eta[0] = ETA_LOW;
-        eta[1] = ETA_MID;
-        eta[2] = ETA_HIGH;
-        sum    = 0.0;
-        for (int point = 0; point < 3; point++) begin
-            term = eta[point];
-            for (int other = 0; other < 3; other++)
-                if (other != point)
-                    term *= ($ln(i) - x[other]) / (x[point] - x[other]);
-            sum += term;
-        end
-        return sum;
+        int last;
+        real share;
+        last = CALIBRATION_POINTS - 1;
+        if (i <= CALIBRATION_CURRENT[0])
+            return CALIBRATION_ETA[0];
+        if (i >= CALIBRATION_CURRENT[last])
+            return CALIBRATION_ETA[last];
+        for (int point = 0; point < last; point++)
+            if (i < CALIBRATION_CURRENT[point + 1]) begin
+                share = $ln(i / CALIBRATION_CURRENT[point])
+                      / $ln(CALIBRATION_CURRENT[point + 1] / CALIBRATION_CURRENT[point]);
+                return CALIBRATION_ETA[point] + share * (CALIBRATION_ETA[point + 1] - CALIBRATION_ETA[point]);
+            end
+        return CALIBRATION_ETA[last];
     endfunction
 
-    // gate line turn-off step, linear between the points and flat beyond
+    // gate line turn-off step, straight in I from no current through the
+    // calibration points and flat beyond them
     function automatic real turn_off_step(real i);
-        real at [4];
-        real step [4];
-        at[0]   = 0.0;
-        at[1]   = CURRENT_LOW;
-        at[2]   = CURRENT_MID;
-        at[3]   = CURRENT_HIGH;
-        step[0] = STEP_DARK;
-        step[1] = STEP_LOW;
-        step[2] = STEP_MID;
-        step[3] = STEP_HIGH;
-        if (i <= at[0])
-            return step[0];
-        for (int point = 1; point < 4; point++)
-            if (i <= at[point])
-                return step[point - 1] + (step[point] - step[point - 1]) * (i - at[point - 1]) / (at[point] - at[point - 1]);
-        return step[3];
+        real below;
+        real step;
+        if (i <= 0.0)
+            return STEP_DARK;
+        below = 0.0;
+        step  = STEP_DARK;
+        for (int point = 0; point < CALIBRATION_POINTS; point++) begin
+            if (i < CALIBRATION_CURRENT[point])
+                return step + (CALIBRATION_STEP[point] - step) * (i - below) / (CALIBRATION_CURRENT[point] - below);
+            below = CALIBRATION_CURRENT[point];
+            step  = CALIBRATION_STEP[point];
+        end
+        return step;
     endfunction
 
     // pixel, amplifier, CDS and buffer in turn
@@ -163,7 +159,7 @@ module sequencer_tb
     bit       in_frame     = 1'b0;
     bit       reading      = 1'b0;
     bit       reset_pulsed = 1'b0;
-    bit [4:0] off_pattern  = '0;
+    bit [5:0] off_pattern  = '0;
     int       frame_start;
     int       preset_fall;
     int       reset_fall;
@@ -205,14 +201,15 @@ module sequencer_tb
                 fail($sformatf("clock %0d: gate_on rose inside a frame", cycle));
             if (pix_rst !== 1'b1)
                 fail($sformatf("clock %0d: frame started with pix_rst %b, expected 1", cycle, pix_rst));
-            if (!(det_preset && !was_det_preset))
-                fail($sformatf("clock %0d: det_preset did not rise with gate_on", cycle));
+            if (det_preset !== 1'b1)
+                fail($sformatf("clock %0d: frame started with det_preset %b, expected 1", cycle, det_preset));
             in_frame    = 1'b1;
             frame_start = cycle;
             preset_fall = -1;
             reset_fall  = -1;
         end else if (det_preset && !was_det_preset) begin
-            fail($sformatf("clock %0d: det_preset rose without a frame start", cycle));
+            if (!reading || cycle - readout_start != PRESET_HOLD)
+                fail($sformatf("clock %0d: det_preset rose, expected %0d clocks into a readout", cycle, PRESET_HOLD));
         end
 
         if (!det_preset && was_det_preset) begin
@@ -245,6 +242,12 @@ module sequencer_tb
                 rows_read     = 0;
             end
         end
+
+        // hold the detector nodes from the hold point to the next preset window's end
+        if (!in_frame && det_preset !== (!reading || cycle - readout_start >= PRESET_HOLD))
+            report_level(5, $sformatf("clock %0d: det_preset %b outside integration", cycle, det_preset));
+        else
+            off_pattern[5] = 1'b0;
 
         if (pix_rst && !was_pix_rst) begin
             if (!reading || cycle - readout_start != READOUT_CYCLES)
@@ -358,7 +361,7 @@ module sequencer_tb
     task automatic expect_reset_values(string label);
         if (pix_rst !== 1'b1)    fail($sformatf("%s: pix_rst %b, expected 1", label, pix_rst));
         if (gate_on !== 1'b0)    fail($sformatf("%s: gate_on %b, expected 0", label, gate_on));
-        if (det_preset !== 1'b0) fail($sformatf("%s: det_preset %b, expected 0", label, det_preset));
+        if (det_preset !== 1'b1) fail($sformatf("%s: det_preset %b, expected 1", label, det_preset));
         if (col_rst !== 1'b1)    fail($sformatf("%s: col_rst %b, expected 1", label, col_rst));
         if (clamp !== 1'b1)      fail($sformatf("%s: clamp %b, expected 1", label, clamp));
         if (sample !== 1'b1)     fail($sformatf("%s: sample %b, expected 1", label, sample));
@@ -481,7 +484,7 @@ module sequencer_tb
 
     initial begin
         for (int row = 0; row < ROWS; row++)
-            current[row] = CURRENT_HIGH * ((row * 7) % ROWS) / ((ROWS > 1) ? ROWS - 1 : 1);
+            current[row] = FULL_CURRENT * ((row * 7) % ROWS) / ((ROWS > 1) ? ROWS - 1 : 1);
 
         $display("sequencer bench: %0d rows, reset %0d, preset %0d clocks", ROWS, RESET_CYCLES, PRESET_CYCLES);
 

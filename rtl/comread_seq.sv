@@ -28,6 +28,14 @@ module comread_seq #(
     localparam int SELECT_OFF   = 40;
     localparam int COL_RST_ON   = 41;
 
+    // The preset returns 0.5 us into the readout, once the gate line is off
+    // and while the amplifier is still in reset, which takes the preset
+    // line's kick on the column bus. It then holds every detector node at
+    // VDETREF until the next preset window ends, so that a lit detector
+    // cannot lift its node and drive current through the injection
+    // transistor of a row that waits.
+    localparam int PRESET_HOLD  = 5;
+
     localparam int PHASE_CYCLES = (PRESET_CYCLES > RESET_CYCLES) ? PRESET_CYCLES : RESET_CYCLES;
     localparam int PHASE_BITS   = (PHASE_CYCLES > 0) ? $clog2(PHASE_CYCLES + 1) : 1;
     localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
@@ -97,7 +105,7 @@ module comread_seq #(
             row         <= '0;
             pix_rst     <= 1'b1;
             gate_on     <= 1'b0;
-            det_preset  <= 1'b0;
+            det_preset  <= 1'b1;
             col_rst     <= 1'b1;
             clamp       <= 1'b1;
             sample      <= 1'b1;
@@ -142,6 +150,9 @@ module comread_seq #(
                         overrun <= 1'b1;
 
                     row_clock <= next_clock;
+
+                    if (row == '0 && next_clock == PRESET_HOLD)
+                        det_preset <= 1'b1;
 
                     if (row_clock == CLOCK_LAST) begin
                         if (row == ROW_LAST) begin

@@ -1,7 +1,8 @@
 * sequencer co-simulation smoke test
 
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
+* make smoke fills in the project's and the PDK's paths
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt
 .include $ROOT/circuits/lvlshift.spice
 .include $ROOT/build/rtl/sequencer.spice
 
@@ -22,10 +23,10 @@ rreset reset_source rst_n 1k
 * INT: a normal frame with a rise during readout, then a frame with Tint = 0
 vint int_source 0 pwl(0 0 3u 0 3.005u {vddd} 190u {vddd} 190.005u 0
 + 195u 0 195.005u {vddd} 197u {vddd} 197.005u 0
-+ 215u 0 215.005u {vddd} 275u {vddd} 275.005u 0)
++ 220u 0 220.005u {vddd} 280u {vddd} 280.005u 0)
 rint int_source int 1k
 
-xsequencer int rst_n pix_rst gate_on det_preset col_rst clamp sample row0 row1 row2 row3 overrun
+xsequencer int rst_n pix_rst gate_on det_preset col_rst clamp sample row0 row1 row2 row3 row4 overrun
 + vddd 0 sequencer_short
 
 * level shifters onto 1 pF lines
@@ -39,6 +40,7 @@ xshift_row0 row0 row0_hv row0_hv_b vddd vdd 0 lvlshift
 xshift_row1 row1 row1_hv row1_hv_b vddd vdd 0 lvlshift
 xshift_row2 row2 row2_hv row2_hv_b vddd vdd 0 lvlshift
 xshift_row3 row3 row3_hv row3_hv_b vddd vdd 0 lvlshift
+xshift_row4 row4 row4_hv row4_hv_b vddd vdd 0 lvlshift
 cpix_rst pix_rst_hv 0 1p
 cpix_rst_b pix_rst_hv_b 0 1p
 cgate_on gate_on_hv 0 1p
@@ -59,15 +61,17 @@ crow2 row2_hv 0 1p
 crow2_b row2_hv_b 0 1p
 crow3 row3_hv 0 1p
 crow3_b row3_hv_b 0 1p
+crow4 row4_hv 0 1p
+crow4_b row4_hv_b 0 1p
 coverrun overrun 0 1p
 
 .control
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
-pre_osdi /opt/pdk/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
+pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
-save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv)
+save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv) v(row4_hv)
 echo "running two frames of sequencer_short"
-tran 100n 300u
+tran 100n 315u
 rusage time
 
 let half = v(vdd)[0] / 2
@@ -90,7 +94,12 @@ meas tran row1_rise when v(row1_hv)=$&half rise=1
 meas tran row2_rise when v(row2_hv)=$&half rise=1
 meas tran row3_rise when v(row3_hv)=$&half rise=1
 meas tran row3_fall when v(row3_hv)=$&half fall=1
+meas tran row4_rise when v(row4_hv)=$&half rise=1
+meas tran row4_fall when v(row4_hv)=$&half fall=1
 meas tran reset_rise when v(pix_rst_hv)=$&half rise=2
+
+* preset back on early in the readout, after its rise under reset
+meas tran preset_return when v(det_preset_hv)=$&half rise=2
 
 * overrun: INT rise during readout
 meas tran int_overrun_rise when v(int)=$&logic_half rise=2
@@ -109,7 +118,7 @@ meas tran reset_rise_2 when v(pix_rst_hv)=$&half rise=3
 
 * print edge times
 echo "edge times in us:"
-foreach edge int_rise gate_rise preset_fall reset_fall gate_fall col_rst_fall clamp_fall row0_rise sample_fall row0_fall col_rst_rise row1_rise row2_rise row3_rise row3_fall reset_rise int_overrun_rise overrun_rise overrun_fall gate_rise_2 preset_fall_2 gate_fall_2 reset_fall_2 row0_rise_2 reset_rise_2
+foreach edge int_rise gate_rise preset_fall reset_fall gate_fall col_rst_fall clamp_fall row0_rise sample_fall row0_fall col_rst_rise row1_rise row2_rise row3_rise row3_fall row4_rise row4_fall reset_rise preset_return int_overrun_rise overrun_rise overrun_fall gate_rise_2 preset_fall_2 gate_fall_2 reset_fall_2 row0_rise_2 reset_rise_2
   let value = $edge * 1e6
   echo "$edge = $&value"
 end
@@ -127,7 +136,10 @@ let col_rst_on_clock = (col_rst_rise - gate_fall) / clock
 let row_clocks = (row1_rise - row0_rise) / clock
 let row3_select_clock = (row3_rise - gate_fall) / clock
 let row3_deselect_clock = (row3_fall - gate_fall) / clock
+let row4_select_clock = (row4_rise - gate_fall) / clock
+let row4_deselect_clock = (row4_fall - gate_fall) / clock
 let readout_clocks = (reset_rise - gate_fall) / clock
+let preset_return_clock = (preset_return - gate_fall) / clock
 let overrun_clocks = (overrun_fall - overrun_rise) / clock
 let overrun_seen = overrun_peak / logic_half
 let gate_during_overrun = gate_during_readout / half
@@ -137,8 +149,8 @@ let zero_tint_select = (row0_rise_2 - gate_fall_2) / clock
 let zero_tint_readout = (reset_rise_2 - gate_fall_2) / clock
 
 * compare with the expected counts
-set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock readout_clocks overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
-set expected = ( 500 1500 10 13 14 39 40 41 50 164 190 200 1 500 0 14 200 )
+set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock row4_select_clock row4_deselect_clock readout_clocks preset_return_clock overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
+set expected = ( 500 1500 10 13 14 39 40 41 50 164 190 214 240 250 5 1 500 0 14 250 )
 let failures = 0
 echo "clock counts:"
 foreach count $counts
