@@ -28,7 +28,7 @@ RSEL sel 0 1k
 RPRE vdd pre_b 1k
 RINJ inj 0 1k
 
-Xbias vdetref ibdi on on_b vg vdd 0 dibias
+Xbias vdetref vdetref ibdi on on_b vg vdd 0 dibias
 Xpixel det vg inj rst sel pre_b vrst vdetref col vdd 0 pixel
 Xdetector det detcom detector iph=0.425n on_at_start=1
 

@@ -20,8 +20,10 @@ VONB onb_source 0 pulse({vdd} 0 10u 20n 20n 1 2)
 RONB onb_source onb 1k
 
 * replica bias driving a 512-row line
-Xbias vdetref ibdi on onb vg vdd 0 dibias
-Xarray vg vdetref vrst vdd 0 array_load
+Xbias vdetref vdetref ibdi on onb vg vdd 0 dibias
+* the other global lines as in the reset phase, and the bus held by its
+* amplifier
+Xarray vg vdd 0 0 0 vdetref vrst vdd 0 array_load pixels=512
 
 .control
 save v(vg)

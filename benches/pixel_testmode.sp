@@ -19,15 +19,16 @@ IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
 
 * controls at VDD level with 20 ns edges: a ramp frame, VTEST returned,
-* then a Tint = 0 reference frame
+* then a Tint = 0 reference frame, with the preset on but for the end of
+* each reset phase and the integration, as the sequencer drives it
 VGATE gate_source 0 pwl(0 0 10u 0 10.02u {vdd} 2010u {vdd} 2010.02u 0
 + 2050u 0 2050.02u {vdd} 2400u {vdd} 2400.02u 0)
 RGATE gate_source gate 1k
 VGATEB gateb_source 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 2010u 0 2010.02u {vdd}
 + 2050u {vdd} 2050.02u 0 2400u 0 2400.02u {vdd})
 RGATEB gateb_source gate_b 1k
-VPREB preb_source 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 210u 0 210.02u {vdd}
-+ 2050u {vdd} 2050.02u 0 2250u 0 2250.02u {vdd})
+VPREB preb_source 0 pwl(0 0 210u 0 210.02u {vdd} 2010.5u {vdd} 2010.52u 0
++ 2250u 0 2250.02u {vdd} 2400.5u {vdd} 2400.52u 0)
 RPREB preb_source pre_b 1k
 VRSTON rst_source 0 pwl(0 {vdd} 510u {vdd} 510.02u 0 2020u 0 2020.02u {vdd}
 + 2400u {vdd} 2400.02u 0)
@@ -41,8 +42,8 @@ RTEST vtest_source inj 100
 
 * pixel under test, the replica bias and the rest of the array
 Xpixel det gate_line inj rst sel pre_b vrst vdetref col vdd 0 pixel
-Xbias vdetref ibdi gate gate_b gate_line vdd 0 dibias
-Xarray gate_line vdetref vrst vdd 0 array_load
+Xbias vdetref vdetref ibdi gate gate_b gate_line vdd 0 dibias
+Xarray gate_line rst pre_b inj col vdetref vrst vdd 0 array_load pixels=511
 
 * line loads: 512 rows of Cinj line and column bus
 XWINJ inj 0 cparasitic c=2p

@@ -15,7 +15,7 @@ XLSSAMPLE SAMPLE sample_hv sample_hv_b VDDD VDD VSS lvlshift
 XLSTEST TEST test_hv test_hv_b VDDD VDD VSS lvlshift
 
 * replica bias and gate line
-Xbias VDETREF IBDI gate_hv gate_hv_b VGL VDD VSS dibias
+Xbias VDETREF VDETREF IBDI gate_hv gate_hv_b VGL VDD VSS dibias
 
 * charge amplifier on the column bus
 Xamp COL COL amp_out VCON col_rst_hv col_rst_hv_b IBCOL VDD VSS colamp
@@ -37,6 +37,10 @@ XMTESTOFF INJL test_hv_b VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 * kOhm of switch still passes the slow ramp with microvolts of drop
 
 * column wiring, 512 rows
+* The gate, reset, preset and Cinj lines (VGL, RSTL, PREL, INJL) are global
+* to the array. Each runs along its row and they are tied at the array's
+* side edges, so every column's bias block, level shifters and test switch
+* drive the same nets, and each column's share is the load of 512 pixels.
 XWCOL COL VSS cparasitic c=2p
 XWRST RSTL VSS cparasitic c=2p
 XWPRE PREL VSS cparasitic c=2p

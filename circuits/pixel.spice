@@ -3,11 +3,11 @@
 .subckt pixel DET VG INJ RST SEL PRE_B VRST VDETREF COL VDD VSS
 
 * injection transistor, common gate
-XMDI intg VG DET VDD sg13_hv_pmos w=0.5u l=12u ng=1
-+ as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* W*L = 6 um2 keeps sigma(Vt) near 1.8 mV. The narrow drain holds gate-induced
-* and junction leakage into a dark integration node to about 2 pA at ff, 85 C,
-* while the row waits up to 2.56 ms for readout.
+XMDI intg VG DET VDD sg13_hv_pmos w=0.3u l=20u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* W*L = 6 um2 keeps sigma(Vt) near 1.8 mV. Gate-induced drain leakage and
+* the drain junction grow with W, and at 0.3 um they put about 0.26 pA into
+* a dark integration node at ff, 85 C, while the last row waits 34.9 ms.
 
 * integration node reset
 XMRST intg RST VRST VSS sg13_hv_nmos w=0.5u l=0.8u ng=1

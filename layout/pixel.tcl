@@ -61,7 +61,7 @@ proc place {cell x y {orientation ""}} {
 puts "generating devices"
 
 # Generate the transistors, each with its own guard ring
-device pixel_mdi sg13_hv_pmos {w 0.5 l 12 nf 1 guard 1}
+device pixel_mdi sg13_hv_pmos {w 0.3 l 20 nf 1 guard 1}
 device pixel_mpre sg13_hv_pmos {w 0.5 l 0.5 nf 1 guard 1}
 device pixel_mrst sg13_hv_nmos {w 0.5 l 0.8 nf 1 guard 1}
 device pixel_msel sg13_hv_nmos {w 1 l 0.45 nf 1 guard 1}
@@ -143,9 +143,9 @@ contact 11.59 8
 contact 18.585 8
 
 # Bring the MDI drain down the left end, over the VRST drop
-contact 8.81 14.4
-rect m3 8.71 8.45 8.91 14.4
-rect m3 8.71 8.45 11.69 8.65
+contact 4.61 14.4
+rect m3 4.51 8.45 4.71 14.4
+rect m3 4.51 8.45 11.69 8.65
 rect m3 11.49 8.0 11.69 8.65
 
 # Join DET: MDI source and MPRE drain
@@ -153,11 +153,11 @@ rect m3 14.9 16.9 15.1 28.38
 contact 15 20.56
 
 # Bring the MDI source across COL on Metal2
-contact 21.19 14.4
-rect m3 21.09 14.4 21.29 17.1
-via via2 m2 m3 21.19 17
+contact 25.39 14.4
+rect m3 25.29 14.4 25.49 17.1
+via via2 m2 m3 25.39 17
 via via2 m2 m3 15 17
-rect m2 15 16.9 21.19 17.1
+rect m2 15 16.9 25.39 17.1
 
 # Connect MPRE source to VDETREF
 rect m2 14.85 21.5 15.15 22.9
@@ -178,17 +178,24 @@ rect m2 10.11 7.78 10.51 8.22
 rect m2 11.49 7.78 11.89 8.22
 rect m2 18.885 8.575 19.115 9.25
 rect m2 14.78 20.2 15.22 20.66
-rect m2 8.51 14.18 8.91 14.62
-rect m2 21.09 14.18 21.49 14.62
+
+# Widen the MDI source and drain pads outward only. At W 0.3 the generator's
+# pads fall under the Metal1 and Metal2 minimum areas, and its gate bars end
+# 0.1 um (Metal1) and 0.2 um (Metal2) from them, just above and below.
+# The Metal3 drops land on the added Metal2.
+rect m1 4.58 14.2 4.88 14.6
+rect m1 25.12 14.2 25.42 14.6
+rect m2 4.31 14.255 4.91 14.545
+rect m2 25.09 14.255 25.69 14.545
 
 # Tie the guard rings to VSS and VDD
 rect m1 10.85 2.8 11.15 7.2
 via via1 m1 m2 11 3
 rect m1 18.85 2.8 19.15 6.95
 via via1 m1 m2 19 3
-rect m1 13.35 15.2 13.65 25.1
+rect m1 13.35 15.1 13.65 25.1
 via via1 m1 m2 13.5 25
-rect m1 16.35 15.2 16.65 25.1
+rect m1 16.35 15.1 16.65 25.1
 via via1 m1 m2 16.5 25
 rect m1 14.85 21.95 15.15 25.1
 via via1 m1 m2 15 25
