@@ -13,6 +13,10 @@ XCC5 x IN cap_cmim w=9.075u l=9.075u
 XCC6 x IN cap_cmim w=9.075u l=9.075u
 XCC7 x IN cap_cmim w=9.075u l=9.075u
 XCC8 x IN cap_cmim w=9.075u l=9.075u
+* The switches, the buffer's input pair and the wiring put about 23 fF on x
+* and H, which took 1.1% of the CDS gain. This unit adds the same to Cc, so
+* that Cc = Cs + Cp and the gain is 0.5.
+XCC9 x IN cap_cmim w=3.9u l=3.9u
 
 * Clamp x to VCLAMP
 XMCLN x CLAMP VCLAMP VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
