@@ -14,12 +14,21 @@
 
 .include benches/supplies.spice
 
-* phase controls with the sequencer's frame timing and real edges: gate line
-* and preset on at 10 us, preset off at 210 us, reset off at 510 us, gate
-* line off at 2010 us. The readout stays in reset, and no row is selected.
+* The calibration currents current1 to current8 (A, detector current at the
+* nominal 20 mV bias) are .param lines that scripts/model.tcl writes into
+* its copy of this deck, scaled with the corner's Cint. The deck has no
+* defaults, so a copy without them stops with an error.
+
+* dark, Rd and diode current at the nominal bias, which the detector adds
+.param detector_extra = {10p + 0.1p*(1 - exp(-0.02/0.025865)) + 0.02/10G}
+
+* phase controls with the sequencer's frame timing and real edges: preset on
+* from power-up, gate line on at 10 us, preset off at 210 us, reset off at
+* 510 us, gate line off at 2010 us and preset back on 0.5 us later. The
+* readout stays in reset, and no row is selected.
 VGATE gate_source 0 pwl(0 0 10u 0 10.002u {vddd} 2010u {vddd} 2010.002u 0)
 RGATE gate_source gate_on 1k
-VPRESET preset_source 0 pwl(0 0 10u 0 10.002u {vddd} 210u {vddd} 210.002u 0)
+VPRESET preset_source 0 pwl(0 0 1u {vddd} 210u {vddd} 210.002u 0 2010.5u 0 2010.502u {vddd})
 RPRESET preset_source det_preset 1k
 VPIXRST pixrst_source 0 pwl(0 0 1u {vddd} 510u {vddd} 510.002u 0)
 RPIXRST pixrst_source pix_rst 1k
@@ -39,21 +48,36 @@ XROW row sel sel_b vddd vrows 0 lvlshift
 Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
 + vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
 
-* pixels: P0 with no detector, P1 to P3 lit as in the frame
-Xp0 det0 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+* pixels: P0 with no detector, P1 to P8 lit at the calibration currents
+* P0's preset is held off as in the frame, where its return in readout would
+* lift the detector node from VRST by 2.4 V and kick the integration node.
+Xp0 det0 vgl injl rstl sel vdd vrst vdetref col vdd 0 pixel
 RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
-Xd1 det1 detcom detector iph=0.2n
+Xd1 det1 detcom detector iph={current1 - detector_extra}
 Xp2 det2 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
-Xd2 det2 detcom detector iph=0.425n
+Xd2 det2 detcom detector iph={current2 - detector_extra}
 Xp3 det3 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
-Xd3 det3 detcom detector iph=0.65n
+Xd3 det3 detcom detector iph={current3 - detector_extra}
+Xp4 det4 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd4 det4 detcom detector iph={current4 - detector_extra}
+Xp5 det5 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd5 det5 detcom detector iph={current5 - detector_extra}
+Xp6 det6 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd6 det6 detcom detector iph={current6 - detector_extra}
+Xp7 det7 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd7 det7 detcom detector iph={current7 - detector_extra}
+Xp8 det8 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd8 det8 detcom detector iph={current8 - detector_extra}
 
-Xarray vgl vdetref vrst vdd 0 array_load
+* rest of the array on the global lines
+Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=503
 CLOAD out 0 5p
 
 .control
-save v(pix_rst) v(gate_on) v(detcom) v(det1) v(det2) v(det3) v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg)
+save v(pix_rst) v(gate_on) v(detcom) v(xp0.intg)
++ v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8)
++ v(xp1.intg) v(xp2.intg) v(xp3.intg) v(xp4.intg) v(xp5.intg) v(xp6.intg) v(xp7.intg) v(xp8.intg)
 tran 1u 2030u
 
 * integration window at the logic inputs
@@ -62,7 +86,8 @@ meas tran t_int_end when v(gate_on)=0.5 fall=1 td=5u
 let tint_us = (t_int_end - t_int_start) * 1e6
 echo "tint_us = $&tint_us"
 
-* integration node at the start, before and after the gate line turns off
+* integration node at the start, before the gate line turns off, and
+* after it and the preset's return
 let t_start = t_int_start + 5u
 let t_before = t_int_end - 0.5u
 let t_after = t_int_end + 10u
@@ -75,28 +100,49 @@ meas tran before2_v find v(xp2.intg) at=$&t_before
 meas tran after2_v find v(xp2.intg) at=$&t_after
 meas tran before3_v find v(xp3.intg) at=$&t_before
 meas tran after3_v find v(xp3.intg) at=$&t_after
+meas tran before4_v find v(xp4.intg) at=$&t_before
+meas tran after4_v find v(xp4.intg) at=$&t_after
+meas tran before5_v find v(xp5.intg) at=$&t_before
+meas tran after5_v find v(xp5.intg) at=$&t_after
+meas tran before6_v find v(xp6.intg) at=$&t_before
+meas tran after6_v find v(xp6.intg) at=$&t_after
+meas tran before7_v find v(xp7.intg) at=$&t_before
+meas tran after7_v find v(xp7.intg) at=$&t_after
+meas tran before8_v find v(xp8.intg) at=$&t_before
+meas tran after8_v find v(xp8.intg) at=$&t_after
 
 * detector bias over the integration, DETCOM less DET
 let bias1_wave = v(detcom) - v(det1)
 let bias2_wave = v(detcom) - v(det2)
 let bias3_wave = v(detcom) - v(det3)
+let bias4_wave = v(detcom) - v(det4)
+let bias5_wave = v(detcom) - v(det5)
+let bias6_wave = v(detcom) - v(det6)
+let bias7_wave = v(detcom) - v(det7)
+let bias8_wave = v(detcom) - v(det8)
 meas tran bias1 avg bias1_wave from=$&t_start to=$&t_before
 meas tran bias2 avg bias2_wave from=$&t_start to=$&t_before
 meas tran bias3 avg bias3_wave from=$&t_start to=$&t_before
+meas tran bias4 avg bias4_wave from=$&t_start to=$&t_before
+meas tran bias5 avg bias5_wave from=$&t_start to=$&t_before
+meas tran bias6 avg bias6_wave from=$&t_start to=$&t_before
+meas tran bias7 avg bias7_wave from=$&t_start to=$&t_before
+meas tran bias8 avg bias8_wave from=$&t_start to=$&t_before
 let detector_bias1_mv = bias1 * 1000
 let detector_bias2_mv = bias2 * 1000
 let detector_bias3_mv = bias3 * 1000
+let detector_bias4_mv = bias4 * 1000
+let detector_bias5_mv = bias5 * 1000
+let detector_bias6_mv = bias6 * 1000
+let detector_bias7_mv = bias7 * 1000
+let detector_bias8_mv = bias8 * 1000
 echo "detector_bias1_mv = $&detector_bias1_mv"
 echo "detector_bias2_mv = $&detector_bias2_mv"
 echo "detector_bias3_mv = $&detector_bias3_mv"
-
-* detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
-let extra_na = (10p + 0.1p*(1 - exp(-0.02/0.025865)) + 0.02/10G) * 1e9
-let current1_na = 0.2 + extra_na
-let current2_na = 0.425 + extra_na
-let current3_na = 0.65 + extra_na
-echo "current1_na = $&current1_na"
-echo "current2_na = $&current2_na"
-echo "current3_na = $&current3_na"
+echo "detector_bias4_mv = $&detector_bias4_mv"
+echo "detector_bias5_mv = $&detector_bias5_mv"
+echo "detector_bias6_mv = $&detector_bias6_mv"
+echo "detector_bias7_mv = $&detector_bias7_mv"
+echo "detector_bias8_mv = $&detector_bias8_mv"
 .endc
 .end

@@ -13,29 +13,37 @@ module comread_pixel
 
     realtime t_start;
 
-    // injection efficiency, quadratic in ln(I) through the three points
+    // injection efficiency, piecewise linear in ln(I) through the
+    // calibration points and held beyond the first and the last
+    // eta = eta[k] + (eta[k+1] - eta[k]) ln(I/I[k]) / ln(I[k+1]/I[k])
     function automatic real efficiency(input real i);
-        real x, x0, x1, x2;
-        x  = $ln(i);
-        x0 = $ln(CURRENT_LOW);
-        x1 = $ln(CURRENT_MID);
-        x2 = $ln(CURRENT_HIGH);
-        return ETA_LOW  * (x - x1) * (x - x2) / ((x0 - x1) * (x0 - x2))
-             + ETA_MID  * (x - x0) * (x - x2) / ((x1 - x0) * (x1 - x2))
-             + ETA_HIGH * (x - x0) * (x - x1) / ((x2 - x0) * (x2 - x1));
+        if (i <= CALIBRATION_CURRENT[0])
+            return CALIBRATION_ETA[0];
+        for (int point = 1; point < CALIBRATION_POINTS; point++)
+            if (i <= CALIBRATION_CURRENT[point])
+                return CALIBRATION_ETA[point - 1]
+                     + (CALIBRATION_ETA[point] - CALIBRATION_ETA[point - 1])
+                     * $ln(i / CALIBRATION_CURRENT[point - 1])
+                     / $ln(CALIBRATION_CURRENT[point] / CALIBRATION_CURRENT[point - 1]);
+        return CALIBRATION_ETA[CALIBRATION_POINTS - 1];
     endfunction
 
-    // gate line turn-off step, linear between the points
+    // gate line turn-off step, linear in I from the dark pixel's through the
+    // calibration points and held beyond the last
     function automatic real turn_off_step(input real i);
+        real at;
+        real step;
+        at   = 0.0;
+        step = STEP_DARK;
         if (i <= 0.0)
             return STEP_DARK;
-        if (i <= CURRENT_LOW)
-            return STEP_DARK + (STEP_LOW - STEP_DARK) * i / CURRENT_LOW;
-        if (i <= CURRENT_MID)
-            return STEP_LOW + (STEP_MID - STEP_LOW) * (i - CURRENT_LOW) / (CURRENT_MID - CURRENT_LOW);
-        if (i <= CURRENT_HIGH)
-            return STEP_MID + (STEP_HIGH - STEP_MID) * (i - CURRENT_MID) / (CURRENT_HIGH - CURRENT_MID);
-        return STEP_HIGH;
+        for (int point = 0; point < CALIBRATION_POINTS; point++) begin
+            if (i <= CALIBRATION_CURRENT[point])
+                return step + (CALIBRATION_STEP[point] - step) * (i - at) / (CALIBRATION_CURRENT[point] - at);
+            at   = CALIBRATION_CURRENT[point];
+            step = CALIBRATION_STEP[point];
+        end
+        return step;
     endfunction
 
     typedef enum {RESETTING, INTEGRATING, HOLDING} phase_t;

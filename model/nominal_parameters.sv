@@ -8,16 +8,15 @@ package comread_parameters;
     // pixel
     parameter real V_RESET      = 0.20;      // integration node at the start of Tint (V)
     parameter real C_INT        = 0.5e-12;   // integration capacitance (F)
-    parameter real CURRENT_LOW  = 0.2e-9;    // currents of the efficiency points (A)
-    parameter real CURRENT_MID  = 0.425e-9;
-    parameter real CURRENT_HIGH = 0.65e-9;
-    parameter real ETA_LOW      = 1.0;       // injection efficiency at each point
-    parameter real ETA_MID      = 1.0;
-    parameter real ETA_HIGH     = 1.0;
     parameter real STEP_DARK    = 0.0;       // gate line turn-off step, MDI off (V)
-    parameter real STEP_LOW     = 0.0;       // the same step, MDI conducting (V)
-    parameter real STEP_MID     = 0.0;
-    parameter real STEP_HIGH    = 0.0;
+
+    // efficiency and turn-off step at the calibration currents (A), which
+    // integrate 0.50 to 2.25 V on 0.5 pF in 1.5 ms
+    parameter int  CALIBRATION_POINTS = 8;
+    const real CALIBRATION_CURRENT [CALIBRATION_POINTS] = '{0.50e-9 / 3, 0.75e-9 / 3, 0.90e-9 / 3,
+        1.05e-9 / 3, 1.55e-9 / 3, 1.65e-9 / 3, 2.05e-9 / 3, 2.25e-9 / 3};
+    const real CALIBRATION_ETA  [CALIBRATION_POINTS] = '{1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0};
+    const real CALIBRATION_STEP [CALIBRATION_POINTS] = '{0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0, 0.0};
 
     // column amplifier
     parameter real V_CON        = 1.40;      // summing node reference (V)

@@ -11,6 +11,16 @@ set span_low 0.60
 set span_high 1.95
 set span_points 56
 
+# Calibration signals in V, one a lit pixel of benches/model_pixel.sp. They
+# span the sweep with a point beyond each end, and 2.25 V covers the frame's
+# P3 at fast_hot (2.16 V). Each stays 4% or more from every frame pixel at
+# the four corners, whose signals spread with Cint.
+set calibration_signals {0.50 0.75 0.90 1.05 1.55 1.65 2.05 2.25}
+# integration time of the pixel deck, s
+set calibration_tint 1.5e-3
+# frame pixels, P0 without charge
+set frame_pixels {0 1 2 3 4}
+
 proc need_env {name} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
         error "$name is not set: run this as a command bench of signoff"
@@ -19,12 +29,13 @@ proc need_env {name} {
 }
 
 # run one deck in its own folder; a failed run or an error in its log fails
-proc simulate {name source} {
+proc simulate {name source {parameters {}}} {
     global folder root cells
     set run [file join $folder $name]
     file mkdir $run
     set channel [open [file join $run run.sp] w]
-    puts $channel [model::corner_deck $root $source $cells [need_env SIGNOFF_HEADER] [need_env SIGNOFF_NETLIST]]
+    puts $channel [model::corner_deck $root $source $cells [need_env SIGNOFF_HEADER] \
+        [need_env SIGNOFF_NETLIST] $parameters]
     close $channel
     puts "simulating $name ($source)"
     set status [catch {exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1"} message]
@@ -34,72 +45,78 @@ proc simulate {name source} {
     if {$status} {
         error "ngspice failed on $source: $message"
     }
-    foreach line [split $log \n] {
-        if {[regexp -nocase {^\s*(error|fatal)\b|timestep too small|simulation interrupted|aborted} $line]} {
-            error "$source: $line"
-        }
-    }
+    model::check_log $source $log
     return [figures::read_log [file join $run run.log]]
 }
 
 # the model for a list of pixel currents, with the corner's package
 proc run_model {name currents} {
     global folder root model_sources
-    set run [file join $folder $name]
-    file mkdir $run
-    set channel [open [file join $run currents.txt] w]
-    foreach current $currents {
-        puts $channel [format %.9e $current]
-    }
-    close $channel
     set sources [list [file join $folder comread_parameters.sv]]
     foreach source $model_sources {
         lappend sources [file join $root $source]
     }
     puts "running the model: $name, [llength $currents] pixels"
-    exec iverilog -g2012 -Pmodel_tb.ROWS=[llength $currents] -o [file join $run model.vvp] {*}$sources
-    exec sh -c "cd '$run' && vvp -n model.vvp > run.log 2>&1"
-    return [figures::read_log [file join $run run.log]]
+    return [model::run [file join $folder $name] $sources $currents]
 }
 
 figures::main {
     set folder [figures::run_folder $argv]
 
-    # pixel, capacitance, chain and loop gain at this corner
-    set pixel_values [simulate pixel benches/model_pixel.sp]
+    # Cint first, because it scales the calibration currents
     set cint [simulate cint benches/model_cint.sp]
+    set c_int [expr {[figures::need $cint cint_pf] * 1e-12}]
+
+    # transistor frame, whose pixels the calibration must stay clear of
+    set frame [simulate frame benches/frame.sp]
+    figures::need_exactly $frame vout $frame_pixels
+    set currents [list 0.0]
+    foreach pixel [lrange $frame_pixels 1 end] {
+        lappend currents [expr {[figures::need $frame current${pixel}_na] * 1e-9}]
+    }
+    set calibration [model::calibration_currents $calibration_signals $c_int $calibration_tint]
+    model::check_calibration $calibration [lrange $currents 1 end]
+
+    # pixel at the calibration currents, then chain and loop gain
+    set deck_parameters {}
+    set point 0
+    foreach current $calibration {
+        dict set deck_parameters current[incr point] $current
+    }
+    set pixel_values [simulate pixel benches/model_pixel.sp $deck_parameters]
     set chain [simulate chain benches/model_chain.sp]
     simulate loop benches/colamp_pm.sp
     exec tclsh [file join $root scripts loop_gain.tcl] [file join $folder loop] > [file join $folder loop post.log]
     set loop_db [figures::need [figures::read_log [file join $folder loop post.log]] loop_dc_transfer_db]
 
-    foreach pixel {1 2 3} {
-        figures::emit detector_bias${pixel}_mv [figures::need $pixel_values detector_bias${pixel}_mv]
-    }
-    set c_int [expr {[figures::need $cint cint_pf] * 1e-12}]
-    set parameters [model::parameters $pixel_values $chain $c_int $loop_db]
+    set parameters [model::parameters $pixel_values $calibration $chain $c_int $loop_db]
     model::write_package [file join $folder comread_parameters.sv] $parameters \
         "block simulations at corner [need_env SIGNOFF_CORNER]"
-    dict for {name value} $parameters {
-        figures::emit [string tolower $name] $value
+    foreach name {V_RESET C_INT STEP_DARK V_CON V_AMP_RESET TRANSFER_GAIN C_A LOOP_GAIN V_SELECT
+            V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET} {
+        figures::emit [string tolower $name] [dict get $parameters $name]
     }
+    set point 0
+    foreach current $calibration eta [dict get $parameters CALIBRATION_ETA] \
+            step [dict get $parameters CALIBRATION_STEP] {
+        incr point
+        figures::emit calibration${point}_na [expr {$current * 1e9}]
+        figures::emit eta$point $eta
+        figures::emit turn_off_step${point}_mv [expr {$step * 1000.0}]
+        figures::emit detector_bias${point}_mv [figures::need $pixel_values detector_bias${point}_mv]
+    }
+    figures::emit chain_fit_residual_mv [expr {[dict get $parameters FIT_RESIDUAL] * 1000.0}]
 
-    # transistor frame, and the model on its inputs
-    set frame [simulate frame benches/frame.sp]
-    set pixels {0 1 2 3}
-    set currents [list 0.0]
-    foreach pixel {1 2 3} {
-        lappend currents [expr {[figures::need $frame current${pixel}_na] * 1e-9}]
-    }
+    # the model on the frame's inputs
     set model [run_model model_frame $currents]
     if {abs([figures::need $model tint_us] - [figures::need $frame tint_us]) > 0.2} {
         error "model Tint [figures::need $model tint_us] us differs from the frame's [figures::need $frame tint_us] us"
     }
-    foreach pixel $pixels {
+    foreach pixel $frame_pixels {
         figures::emit model_vout${pixel}_v [figures::need $model vout${pixel}_v]
         figures::emit transistor_vout${pixel}_v [figures::need $frame vout${pixel}_v]
     }
-    figures::emit agreement_pct [model::agreement_pct $model $frame $pixels]
+    figures::emit agreement_pct [model::agreement_pct $model $frame $frame_pixels]
 
     # gain error, offset and INL: transistors at the frame's pixels, model over the span
     set tint [expr {[figures::need $frame tint_us] * 1e-6}]
@@ -107,7 +124,7 @@ figures::main {
     set zero [figures::need $frame vout0_v]
     set signals {}
     set outputs {}
-    foreach pixel {1 2 3} current [lrange $currents 1 end] {
+    foreach pixel [lrange $frame_pixels 1 end] current [lrange $currents 1 end] {
         lappend signals [expr {$current * $tint / $c_nominal}]
         lappend outputs [figures::need $frame vout${pixel}_v]
     }

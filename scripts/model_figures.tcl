@@ -8,6 +8,10 @@ namespace eval model {
     variable full_scale 1.95
     # rows of the chain bench, each a pixel preset to its own level
     variable chain_rows {0 1 2 3}
+    # fewest calibration points of the pixel's efficiency, and the closest
+    # that one may come to a frame pixel's current, as a fraction of it
+    variable fewest_points 6
+    variable guard 0.03
 }
 
 # deck text with the corner's header and the cells' netlists in place of
@@ -31,9 +35,28 @@ proc model::deck_lines {root source cells} {
     return $text
 }
 
-proc model::corner_deck {root source cells header netlist} {
+proc model::corner_deck {root source cells header netlist {parameters {}}} {
     set lines [deck_lines $root $source $cells]
-    return [join [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\"" {*}[lrange $lines 1 end]] \n]
+    set head [list [lindex $lines 0] ".include \"$header\"" ".include \"$netlist\""]
+    dict for {name value} $parameters {
+        lappend head [format ".param %s = %.9e" $name $value]
+    }
+    return [join [list {*}$head {*}[lrange $lines 1 end]] \n]
+}
+
+# refuse an ngspice log that reports an error or an aborted run
+# A stop condition interrupts the run on purpose, once, before a resume.
+proc model::check_log {source log} {
+    set stopped 0
+    foreach line [split $log \n] {
+        if {[regexp {condition met: stop} $line]} {
+            set stopped 1
+        } elseif {$stopped && [regexp {^\s*tran simulation interrupted\s*$} $line]} {
+            set stopped 0
+        } elseif {[regexp -nocase {^\s*(error|fatal)\y|timestep too small|simulation interrupted|aborted} $line]} {
+            error "$source: $line"
+        }
+    }
 }
 
 # least-squares straight line through x and y, as {slope intercept}
@@ -63,34 +86,93 @@ proc model::line_fit {xs ys} {
     return [list $slope [expr {$my - $slope * $mx}]]
 }
 
-# pixel: reset level, efficiency and turn-off step at three currents
-proc model::pixel_parameters {values c_int} {
+# largest distance of the points from a line, in the unit of y
+proc model::line_residual {xs ys slope intercept} {
+    set worst 0.0
+    foreach x $xs y $ys {
+        set worst [expr {max($worst, abs($y - ($intercept + $slope * $x)))}]
+    }
+    return $worst
+}
+
+# calibration currents that integrate the given signals on Cint in Tint
+proc model::calibration_currents {signals c_int tint} {
+    variable fewest_points
+    if {!([string is double -strict $c_int] && $c_int > 0 && [string is double -strict $tint] && $tint > 0)} {
+        error "Cint and Tint must be positive numbers"
+    }
+    if {[llength $signals] < $fewest_points} {
+        error "[llength $signals] calibration points, fewer than $fewest_points"
+    }
+    set currents {}
+    set last 0.0
+    foreach signal $signals {
+        if {![string is double -strict $signal]} {
+            error "calibration signal is not a number: $signal"
+        }
+        if {$signal <= $last} {
+            error "calibration signals must be positive and rise: $signals"
+        }
+        set last $signal
+        lappend currents [expr {$signal * $c_int / $tint}]
+    }
+    return $currents
+}
+
+# refuse a calibration that repeats a frame pixel's current or is too short
+proc model::check_calibration {currents frame_currents} {
+    variable fewest_points
+    variable guard
+    if {[llength $currents] < $fewest_points} {
+        error "[llength $currents] calibration points, fewer than $fewest_points"
+    }
+    foreach frame $frame_currents {
+        if {!([string is double -strict $frame] && $frame > 0)} {
+            error "frame pixel current is not a positive number: $frame"
+        }
+        foreach current $currents {
+            if {abs($current - $frame) <= $guard * $frame} {
+                error [format "calibration current %.4g nA is within %.0f%% of the frame pixel's %.4g nA" \
+                    [expr {$current * 1e9}] [expr {$guard * 100}] [expr {$frame * 1e9}]]
+            }
+        }
+    }
+}
+
+# pixel: reset level, and efficiency and turn-off step at each calibration current
+proc model::pixel_parameters {values currents c_int} {
+    variable fewest_points
     set tint [expr {[figures::need $values tint_us] * 1e-6}]
     if {$tint <= 0 || $c_int <= 0} {
         error "integration time and Cint must be positive"
     }
-    figures::need_exactly $values before {0 1 2 3}
-    figures::need_exactly $values after {0 1 2 3}
-    figures::need_exactly $values current {1 2 3}
+    set count [llength $currents]
+    if {$count < $fewest_points} {
+        error "$count calibration points, fewer than $fewest_points"
+    }
+    set pixels {}
+    for {set pixel 0} {$pixel <= $count} {incr pixel} {
+        lappend pixels $pixel
+    }
+    figures::need_exactly $values before $pixels
+    figures::need_exactly $values after $pixels
+
     set v_reset [figures::need $values v_reset_v]
-    set result [dict create V_RESET $v_reset \
-        STEP_DARK [expr {[figures::need $values after0_v] - [figures::need $values before0_v]}]]
-    foreach pixel {1 2 3} level {LOW MID HIGH} {
-        set current [expr {[figures::need $values current${pixel}_na] * 1e-9}]
-        if {$current <= 0} {
-            error "current of pixel $pixel must be positive"
+    set etas {}
+    set steps {}
+    set last 0.0
+    foreach current $currents pixel [lrange $pixels 1 end] {
+        if {![string is double -strict $current] || $current <= $last} {
+            error "calibration currents must be positive and rise: $currents"
         }
+        set last $current
         set before [figures::need $values before${pixel}_v]
-        set after [figures::need $values after${pixel}_v]
-        dict set result CURRENT_$level $current
-        dict set result ETA_$level [expr {($before - $v_reset) * $c_int / ($current * $tint)}]
-        dict set result STEP_$level [expr {$after - $before}]
+        lappend etas [expr {($before - $v_reset) * $c_int / ($current * $tint)}]
+        lappend steps [expr {[figures::need $values after${pixel}_v] - $before}]
     }
-    if {!([dict get $result CURRENT_LOW] < [dict get $result CURRENT_MID]
-          && [dict get $result CURRENT_MID] < [dict get $result CURRENT_HIGH])} {
-        error "pixel currents must rise from pixel 1 to pixel 3"
-    }
-    return $result
+    return [dict create V_RESET $v_reset \
+        STEP_DARK [expr {[figures::need $values after0_v] - [figures::need $values before0_v]}] \
+        CALIBRATION_CURRENT $currents CALIBRATION_ETA $etas CALIBRATION_STEP $steps]
 }
 
 # amplifier, CDS and buffer from the chain bench's rows
@@ -130,50 +212,90 @@ proc model::chain_parameters {values} {
     # Vout = gain Vh + offset
     lassign [line_fit $holds $outputs] buffer_gain buffer_offset
 
+    # largest residual of the three fits
+    set residual [expr {max([line_residual $inputs $steps $slope $select],
+        [line_residual $steps $clamped $cds_gain $cds_offset],
+        [line_residual $holds $outputs $buffer_gain $buffer_offset])}]
+
     set mean 0.0
     foreach reset $resets {
         set mean [expr {$mean + $reset / [llength $resets]}]
     }
     return [dict create V_CON $v_con V_AMP_RESET $mean TRANSFER_GAIN [expr {-$slope}] \
         V_SELECT $select V_CLAMP $v_clamp CDS_GAIN $cds_gain CDS_OFFSET $cds_offset \
-        BUFFER_GAIN $buffer_gain BUFFER_OFFSET $buffer_offset]
+        BUFFER_GAIN $buffer_gain BUFFER_OFFSET $buffer_offset FIT_RESIDUAL $residual]
 }
 
 # every parameter of the model, with Ca from the transfer gain and loop gain
-proc model::parameters {pixel_values chain_values c_int loop_db} {
+# The result also holds the chain's TRANSFER_GAIN and FIT_RESIDUAL, which
+# the package leaves out.
+proc model::parameters {pixel_values currents chain_values c_int loop_db} {
     if {$c_int <= 0} {
         error "Cint must be positive"
     }
     set loop_gain [expr {10.0 ** ($loop_db / 20.0)}]
-    set result [pixel_parameters $pixel_values $c_int]
-    set chain [chain_parameters $chain_values]
-    set transfer [dict get $chain TRANSFER_GAIN]
-    dict unset chain TRANSFER_GAIN
+    set result [pixel_parameters $pixel_values $currents $c_int]
     dict set result C_INT $c_int
-    set result [dict merge $result $chain]
+    set result [dict merge $result [chain_parameters $chain_values]]
     dict set result LOOP_GAIN $loop_gain
-    dict set result C_A [expr {$c_int / ($transfer * (1.0 + 1.0 / $loop_gain))}]
+    dict set result C_A [expr {$c_int / ([dict get $result TRANSFER_GAIN] * (1.0 + 1.0 / $loop_gain))}]
     return $result
 }
 
 # the model's parameter package, in the order of the design values
 proc model::write_package {path parameters source} {
-    set names {V_RESET C_INT CURRENT_LOW CURRENT_MID CURRENT_HIGH ETA_LOW ETA_MID ETA_HIGH
-        STEP_DARK STEP_LOW STEP_MID STEP_HIGH V_CON V_AMP_RESET C_A LOOP_GAIN V_SELECT
+    set scalars {V_RESET C_INT STEP_DARK V_CON V_AMP_RESET C_A LOOP_GAIN V_SELECT
         V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET}
-    set channel [open $path w]
-    puts $channel "// comread model parameters, generated by scripts/model.tcl from $source"
-    puts $channel ""
-    puts $channel "package comread_parameters;"
-    foreach name $names {
+    set points {CALIBRATION_CURRENT CALIBRATION_ETA CALIBRATION_STEP}
+    foreach name [concat $scalars $points] {
         if {![dict exists $parameters $name]} {
-            close $channel
             error "missing model parameter $name"
         }
-        puts $channel [format "    parameter real %-13s = %.9e;" $name [dict get $parameters $name]]
     }
-    puts $channel "endpackage"
+    set count [llength [dict get $parameters CALIBRATION_CURRENT]]
+    foreach name $points {
+        if {[llength [dict get $parameters $name]] != $count} {
+            error "$name holds [llength [dict get $parameters $name]] points, CALIBRATION_CURRENT $count"
+        }
+    }
+
+    set lines [list "// comread model parameters, generated by scripts/model.tcl from $source" "" \
+        "package comread_parameters;"]
+    foreach name $scalars {
+        lappend lines [format "    parameter real %-13s = %.9e;" $name [dict get $parameters $name]]
+    }
+    lappend lines "" [format "    parameter int  %-13s = %d;" CALIBRATION_POINTS $count]
+    foreach name $points {
+        set values [lmap value [dict get $parameters $name] {format %.9e $value}]
+        lappend lines "    const real $name \[CALIBRATION_POINTS\] = '{[join $values {, }]};"
+    }
+    lappend lines "endpackage"
+
+    set channel [open $path w]
+    puts $channel [join $lines \n]
     close $channel
+}
+
+# the model in Icarus for a list of pixel currents, in its own folder
+# Sources are the parameter package, then the model and its testbench.
+proc model::run {folder sources currents} {
+    file mkdir $folder
+    set channel [open [file join $folder currents.txt] w]
+    foreach current $currents {
+        puts $channel [format %.9e $current]
+    }
+    close $channel
+    exec iverilog -g2012 -Pmodel_tb.ROWS=[llength $currents] -o [file join $folder model.vvp] {*}$sources
+    if {[catch {exec sh -c "cd '$folder' && vvp -n model.vvp > run.log 2>&1"}]} {
+        set reason "no log"
+        if {[file readable [file join $folder run.log]]} {
+            set channel [open [file join $folder run.log] r]
+            set reason [string trim [read $channel]]
+            close $channel
+        }
+        error "the model failed in $folder: $reason"
+    }
+    return [figures::read_log [file join $folder run.log]]
 }
 
 # largest output difference over the pixels, in % of the full-scale output signal

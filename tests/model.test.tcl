@@ -18,19 +18,76 @@ check "line through four points" [expr {[near $slope 2.0 1e-12] && [near $interc
 expect_error "line fit with one point" {model::line_fit {1} {2}} "two or more x, y pairs"
 expect_error "line fit with equal x" {model::line_fit {1 1} {2 3}} "distinct x"
 
-# pixel: 0.6 V ideal at 0.2 nA for 1.5 ms on 0.5 pF, 0.594 V seen
-set pixel [model::pixel_parameters [figures::read_log $cases/model/pixel/run.log] 0.5e-12]
-check "efficiency at the low current" [near [dict get $pixel ETA_LOW] 0.99 1e-9] [dict get $pixel ETA_LOW]
-check "efficiency at the high current" [near [dict get $pixel ETA_HIGH] 1.0 1e-9] [dict get $pixel ETA_HIGH]
-check "turn-off steps, dark and lit" [expr {[near [dict get $pixel STEP_DARK] 0.0005 1e-9]
-    && [near [dict get $pixel STEP_LOW] 0.002 1e-9] && [near [dict get $pixel STEP_HIGH] 0.004 1e-9]}] $pixel
-check "currents in amperes" [near [dict get $pixel CURRENT_MID] 0.425e-9 1e-18] [dict get $pixel CURRENT_MID]
-expect_error "garbled pixel level" {model::pixel_parameters [figures::read_log $cases/model/pixel_garbled/run.log] 0.5e-12} \
-    "before2_v is not a number"
+# calibration: signals on 0.5 pF over 1.5 ms, a third of a nanoampere a volt
+set signals {0.50 0.75 0.90 1.05 1.55 1.65 2.05 2.25}
+set calibration [model::calibration_currents $signals 0.5e-12 1.5e-3]
+check "calibration current of 1.05 V" [near [lindex $calibration 3] 0.35e-9 1e-18] $calibration
+check "one current a signal" [expr {[llength $calibration] == 8}] $calibration
+expect_error "five calibration points" {model::calibration_currents {0.5 0.8 1.1 1.4 2.0} 0.5e-12 1.5e-3} \
+    "fewer than 6"
+expect_error "garbled calibration signal" {model::calibration_currents {0.5 0.8 1.1 1,4 1.7 2.0} 0.5e-12 1.5e-3} \
+    "not a number: 1,4"
+expect_error "calibration signals out of order" {model::calibration_currents {0.5 1.1 0.8 1.4 1.7 2.0} 0.5e-12 1.5e-3} \
+    "must be positive and rise"
+expect_error "calibration without Cint" {model::calibration_currents $signals "" 1.5e-3} "must be positive numbers"
+
+# frame pixels against the calibration, the near one first and last
+check "calibration clear of the frame" \
+    [expr {![catch {model::check_calibration $calibration {0.212e-9 0.437e-9 0.65e-9}} message]}] $message
+expect_error "calibration at a frame current" {model::check_calibration $calibration {0.212e-9 0.35e-9}} \
+    "within 3% of the frame pixel's 0.35 nA"
+expect_error "calibration 2% from a frame current, near pixel first" \
+    {model::check_calibration $calibration {0.357e-9 0.212e-9 0.437e-9}} "0.357 nA"
+expect_error "calibration 2% from a frame current, near pixel last" \
+    {model::check_calibration $calibration {0.212e-9 0.437e-9 0.357e-9}} "0.357 nA"
+check "calibration 5% from a frame current" \
+    [expr {![catch {model::check_calibration $calibration {0.212e-9 0.3675e-9}} message]}] $message
+expect_error "calibration of five points" {model::check_calibration [lrange $calibration 0 4] {0.212e-9}} \
+    "fewer than 6"
+expect_error "garbled frame current" {model::check_calibration $calibration {0.212e-9 0.4x}} "not a positive number"
+
+# pixel: efficiency 0.99 at the first point and 1.02 at the last, and a
+# turn-off step of 1 mV a point
 set values [figures::read_log $cases/model/pixel/run.log]
-expect_error "missing pixel" {model::pixel_parameters [dict remove $values after3_v] 0.5e-12} "missing figure for after3"
-expect_error "currents out of order" {model::pixel_parameters [dict replace $values current1_na 0.5] 0.5e-12} \
-    "must rise"
+set pixel [model::pixel_parameters $values $calibration 0.5e-12]
+set etas [dict get $pixel CALIBRATION_ETA]
+check "efficiency at the first point" [near [lindex $etas 0] 0.99 1e-9] $etas
+check "efficiency in the middle" [near [lindex $etas 4] 1.0 1e-9] $etas
+check "efficiency at the last point" [near [lindex $etas 7] 1.02 1e-9] $etas
+set steps [dict get $pixel CALIBRATION_STEP]
+check "turn-off steps, dark and lit" [expr {[near [dict get $pixel STEP_DARK] 0.0005 1e-9]
+    && [near [lindex $steps 0] 0.001 1e-9] && [near [lindex $steps 7] 0.008 1e-9]}] $pixel
+check "calibration currents kept" [expr {[dict get $pixel CALIBRATION_CURRENT] eq $calibration}] $pixel
+expect_error "garbled pixel level" \
+    {model::pixel_parameters [figures::read_log $cases/model/pixel_garbled/run.log] $calibration 0.5e-12} \
+    "before5_v is not a number"
+expect_error "missing pixel" {model::pixel_parameters [dict remove $values after5_v] $calibration 0.5e-12} \
+    "missing figure for after5"
+expect_error "more pixels than calibration currents" \
+    {model::pixel_parameters $values [lrange $calibration 0 6] 0.5e-12} "unexpected figure for before8"
+expect_error "five calibration currents" \
+    {model::pixel_parameters $values [lrange $calibration 0 4] 0.5e-12} "fewer than 6"
+expect_error "calibration currents out of order" \
+    {model::pixel_parameters $values [lreplace $calibration 2 2 0.2e-9] 0.5e-12} "must be positive and rise"
+
+# corner deck with the calibration currents as parameters
+set deck [model::corner_deck $cases/model/deck benches/top.sp {pixel colamp} /h.spice /n.spice {current1 1.5e-10 current2 2e-10}]
+set lines [split $deck \n]
+check "parameters after the header and netlist" [expr {[lindex $lines 3] eq ".param current1 = 1.500000000e-10"
+    && [lindex $lines 4] eq ".param current2 = 2.000000000e-10"}] $deck
+
+# ngspice logs: a stop and its resume pass, errors and lone interruptions fail
+set stop_log "40: condition met: stop  when time > 9e-06\n\ntran simulation interrupted\nvout0 = 2.1"
+check "stop condition then resume" [expr {![catch {model::check_log deck $stop_log} message]}] $message
+expect_error "interruption without a stop" {model::check_log deck "tran simulation interrupted"} \
+    "deck: tran simulation interrupted"
+expect_error "second interruption after one stop" {model::check_log deck "$stop_log\ntran simulation interrupted"} \
+    "simulation interrupted"
+expect_error "timestep too small" {model::check_log deck "doAnalyses: TRAN:  Timestep too small"} "Timestep too small"
+expect_error "error line" {model::check_log deck "Error: unknown parameter (current9)"} "unknown parameter"
+
+# residual of a line: 1 mV off at the third point
+check "line residual" [near [model::line_residual {0 1 2} {0 1 2.001} 1.0 0.0] 0.001 1e-12] ""
 
 # chain: transfer gain 1, select step 5 mV, CDS gain 0.5 with 1 mV, buffer 2 mV
 set chain [model::chain_parameters [figures::read_log $cases/model/chain/run.log]]
@@ -47,17 +104,47 @@ foreach row {0 1 2 3} {
 }
 expect_error "amplifier that does not invert" {model::chain_parameters $swapped} "must invert"
 expect_error "missing row" {model::chain_parameters [dict remove $values hold2_v]} "missing figure for hold2"
+check "straight chain has no residual" [near [dict get $chain FIT_RESIDUAL] 0.0 1e-12] $chain
+
+# A bow d on the second of four evenly spaced points leaves 0.7 d there.
+# The CDS bow moves the hold level and the output together, the amplifier
+# bow moves the step with the CDS and buffer following, and the buffer bow
+# moves the output alone.
+proc bowed_chain {values row amplifier cds buffer} {
+    dict set values amp${row}_v [expr {[dict get $values amp${row}_v] + $amplifier}]
+    dict set values hold${row}_v [expr {[dict get $values hold${row}_v] + 0.5 * $amplifier + $cds}]
+    dict set values out${row}_v [expr {[dict get $values out${row}_v] + 0.5 * $amplifier + $cds + $buffer}]
+    return $values
+}
+foreach {label amplifier cds buffer expected} {
+    "amplifier bow alone"          0.002 0     0     0.0014
+    "CDS bow alone"                0     0.002 0     0.0014
+    "buffer bow alone"             0     0     0.002 0.0014
+    "CDS bow above buffer bow"     0     0.002 0.001 0.0014
+    "buffer bow above CDS bow"     0     0.001 0.002 0.0014
+    "amplifier bow above CDS bow"  0.004 0.001 0     0.0028
+} {
+    set bowed [model::chain_parameters [bowed_chain $values 1 $amplifier $cds $buffer]]
+    check "chain fit residual, $label" [near [dict get $bowed FIT_RESIDUAL] $expected 1e-6] \
+        [dict get $bowed FIT_RESIDUAL]
+}
 
 # Ca from the transfer gain and a 60 dB loop gain
-set all [model::parameters [figures::read_log $cases/model/pixel/run.log] $values 0.5e-12 60.0]
+set all [model::parameters [figures::read_log $cases/model/pixel/run.log] $calibration $values 0.5e-12 60.0]
 check "Ca with a finite loop gain" [near [dict get $all C_A] [expr {0.5e-12 / 1.001}] 1e-18] [dict get $all C_A]
 model::write_package $scratch/comread_parameters.sv $all "test values"
 set channel [open $scratch/comread_parameters.sv r]
 set package [read $channel]
 close $channel
-check "package holds every parameter" [expr {[regexp -all {parameter real} $package] == 22}] $package
+check "package holds every scalar parameter" [expr {[regexp -all {parameter real} $package] == 13}] $package
+check "package holds the eight points" [expr {[regexp -line {CALIBRATION_POINTS = 8;$} $package]
+    && [regexp -line {CALIBRATION_ETA \[CALIBRATION_POINTS\] = '\{9\.90*e-01, (1\.0+e\+00, ){6}1\.020*e\+00\};$} $package]}] \
+    $package
 expect_error "package with a parameter missing" \
     {model::write_package $scratch/broken.sv [dict remove $all C_A] "test"} "missing model parameter C_A"
+expect_error "package with a point missing" \
+    {model::write_package $scratch/broken.sv [dict set all CALIBRATION_STEP [lrange $steps 1 end]] "test"} \
+    "CALIBRATION_STEP holds 7 points"
 
 # agreement: 1 mV and 3 mV apart, in both orders, against 0.975 V of full scale
 set model [dict create vout0_v 2.100 vout1_v 1.800]
@@ -67,6 +154,62 @@ set transistor [dict create vout0_v 2.097 vout1_v 1.801]
 check "agreement, worse pixel first" [near [model::agreement_pct $model $transistor {0 1}] [expr {0.3 / 0.975}] 1e-9] ""
 expect_error "agreement with a pixel missing" {model::agreement_pct $model [dict create vout0_v 2.1] {0 1}} \
     "missing figure for vout1"
+
+# The model in Icarus with a flat efficiency, then with the efficiency bent
+# between the calibration points at 1.05 and 1.55 V: 1.02 at 1.55 V. Pixel 2
+# integrates 1.3 V, between the two, and moves by the bend's share at its
+# ln(I), times its signal I Tint/Cint and the chain gain. Pixel 1 at 0.60 V
+# lies below the bend and stays.
+set model_parameters [dict create V_RESET 0.2 C_INT 0.5e-12 STEP_DARK 0.0 V_CON 1.4 V_AMP_RESET 1.4 \
+    C_A 0.5e-12 LOOP_GAIN 1e4 V_SELECT 0.0 V_CLAMP 1.5 CDS_GAIN 0.5 CDS_OFFSET 0.0 BUFFER_GAIN 1.0 \
+    BUFFER_OFFSET 0.0 CALIBRATION_CURRENT $calibration CALIBRATION_ETA {1 1 1 1 1 1 1 1} \
+    CALIBRATION_STEP {0 0 0 0 0 0 0 0}]
+set tint 1.5e-3
+set c_int 0.5e-12
+set pixel_signals {0.0 0.60 1.30}
+set pixel_currents [lmap signal $pixel_signals {expr {$signal * $c_int / $tint}}]
+
+proc run_test_model {name parameters currents} {
+    global root scratch
+    set folder [file join $scratch model_$name]
+    file mkdir $folder
+    model::write_package [file join $folder comread_parameters.sv] $parameters "test values"
+    set sources [list [file join $folder comread_parameters.sv]]
+    foreach source {model/comread_pixel.sv model/comread_colamp.sv model/comread_cds.sv model/comread_outbuf.sv
+            model/comread_column.sv rtl/comread_seq.sv benches/model_tb.sv} {
+        lappend sources [file join $root $source]
+    }
+    return [model::run [file join $folder run] $sources $currents]
+}
+
+set flat [run_test_model flat $model_parameters $pixel_currents]
+check "model Tint of 1.5 ms" [near [figures::need $flat tint_us] 1500.0 0.1] $flat
+check "flat efficiency against itself" [near [model::agreement_pct $flat $flat {0 1 2}] 0.0 1e-12] $flat
+
+set gain [expr {1.0 / (1.0 + 1.0 / 1e4) * 0.5}]
+set share [expr {log(1.30 / 1.05) / log(1.55 / 1.05)}]
+set expected [expr {0.02 * $share * 1.30 * $gain / (0.5 * 1.95) * 100.0}]
+set bent [run_test_model bent [dict replace $model_parameters CALIBRATION_ETA {1 1 1 1 1.02 1 1 1}] $pixel_currents]
+check "efficiency bent between two points moves agreement" \
+    [near [model::agreement_pct $bent $flat {0 1 2}] $expected 1e-4] \
+    "[model::agreement_pct $bent $flat {0 1 2}] %FS, expected $expected"
+check "pixel below the bend stays" [near [figures::need $bent vout1_v] [figures::need $flat vout1_v] 1e-9] $bent
+check "the bend lowers the output" [expr {[figures::need $bent vout2_v] < [figures::need $flat vout2_v]}] $bent
+
+# a 2 mV turn-off step at 1.55 V, linear in I: half of it at 1.30 V
+set stepped [run_test_model stepped [dict replace $model_parameters CALIBRATION_STEP {0 0 0 0 0.002 0 0 0}] \
+    $pixel_currents]
+set expected [expr {0.002 * (1.30 - 1.05) / (1.55 - 1.05) * $gain / (0.5 * 1.95) * 100.0}]
+check "turn-off step between two points moves agreement" \
+    [near [model::agreement_pct $stepped $flat {0 1 2}] $expected 1e-5] \
+    "[model::agreement_pct $stepped $flat {0 1 2}] %FS, expected $expected"
+
+expect_error "model with a garbled current" {run_test_model garbled $model_parameters {0.0 2e-10 0.4n}} \
+    "expected floating-point number"
+set folder [file join $scratch model_no_package]
+expect_error "model without its package" \
+    {model::run $folder [list [file join $folder comread_parameters.sv] [file join $root model/comread_pixel.sv]] {0.0}} \
+    "comread_parameters.sv: No such file"
 
 # transfer: 1% gain error, 10 mV offset, and a 3.9 mV bow in the middle
 set signals {0.6 1.2 1.8}
