@@ -14,16 +14,16 @@ LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl
 
 all: rtl layout netlists
 
-# sequencer for co-simulation, full and short reset phase
+# sequencer for co-simulation, five rows, full and short reset phase
 rtl: $(BUILD)/rtl/comread_seq.vvp $(BUILD)/rtl/comread_seq_short.vvp
 
-$(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv
+$(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv Makefile
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -o $@ $<
+	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -o $@ $<
 
 $(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv Makefile
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Pcomread_seq.RESET_CYCLES=1500 -Pcomread_seq.PRESET_CYCLES=500 -o $@ $<
+	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -Pcomread_seq.RESET_CYCLES=1500 -Pcomread_seq.PRESET_CYCLES=500 -o $@ $<
 
 # drawn cells, one Magic script each, run in build/layout
 layout: $(LAYOUTS)
@@ -49,13 +49,17 @@ sim: rtl layout netlists
 
 # sequencer in co-simulation and the level shifter at its corners
 smoke: rtl
+	@test -f $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib || \
+	  { echo "no IHP SG13G2 models under PDK_ROOT=$(PDK_ROOT)"; exit 1; }
 	sed "s#\$$ROOT#$(CURDIR)#g" benches/sequencer.spice > $(BUILD)/rtl/sequencer.spice
-	sed "s#\$$ROOT#$(CURDIR)#g" tests/cases/cosim_smoke.sp > $(BUILD)/rtl/cosim_smoke.sp
+	for deck in cosim_smoke lvlshift_corners; do \
+	  sed -e "s#\$$ROOT#$(CURDIR)#g" -e "s#\$$PDK_ROOT#$(PDK_ROOT)#g" tests/cases/$$deck.sp > $(BUILD)/rtl/$$deck.sp || exit 1; \
+	done
 	@echo "co-simulation smoke test"
 	cd $(BUILD)/rtl && ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1
 	@grep -x "failures = 0" $(BUILD)/rtl/cosim_smoke.log || { tail -40 $(BUILD)/rtl/cosim_smoke.log; exit 1; }
 	@echo "level shifter at its corners"
-	ngspice -b tests/cases/lvlshift_corners.sp > $(BUILD)/rtl/lvlshift_corners.log 2>&1
+	cd $(BUILD)/rtl && ngspice -b lvlshift_corners.sp > lvlshift_corners.log 2>&1
 	@grep -x "failures = 0" $(BUILD)/rtl/lvlshift_corners.log || { tail -40 $(BUILD)/rtl/lvlshift_corners.log; exit 1; }
 
 # column model against the transistors at the typical corner
@@ -90,15 +94,18 @@ RECORD = $(SIGNOFF) sim $(1) -j 3 --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1; 
 	status=$$?; grep -v '^ ' $(BUILD)/$(2).log; exit $$status
 
 crossings: rtl layout netlists
-	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
+	$(call RECORD,benches/crossings.toml frame lastrow colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
 
 # A detector that misses the function limit is a result here, so make goes on.
 detector: rtl layout netlists
 	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)2G$(COMMA)1G$(COMMA)300Meg,detector_rd)
 	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)2p$(COMMA)3p$(COMMA)10p,detector_cd)
 
+# the integration nodes over the array's readout at every corner and
+# crossing, with the gate line's readout level from VDETREF to VDETREF + 0.4 V
+CORNERS := tt,slow_cold,slow_hot,fast_hot
 droop: layout netlists
-	$(call RECORD,benches/crossings.toml droop --corner tt$(COMMA)slow_hot$(COMMA)fast_hot$(COMMA)x_fast_hot_3v0,droop)
+	$(call RECORD,benches/crossings.toml droop --corner $(CORNERS)$(COMMA)$(CROSSINGS) --at gate_off=0$(COMMA)0.1$(COMMA)0.2$(COMMA)0.3$(COMMA)0.4,droop)
 
 gateline: layout netlists
 	$(call RECORD,benches/crossings.toml gateline --corner tt$(COMMA)slow_cold$(COMMA)slow_hot$(COMMA)fast_hot,gateline)

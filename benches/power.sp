@@ -46,6 +46,11 @@ VRST vrst_source 0 pwl(0 0 1u 0.20)
 RRST vrst_source vrst 100
 VCON vcon_source 0 pwl(0 0 1u 1.40)
 RCON vcon_source vcon 100
+
+* the other columns' buses, held at VCON by their own amplifiers, for the
+* row select loads
+VBUSES buses_source 0 pwl(0 0 1u 1.40)
+RBUSES buses_source buses 100
 VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
 RCLAMP vclamp_source vclamp 100
 
@@ -82,18 +87,24 @@ VGUARD2 guard2 0 pulse(0 1 60u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 160u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 199.9u 8n 8n 8n 32n 663)
+VGUARD4 guard4 0 pulse(0 1 199.9u 8n 8n 8n 32n 800)
 RGUARD4 guard4 0 1Meg
 
 * sequencer in co-simulation, 150 us reset phase
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
-+ row0 row1 row2 row3 overrun vddd_rows 0 sequencer_short
++ row0 row1 row2 row3 row4 overrun vddd_rows 0 sequencer_short
 
-* row drivers
+* row drivers, each with the rest of its 640-pixel row
 XROW0 row0 sel0 sel0_b vddd_rows vrows 0 lvlshift
 XROW1 row1 sel1 sel1_b vddd_rows vrows 0 lvlshift
 XROW2 row2 sel2 sel2_b vddd_rows vrows 0 lvlshift
 XROW3 row3 sel3 sel3_b vddd_rows vrows 0 lvlshift
+XROW4 row4 sel4 sel4_b vddd_rows vrows 0 lvlshift
+XRL0 sel0 vrst buses vdd_pixels 0 row_load
+XRL1 sel1 vrst buses vdd_pixels 0 row_load
+XRL2 sel2 vrst buses vdd_pixels 0 row_load
+XRL3 sel3 vrst buses vdd_pixels 0 row_load
+XRL4 sel4 vrst buses vdd_pixels 0 row_load pixels=640
 
 * control level shifters
 XLSRST pix_rst rstl pix_rst_hv_b vddd_shifters vdd_shifters 0 lvlshift
@@ -105,7 +116,7 @@ XLSSAMPLE sample sample_hv sample_hv_b vddd_shifters vdd_shifters 0 lvlshift
 XLSTEST test test_hv test_hv_b vddd_shifters vdd_shifters 0 lvlshift
 
 * replica bias and gate line
-Xbias vdetref ibdi gate_hv gate_hv_b vgl vdd_pixels 0 dibias
+Xbias vdetref vdetref ibdi gate_hv gate_hv_b vgl vdd_pixels 0 dibias
 
 * charge amplifier on the column bus
 Xamp col col amp_out vcon col_rst_hv col_rst_hv_b ibcol vdd_amp 0 colamp
@@ -133,7 +144,7 @@ XWINJ injl 0 cparasitic c=2p
 XWAMP amp_out 0 cparasitic c=20f
 
 * pixels: P0 zero-charge reference, P1 to P3 lit
-Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd_pixels 0 pixel
+Xp0 det0 vgl injl rstl sel0 vdd_pixels vrst vdetref col vdd_pixels 0 pixel
 RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd_pixels 0 pixel
 Xd1 det1 detcom detector iph=0.2n
@@ -142,14 +153,14 @@ Xd2 det2 detcom detector iph=0.425n
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd_pixels 0 pixel
 Xd3 det3 detcom detector iph=0.65n
 
-* rest of the array on the gate line
-Xarray vgl vdetref vrst vdd_pixels 0 array_load
+* rest of the array on the global lines
+Xarray vgl rstl prel injl col vdetref vrst vdd_pixels 0 array_load
 
 * pad and board load
 CLOAD out 0 5p
 
 .control
-save v(pix_rst) v(gate_on) v(row3)
+save v(pix_rst) v(gate_on) v(row4)
 + v(vdd_pixels_source) v(vdd_amp_source) v(vdd_cds_source) v(vdd_buffer_source)
 + v(vdd_shifters_source) v(vddd_shifters_source) v(vddd_rows_source) v(vrows_source)
 + v(vdetref_source) v(vcon_source) v(vclamp_source) v(vrst_source)
@@ -160,8 +171,8 @@ tran 1u 230u
 * phase edges from the sequencer
 meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u
 meas tran t_int_end when v(gate_on)=0.5 fall=1 td=5u
-meas tran t_row3 when v(row3)=0.5 fall=1 td=5u
-let t_readout_end = t_row3 + 1u
+meas tran t_row4 when v(row4)=0.5 fall=1 td=5u
+let t_readout_end = t_row4 + 1u
 let reset_us = (t_int_start - 10u) * 1e6
 let integration_us = (t_int_end - t_int_start) * 1e6
 let readout_us = (t_readout_end - t_int_end) * 1e6

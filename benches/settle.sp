@@ -47,11 +47,13 @@ RGUARD4 guard4 0 1Meg
 
 * sequencer in co-simulation, 150 us reset phase, so that the gate line settles
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
-+ row0 row1 row2 row3 overrun vddd 0 sequencer_short
++ row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
 
-* row drivers
+* row drivers, each with the rest of its 640-pixel row
 XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
 XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
+XRL0 sel0 vrst buses vdd 0 row_load
+XRL1 sel1 vrst buses vdd 0 row_load
 
 Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
 + vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
@@ -62,8 +64,8 @@ RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
 Xd1 det1 detcom detector iph=24.4n
 
-* rest of the array on the gate line
-Xarray vgl vdetref vrst vdd 0 array_load
+* rest of the array on the global lines
+Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=510
 
 * pad and board load
 CLOAD out 0 5p

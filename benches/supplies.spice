@@ -21,6 +21,11 @@ RCON vcon_source vcon 100
 VCLAMP vclamp_source 0 pwl(0 0 1u 1.50)
 RCLAMP vclamp_source vclamp 100
 
+* the other columns' buses, held at VCON by their own amplifiers, for the
+* row select loads
+VBUSES buses_source 0 pwl(0 0 1u 1.40)
+RBUSES buses_source buses 100
+
 * bias currents
 IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G

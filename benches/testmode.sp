@@ -42,7 +42,7 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 59.9u 8n 8n 8n 32n 663)
+VGUARD2 guard2 0 pulse(0 1 59.9u 8n 8n 8n 32n 800)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 109.9u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
@@ -50,24 +50,31 @@ VGUARD4 guard4 0 pulse(0 1 310u 8n 8n 8n 32n 25)
 RGUARD4 guard4 0 1Meg
 VGUARD5 guard5 0 pulse(0 1 610u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 2109.9u 8n 8n 8n 32n 663)
+VGUARD6 guard6 0 pulse(0 1 2109.9u 8n 8n 8n 32n 800)
 RGUARD6 guard6 0 1Meg
 VGUARD7 guard7 0 pulse(0 1 2159.9u 8n 8n 8n 32n 25)
 RGUARD7 guard7 0 1Meg
 VGUARD8 guard8 0 pulse(0 1 2360u 8n 8n 8n 32n 25)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 2409.9u 8n 8n 8n 32n 663)
+VGUARD9 guard9 0 pulse(0 1 2409.9u 8n 8n 8n 32n 800)
 RGUARD9 guard9 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
-+ row0 row1 row2 row3 overrun vddd 0 sequencer
++ row0 row1 row2 row3 row4 overrun vddd 0 sequencer
 
-* row drivers
+* row drivers, each with the rest of its 640-pixel row; row 4 holds no
+* bench pixel
 XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
 XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
 XROW2 row2 sel2 sel2_b vddd vrows 0 lvlshift
 XROW3 row3 sel3 sel3_b vddd vrows 0 lvlshift
+XROW4 row4 sel4 sel4_b vddd vrows 0 lvlshift
+XRL0 sel0 vrst buses vdd 0 row_load
+XRL1 sel1 vrst buses vdd 0 row_load
+XRL2 sel2 vrst buses vdd 0 row_load
+XRL3 sel3 vrst buses vdd 0 row_load
+XRL4 sel4 vrst buses vdd 0 row_load pixels=640
 
 Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
 + vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
@@ -78,8 +85,8 @@ Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
 Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
 
-* rest of the array on the gate line
-Xarray vgl vdetref vrst vdd 0 array_load
+* rest of the array on the global lines
+Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=508
 
 * pad and board load
 CLOAD out 0 5p

@@ -7,7 +7,7 @@ set chain_gain 0.5
 set full_scale 1.95
 
 # lit pixels that the frame bench reads, after the zero-charge pixel 0
-set lit_pixels {1 2 3}
+set lit_pixels {1 2 3 4}
 
 proc frame_errors {values} {
     global chain_gain full_scale lit_pixels
@@ -31,7 +31,16 @@ proc frame_errors {values} {
     return $errors
 }
 
+# arguments: [-lit "PIXEL ..."] [run folder]; -lit names the lit pixels of
+# a bench that reads other ones than the frame
 figures::main {
+    if {[lindex $argv 0] eq "-lit"} {
+        set lit_pixels [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+        if {[llength $lit_pixels] == 0 || 0 in $lit_pixels} {
+            error "-lit needs one or more lit pixels, and pixel 0 is the reference"
+        }
+    }
     set folder [figures::run_folder $argv]
     set errors [frame_errors [figures::read_log [file join $folder run.log]]]
     foreach pixel $lit_pixels error $errors {

@@ -44,7 +44,7 @@ set int_end [figures::need [figures::read_log [file join $frame run.log]] t_int_
 set readout {}
 foreach row [figures::read_columns [file join $frame frame_out.dat] 4] {
     lassign $row time out time2 amp
-    if {$time >= $int_end && $time <= $int_end + 20.5e-6} {
+    if {$time >= $int_end && $time <= $int_end + 25.5e-6} {
         lappend readout [list [expr {($time - $int_end) * 1e6}] $out $amp]
     }
 }
@@ -52,7 +52,7 @@ write_table [file join $scratch readout.dat] $readout
 gnuplot [string map [list @DATA@ [file join $scratch readout.dat] @OUT@ [file join $plots frame_readout.png]] {
 set terminal pngcairo size 720,400 font ",10"
 set output "@OUT@"
-set title "Readout of P0 (dark reference) and P1 to P3 (0.2, 0.425, 0.65 nA), extracted pixel and amplifier, tt"
+set title "Readout of P0 (dark reference), P1 to P3 (0.2, 0.425, 0.65 nA) and P4 (full scale), extracted pixel and amplifier, tt"
 set xlabel "time after INT falls (us)"
 set ylabel "V"
 set key bottom left
@@ -108,7 +108,7 @@ foreach current $currents point [lsort -integer [lmap name [dict keys $span_valu
 }
 write_table [file join $scratch transfer_model.dat] $rows
 set rows [list [list 0.0 [figures::need $frame_values vout0_v]]]
-foreach pixel {1 2 3} {
+foreach pixel {1 2 3 4} {
     set current [expr {[figures::need $frame_values current${pixel}_na] * 1e-9}]
     lappend rows [list [expr {$current * $tint / $cint}] [figures::need $frame_values vout${pixel}_v]]
 }

@@ -59,6 +59,11 @@ expect_failure "missing Cint" frame_error.tcl $cases/frame_missing "missing figu
 expect_failure "garbled output value" frame_error.tcl $cases/frame_garbled "not a number"
 expect_failure "missing log" frame_error.tcl $scratch/nothing "cannot read"
 expect_failure "lost pixel" frame_error.tcl $cases/frame_lost_pixel "missing figure for vout2"
+expect_failure "full-scale pixel P4 without its current" frame_error.tcl $cases/frame_lost_p4 "missing figure current4_na"
+expect_figure "last row, 3% short of I*Tint/Cint" frame_error.tcl [list -lit 1 $cases/lastrow_known] signal_error_pct 3.0 1e-6
+expect_failure "last row read as a whole frame" frame_error.tcl $cases/lastrow_known "missing figure for vout2"
+expect_failure "a frame read as a last row" frame_error.tcl [list -lit 1 $cases/frame_exact] "unexpected figure for vout2"
+expect_failure "the reference named as lit" frame_error.tcl [list -lit {0 1} $cases/lastrow_known] "pixel 0 is the reference"
 
 puts "readback.tcl"
 expect_figure "exact readback" readback.tcl $cases/readback_exact readback_error_pct 0.0 1e-6
