@@ -23,7 +23,7 @@ $(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv Makefile
 
 $(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv Makefile
 	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -Pcomread_seq.RESET_CYCLES=1500 -Pcomread_seq.PRESET_CYCLES=500 -o $@ $<
+	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -Pcomread_seq.RESET_CYCLES=2500 -Pcomread_seq.PRESET_CYCLES=2000 -o $@ $<
 
 # drawn cells, one Magic script each, run in build/layout
 layout: $(LAYOUTS)
@@ -107,8 +107,10 @@ CORNERS := tt,slow_cold,slow_hot,fast_hot
 droop: layout netlists
 	$(call RECORD,benches/crossings.toml droop --corner $(CORNERS)$(COMMA)$(CROSSINGS) --at gate_off=0$(COMMA)0.1$(COMMA)0.2$(COMMA)0.3$(COMMA)0.4,droop)
 
+# the gate line's settling at every corner and crossing, with its switch
+# 70 us and 9 us after power-up
 gateline: layout netlists
-	$(call RECORD,benches/crossings.toml gateline --corner tt$(COMMA)slow_cold$(COMMA)slow_hot$(COMMA)fast_hot,gateline)
+	$(call RECORD,benches/crossings.toml gateline --corner $(CORNERS)$(COMMA)$(CROSSINGS) --at t_on=70u$(COMMA)9u,gateline)
 
 # the output noise spectrum and its parts at 85 C, with its plot, and the
 # power of each block over a short frame at tt

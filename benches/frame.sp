@@ -121,7 +121,9 @@ save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3) v(row4)
 
 * Stop before the frame, measure Cint, and light P4 for 1.95 V on it over
 * the nominal 1.5 ms, less the dark, Rd and diode currents at the nominal
-* bias. The probes' ramp current is about 5 nA.
+* bias. The probes' ramp current is about 5 nA. ngspice reports the stop as
+* a pause, and at some corners as too many iterations; either way resume
+* goes on from the last accepted point, and P4 integrates its 1.95 V.
 stop when time > 9u
 tran 1u 2040u
 meas tran probe_a avg i(vprobea) from=3u to=7u
@@ -216,9 +218,12 @@ echo "p4_colamp_v = $&p4_colamp_v"
 echo "p4_hold_v = $&p4_hold_v"
 echo "p0_change_mv = $&p0_change_mv"
 
-* gate line at the preset's release against its level late in integration
+* gate line as the preset opens against its level late in integration,
+* taken 0.1 us before the release, whose edge kicks the line through the
+* preset line's coupling
 meas tran t_preset_end when v(det_preset)=0.5 fall=1 td=5u
-meas tran vg_release find v(vgl) at=$&t_preset_end
+let t_before_release = t_preset_end - 0.1u
+meas tran vg_release find v(vgl) at=$&t_before_release
 meas tran vg_late find v(vgl) at=$&t_late
 let gate_line_error_mv = (vg_release - vg_late) * 1000
 echo "gate_line_error_mv = $&gate_line_error_mv"

@@ -4,35 +4,41 @@
 
 .options method=gear reltol=1e-4
 
-* supplies and references through their source resistance
-VSUPPLY vdd_source 0 {vdd}
-RSUPPLY vdd_source vdd 1
-VDETREF vdetref_source 0 2.6
-RDETREF vdetref_source vdetref 100
-VRST vrst_source 0 0.2
-RRST vrst_source vrst 100
-IBDI ibdi 0 100n
+* supplies, references and IBDI ramping up in the first microsecond, as in
+* the column benches
+.include benches/supplies.spice
 
-* line switch closing at 10 us, at VDD level with 20 ns edges
-VON on_source 0 pulse(0 {vdd} 10u 20n 20n 1 2)
+* Time from power-up to the line switch closing. The replica's gate comes
+* up with VDD at power-up, so a switch that closes early finds it high.
+.param t_on=70u
+
+* line switch at VDD level with 20 ns edges
+VON on_source 0 pwl(0 0 {t_on} 0 {t_on + 20n} {vdd})
 RON on_source on 1k
-VONB onb_source 0 pulse({vdd} 0 10u 20n 20n 1 2)
+VONB onb_source 0 pwl(0 0 1u {vdd} {t_on} {vdd} {t_on + 20n} 0)
 RONB onb_source onb 1k
 
-* replica bias driving a 512-row line
+* replica bias driving a 512-row line; the other global lines as in the
+* reset phase, and the bus held by its amplifier
 Xbias vdetref vdetref ibdi on onb vg vdd 0 dibias
-* the other global lines as in the reset phase, and the bus held by its
-* amplifier
 Xarray vg vdd 0 0 0 vdetref vrst vdd 0 array_load pixels=512
 
+* bench-only probe of the switch time in s
+VTON ton_probe 0 {t_on}
+RTON ton_probe 0 1Meg
+
+.tran 0.2u {t_on + 450u}
+
 .control
-save v(vg)
-tran 0.2u 500u
+save v(vg) v(ton_probe)
+run
 
 * time from the switch closing until the line stays within 1 mV of its level
-meas tran vg_final find v(vg) at=499u
+let t_switch = v(ton_probe)[0]
+let t_final = t_switch + 440u
+meas tran vg_final find v(vg) at=$&t_final
 meas tran t1mv when v(vg)=vg_final+0.001 fall=last
-let settle_us = (t1mv - 10u) * 1e6
+let settle_us = (t1mv - t_switch) * 1e6
 echo "vg_v = $&vg_final"
 echo "settle_us = $&settle_us"
 .endc

@@ -67,7 +67,7 @@ VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
 
 * logic inputs with real edges, short reset build
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 200u {vddd} 200.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 300u {vddd} 300.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -83,14 +83,14 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 60u 8n 8n 8n 32n 25)
+VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 160u 8n 8n 8n 32n 25)
+VGUARD3 guard3 0 pulse(0 1 260u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 199.9u 8n 8n 8n 32n 800)
+VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 800)
 RGUARD4 guard4 0 1Meg
 
-* sequencer in co-simulation, 150 us reset phase
+* sequencer in co-simulation, 250 us reset phase
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun vddd_rows 0 sequencer_short
 
@@ -166,7 +166,7 @@ save v(pix_rst) v(gate_on) v(row4)
 + v(vdetref_source) v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vddpix) i(vddamp) i(vddcds) i(vddbuf) i(vddls) i(vdddls) i(vdddrow) i(vrows)
 + i(vdetref) i(vcon) i(vclamp) i(vrst)
-tran 1u 230u
+tran 1u 330u
 
 * phase edges from the sequencer
 meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u
@@ -252,7 +252,7 @@ echo "readout_phase_uw = $&readout_phase_uw"
 
 * Weight the phases as in the frame bench
 * Its full sequencer build resets for 500 us and integrates for 1500 us,
-* where this frame has 150 us and 40 us.
+* where this frame has 250 us and 40 us.
 let full_frame_uw = (500 * reset_phase_uw + 1500 * integration_phase_uw + readout_us * readout_phase_uw) / (2000 + readout_us)
 echo "full_frame_uw = $&full_frame_uw"
 .endc

@@ -22,7 +22,7 @@ VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
 
 * logic inputs with real edges, short reset build
-VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 200u {vddd} 200.005u 0)
+VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 300u {vddd} 300.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -38,14 +38,15 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 60u 8n 8n 8n 32n 25)
+VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 160u 8n 8n 8n 32n 25)
+VGUARD3 guard3 0 pulse(0 1 260u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 199.9u 8n 8n 8n 32n 320)
+VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 320)
 RGUARD4 guard4 0 1Meg
 
-* sequencer in co-simulation, 150 us reset phase, so that the gate line settles
+* sequencer in co-simulation, 250 us reset phase with the 200 us preset, so
+* that the gate line settles before the preset opens
 Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
 
@@ -72,10 +73,10 @@ CLOAD out 0 5p
 
 .control
 save v(out) v(sel0) v(sel1) v(xp1.intg)
-tran 1u 210u
+tran 1u 310u
 
-meas tran t_sel0 when v(sel0)=1.5 rise=1 td=190u
-meas tran t_sel1 when v(sel1)=1.5 rise=1 td=190u
+meas tran t_sel0 when v(sel0)=1.5 rise=1 td=290u
+meas tran t_sel1 when v(sel1)=1.5 rise=1 td=290u
 meas tran intg_fs find v(xp1.intg) at=$&t_sel1
 let t_sel0_us = t_sel0 * 1e6
 let t_sel1_us = t_sel1 * 1e6

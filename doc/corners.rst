@@ -49,12 +49,11 @@ temperatures of a crossing differ only in the other benches.
 Results
 -------
 
-Every row holds at every crossing. The figures were printed by ``make
-crossings``, which runs ``signoff sim benches/crossings.toml frame colamp_pm
-buffer_pm noise settle biasspread lvlshift --corner`` with the five corners
-above. The settling runs were repeated after the settling bench got its
-150 us reset phase (design notes), with ``signoff sim benches/crossings.toml
-settle`` at the same corners. No crossing failed.
+Every row holds at every crossing, the project's last_row row included.
+The figures were printed by ``make crossings`` (2026-12-21), which runs
+``signoff sim benches/crossings.toml frame lastrow colamp_pm buffer_pm noise
+settle biasspread lvlshift --corner`` with the five corners above. No
+crossing failed.
 
 .. list-table::
    :header-rows: 1
@@ -66,52 +65,64 @@ settle`` at the same corners. No crossing failed.
      - x_fast_wcs_cold
      - x_fast_wcs_hot
    * - Signal error, %FS (3)
-     - 0.78
-     - 1.86
-     - 1.69
-     - 0.79
-     - 0.92
+     - 0.38
+     - 0.59
+     - 0.41
+     - 0.38
+     - 0.50
+   * - Signal error of the last row after 34.9 ms, %FS (3)
+     - 0.28
+     - 1.50
+     - 0.48
+     - 0.22
+     - 0.74
    * - Amplifier output, lowest, V
-     - 0.76
-     - 0.34
+     - 0.58
      - 0.35
-     - 0.76
-     - 0.78
+     - 0.35
+     - 0.58
+     - 0.60
    * - Integration node, highest, V
-     - 1.98
+     - 2.15
      - 2.36
-     - 2.37
-     - 1.98
-     - 1.98
+     - 2.36
+     - 2.15
+     - 2.15
    * - MDI source to drain, lowest, V
-     - 0.63
+     - 0.47
+     - 0.26
      - 0.25
-     - 0.25
-     - 0.63
-     - 0.63
+     - 0.47
+     - 0.48
+   * - P4's integration node, V
+     - 2.15
+     - 2.15
+     - 2.15
+     - 2.15
+     - 2.15
    * - Power, uW
      - 202
      - 164
      - 166
-     - 204
+     - 203
      - 199
-   * - Gate line at the preset's release, mV from its final level
-     - -0.32
-     - -0.34
-     - -0.34
-     - -0.32
-     - -0.32
+   * - Gate line before the preset's release, mV from its final level
+     - 15.78
+     - 0.00
+     - 0.00
+     - 1.19
+     - 0.78
    * - Amplifier phase margin, reset, deg (60)
-     - 67.6
-     - 66.7
-     - 62.8
-     - 67.5
-     - 70.4
+     - 67.8
+     - 66.9
+     - 63.1
+     - 67.7
+     - 70.6
    * - Amplifier phase margin, transfer, deg (60)
-     - 80.1
+     - 80.2
      - 80.3
-     - 79.0
-     - 79.7
+     - 79.1
+     - 79.8
      - 81.5
    * - Buffer phase margin, lowest, deg (60)
      - 90.0
@@ -120,29 +131,29 @@ settle`` at the same corners. No crossing failed.
      - 90.7
      - 81.2
    * - Read noise at 85 C, uV (400)
+     - 266
+     - 293
+     - 294
      - 264
-     - 291
-     - 292
-     - 263
-     - 263
+     - 264
    * - Amplifier share of the noise, uV
      - 249
-     - 271
-     - 274
-     - 247
-     - 247
+     - 270
+     - 273
+     - 246
+     - 246
    * - Detector bias spread, sigma of 30, mV (5)
-     - 1.26
-     - 1.19
-     - 1.20
-     - 1.28
-     - 1.25
+     - 1.43
+     - 1.40
+     - 1.36
+     - 1.44
+     - 1.49
    * - Settling, us (2)
-     - 0.56
+     - 0.57
      - 0.56
      - 0.60
-     - 0.55
-     - 0.59
+     - 0.56
+     - 0.64
    * - Level shifter delay, rise and fall, ns
      - 10.1, 6.8
      - 8.9, 5.8
@@ -150,8 +161,12 @@ settle`` at the same corners. No crossing failed.
      - 6.2, 4.5
      - 7.7, 5.3
 
-The lowest reset-loop margin is at x_slow_bcs_cold (62.8 degrees): slow
+The lowest reset-loop margin is at x_slow_bcs_cold (63.1 degrees): slow
 devices with the smaller capacitors leave the amplifier's unity-gain
-frequency highest (8.0 MHz) against its non-dominant pole. The fast, hot,
-3.0 V crossing leaves the amplifier output 0.34 V from ground at full scale
-and MDI 0.25 V across it, and still gives 1.86 %FS.
+frequency highest against its non-dominant pole. The fast, hot, 3.0 V
+crossing leaves the amplifier output 0.35 V from ground at full scale and
+MDI 0.26 V across it, and gives 0.59 %FS, and 1.50 %FS for the last row.
+At ss, 3.6 V, -40 C the gate line is still 15.8 mV above its level when the
+preset opens, because the bench starts its frame 9 us after power-up, when
+the bias node IBDI has not yet come down from VDD (datasheet, "Frame
+timing"). It settles before the integration starts.

@@ -14,7 +14,8 @@ line of every injection PMOS is driven from a diode-connected copy of it
 whose source sits at VDETREF, so each detector is biased at VDETREF for
 the replica's current per unit, over process, supply and temperature and
 with no trim. A preset switch in every pixel returns the detector node to
-VDETREF at the start of each frame.
+VDETREF at the start of each frame, and holds it there while the rows wait
+for readout.
 
 Signal path
 -----------
@@ -34,7 +35,9 @@ which removes its offset and reset noise, so the output is
 
    OUT = VCLAMP + Gcds (VCON - Vint)
 
-with a CDS gain Gcds = Cc/(Cc + Cs + Cp) of about 0.5. An empty pixel
+with a CDS gain Gcds = Cc/(Cc + Cs + Cp). Cc carries a ninth, small unit
+equal to the parasitic capacitance Cp of the CDS nodes (about 23 fF), so
+Gcds is 0.5. An empty pixel
 (Vint = VRST) reads about 2.1 V. More light gives a
 lower output. The full-scale signal is 1.95 V at the integration node
 (0.65 nA for 1.5 ms on 0.5 pF), about 0.98 V at OUT.
@@ -64,7 +67,9 @@ Pins
    * - VDETREF
      - reference
      - 2.60 V
-     - detector bias and preset level
+     - detector bias, preset level and the gate line's level outside
+       integration; it sinks every detector's current while the rows wait
+       for readout (0.33 uA a column at full scale)
    * - VRST
      - reference
      - 0.20 V
@@ -106,17 +111,32 @@ holds every integration node at VRST while the gate line is on, and the
 detector preset is closed for the first PRESET_CYCLES (2000) of them. MRST
 then opens and integration runs until INT falls, so Tint is the INT high time
 less the reset phase. The falling INT turns the gate line off and starts the
-readout, one row every 50 clocks.
+readout, one row every 50 clocks. Five clocks into the readout, while the
+column amplifier is still in reset, the preset closes again and holds every
+detector node at VDETREF until the next preset window ends. A lit detector
+would otherwise charge its node above the gate line and drive current
+through the injection transistor of a row that waits.
 
 The gate line carries the gates of every injection transistor in the column
 and their wiring, and only the replica's IBDI current pulls it down from its
 off level when the reset phase starts. For 512 rows it comes within 1 mV of
-its level 106 to 117 us after the switch closes (``make gateline``,
-schematic bias block with the extracted pixel's wiring per row, four
-corners). Keep PRESET_CYCLES at least that long, and keep 300 us from the
+its level 121 to 183 us after the switch closes (``make gateline``,
+2026-12-21, schematic bias block with the extracted pixel's wiring per row,
+every corner and crossing, the switch closing 70 us after power-up). Keep PRESET_CYCLES at least that long, and keep 300 us from the
 preset's release to the end of the reset phase, which the detector node
-needs to settle at 0.2 nA. Between frames the line sits at VDETREF, which
-holds every injection transistor off.
+needs to settle at 0.2 nA. Between frames the line sits at VDETREF, and with
+the detector nodes preset to the same level every injection transistor is
+off.
+
+At power-up the replica's gate, the IBDI node, is pulled up with VDD
+through the replica's 250 gates and comes down on IBDI alone. Start the
+first frame at least 70 us after the supplies and IBDI are up. A frame that
+starts 9 us after them, as in the column benches, needs up to 225 us for
+its gate line (ss, 3.6 V, -40 C; 202 to 206 us with fast devices and wcs
+passives at 3.6 V, ``make gateline``), and at ss, 3.6 V, -40 C the
+``frame`` bench finds the line 16 mV above its level when the preset opens
+(``doc/corners.rst``). The line still settles long before the integration
+starts.
 
 .. list-table:: Events within one row, in clocks from the row start
    :header-rows: 1
@@ -146,8 +166,8 @@ frame with Tint = 0. A rising INT during readout is ignored, keeps the gate
 line off and pulses ``overrun`` for one clock.
 
 RST_N is asynchronous. While it is low every output holds its reset value
-(pixels in reset, gate line off, amplifier reset, clamp and sample closed, no
-row selected). Hold it low for at least 2 us at power-up. The synchroniser
+(pixels in reset, gate line off, preset closed, amplifier reset, clamp and
+sample closed, no row selected). Hold it low for at least 2 us at power-up. The synchroniser
 resets as if INT were high, so a frame starts only on an INT rise seen after
 RST_N is released: releasing RST_N while INT is high starts nothing, and the
 next frame needs INT low, then high. PRESET_CYCLES must not exceed
@@ -160,7 +180,8 @@ Test mode
 With TEST high the VTEST pin drives the Cinj line of the column. Ramp VTEST
 linearly through the reset phase and the integration, so that each pixel
 receives a constant test current Cinj dV/dt, and return it between frames.
-The preset restores every detector node at the next frame. The expected
+The preset holds every detector node at VDETREF from early in the readout
+to the next frame's integration, so the return leaves no charge behind. The expected
 output step is Gcds (Cinj/Ca) dV, with dV the ramp's change over Tint and a
 nominal Cinj/Ca of 0.5. Take the zero reference from a Tint = 0 frame of the
 same pixels (INT falling inside the reset phase) with VTEST held still,
@@ -171,9 +192,9 @@ Sequencer
 ---------
 
 ``rtl/comread_seq.sv`` is synthesisable SystemVerilog with four parameters.
-The chip's column has 512 rows. The benches run 4 rows, and the short build
-of ``make rtl`` (reset 1500, preset 500 clocks) serves the settling bench
-and the co-simulation smoke test.
+The chip's column has 512 rows. The column benches run 5 rows, and the short
+build of ``make rtl`` (reset 2500, preset 2000 clocks) serves the settling
+bench and the co-simulation smoke test.
 
 .. list-table::
    :header-rows: 1
@@ -196,11 +217,12 @@ and the co-simulation smoke test.
 
 The testbench ``benches/sequencer_tb.sv`` runs the sequencer inside the
 column model with the design values and counts failed checks: the reset and
-preset lengths in clocks, Tint against the INT window, the order and
-spacing of every row event, one row selected at a time and in order, Tint =
-0 on an INT fall in the reset phase, an INT rise during readout, RST_N in
-mid-frame and released with INT high, and every row's output against the
-model's equations. It runs at 4 rows, at a short reset (200 and 100 or 200
+preset lengths in clocks, the preset's return five clocks into the readout
+and its level at every clock outside integration, Tint against the INT
+window, the order and spacing of every row event, one row selected at a
+time and in order, Tint = 0 on an INT fall in the reset phase, an INT rise
+during readout, RST_N in mid-frame and released with INT high, and every
+row's output against the model's equations. It runs at 4 rows, at a short reset (200 and 100 or 200
 clocks) and for one frame at 512 rows. The ``sequencer`` bench
 (``scripts/sequencer.tcl``) also checks that elaboration refuses four bad
 parameter sets with their own message, that Yosys elaborates the RTL with
@@ -230,16 +252,16 @@ to a routed block at 10 MHz, with the slow (1.08 V, 125 C) and fast
      - 0
    * - Worst setup slack, slow and fast, 5 % derate (ns)
      - 0
-     - 75.84
+     - 75.25
    * - Worst hold slack, slow and fast, 5 % derate (ns)
      - 0
-     - 0.118
+     - 0.098
    * - Standard-cell area (um2)
      -
-     - 49452
+     - 52052
    * - Core area (um2)
      -
-     - 135870
+     - 135694
 
 Detector requirements
 ---------------------
@@ -259,44 +281,45 @@ error taken against the detector current at the nominal 20 mV bias).
      - tt
      - fast_hot
    * - Rd 10 GOhm, Cd 0.3 pF (the bench detector)
-     - 1.24
-     - 1.84
+     - 0.38
+     - 0.57
    * - Rd 3 GOhm
-     - 1.77
-     - 2.53
+     - 1.00
+     - 1.35
    * - Rd 2 GOhm
-     - 2.14
-     - 3.03
+     - 1.41
+     - 1.90
    * - Rd 1 GOhm
-     - 3.29
-     - 4.51
+     - 2.41
+     - 3.56
    * - Rd 300 MOhm
-     - 8.85
-     - 11.59
+     - 8.56
+     - 11.33
    * - Cd 1 pF
-     - 1.26
-     - 1.89
+     - 0.71
+     - 0.89
    * - Cd 2 pF
-     - 1.47
-     - 2.29
+     - 1.77
+     - 2.40
    * - Cd 3 pF
-     - 2.22
-     - 3.16
+     - 3.11
+     - 4.19
    * - Cd 10 pF
-     - 9.66
-     - 13.41
+     - 11.14
+     - 13.84
 
-The function limits hold for a detector with Rd of at least 3 GOhm and Cd
-of at most 2 pF, each with the other at the bench value. A larger Cd
-slows the detector node's settling after the preset (about C n UT/I, so
-0.2 nA on 3 pF needs more than the 300 us the reset phase leaves).
+The function limits hold for a detector with Rd of at least 2 GOhm and Cd
+of at most 2 pF, each with the other at the bench value (``make detector``,
+2026-12-21). A larger Cd slows the detector node's settling after the
+preset (about C n UT/I, so 0.2 nA on 3 pF needs more than the 300 us the
+reset phase leaves), and the 0.2 nA pixel carries the largest error.
 
-During readout the gate line sits at VDETREF, and each detector node floats
-up until its own forward current carries the photocurrent. The bench
-detector stops about 0.25 V above VDETREF at full scale, where MDI passes
-under 2 pA at the worst corner (see the next section). A detector whose
-forward voltage at the highest photocurrent is much above that lets MDI
-pass signal into its pixel after integration.
+During readout the preset holds each detector node at VDETREF, and the
+detector's current flows through the preset switch into VDETREF, so the
+VDETREF source must sink the whole array's photocurrent then (0.21 mA for
+640 x 512 pixels at 0.65 nA). With the gate line at the same level, MDI
+has no gate drive and the waiting integration nodes collect only their
+leakage (see "Readout of a whole column").
 
 Performance
 -----------
@@ -322,10 +345,17 @@ with estimated wire loads and junction areas.
      - Netlist
    * - Signal error against I Tint/Cint, whole column (%FS)
      - 2 at tt, 3
-     - 1.24
-     - 0.79
-     - 0.92
-     - 1.85
+     - 0.38
+     - 0.37
+     - 0.49
+     - 0.57
+     - extracted pixel and amplifier
+   * - Signal error of the last row after a 34.9 ms readout (%FS, the project's own row)
+     - 3
+     - 0.12
+     - 0.19
+     - 0.10
+     - 1.66
      - extracted pixel and amplifier
    * - Power per column, VDD, bias inputs and references (uW)
      - 250 at tt
@@ -336,52 +366,52 @@ with estimated wire loads and junction areas.
      - extracted pixel and amplifier
    * - Test-mode readback error, untrimmed, whole column (%)
      - 3
-     - 1.71
-     - 1.62
-     - 1.57
-     - 1.76
+     - 0.66
+     - 0.57
+     - 0.50
+     - 0.72
      - extracted pixel and amplifier
    * - Test-mode readback error of the pixel alone (%)
      - 3
-     - 1.80
-     - 1.62
-     - 1.58
-     - 1.88
+     - 1.89
+     - 1.73
+     - 1.71
+     - 2.02
      - extracted pixel
    * - Read noise at the output at 85 C, estimate from .noise plus CDS kTC (uV rms)
      - 400
-     - 276
-     - 263
-     - 263
-     - 292
+     - 278
+     - 265
+     - 265
+     - 293
      - extracted pixel and amplifier
-   * - Pixel reset kTC at the output at 85 C, reported apart (uV rms)
-     -
+   * - Pixel reset kTC at the output at 85 C, computed from kT/Cint, reported apart (uV rms)
+     - 
      - 49.7
      - 47.4
      - 47.4
      - 52.4
-     - extracted pixel and amplifier
+     - computed, nominal Cint at the corner
    * - Detector bias spread, sigma of 30 mismatch samples (mV)
      - 5
-     - 1.23
-     - 1.20
-     - 1.17
-     - 1.25
+     - 1.41
+     - 1.36
+     - 1.37
+     - 1.49
      - extracted pixel, schematic bias block, mismatch
    * - Column amplifier phase margin, reset, 2 pF bus (degrees)
      - 60
-     - 67.5
+     - 67.8
+     - 67.2
+     - 69.8
      - 67.0
-     - 69.6
-     - 66.8
      - extracted amplifier
    * - Column amplifier phase margin, transfer, 2 pF bus (degrees)
      - 60
      - 80.5
-     - 81.1
-     - 82.8
-     - 79.6
+     - 81.2
+     - 82.9
+     - 79.7
      - extracted amplifier
    * - Buffer phase margin at unity gain, 5 pF, lowest over 1.00 to 2.09 V (degrees)
      - 60
@@ -394,22 +424,22 @@ with estimated wire loads and junction areas.
      - 2
      - 0.57
      - 0.58
-     - 0.61
+     - 0.63
      - 0.55
      - extracted pixel and amplifier
    * - Model against the transistor frame, largest output difference (%FS)
      - 2
-     - 0.007
-     - 0.004
-     - 0.012
-     - 0.028
+     - 0.025
+     - 0.011
+     - 0.032
+     - 0.029
      - model and extracted transistors
    * - INL of the model, 0.60 to 1.95 V, stretch row (%FS)
      - 0.5
-     - 0.047
-     - 0.041
-     - 0.071
-     - 0.048
+     - 0.086
+     - 0.053
+     - 0.101
+     - 0.131
      - model
 
 The read noise rows run every corner at 85 C, so slow_cold and slow_hot give
@@ -418,17 +448,26 @@ the same figure there. Power is a row of the typical corner only.
 The pixel's own readback and the amplifier's reset-loop margin are also
 judged on each block alone (``signoff/pixel.toml`` and
 ``signoff/colamp.toml``), with the same result to 0.1 degree for the margin.
-At full scale the amplifier output comes within 0.34 V of ground and MDI
-keeps 0.26 V from source to drain at fast_hot, and the zero-charge pixel's
-integration node moves by at most 0.70 mV over Tint. The crossings of
+
+The frame reads five pixels: P0 without charge (the reference), P1 to P3 at
+0.2, 0.425 and 0.65 nA, and P4, whose photocurrent integrates 1.95 V on the
+Cint that the same run measures on two probe pixels before the frame starts
+(0.459 to 0.557 pF, 1.2 to 1.7 % above the nominal scaled to the corner).
+P4 carries the headroom figures. At slow_cold and 3.0 V its integration node
+reaches 2.150 V with 0.466 V left across MDI, the amplifier output falls to
+0.635 V, and the buffer input sits at 1.117 V, and P4's signal error there
+is 0.26 %FS. The largest signal is P3's at fast_hot (2.16 V on 0.45 pF),
+where the amplifier output comes within 0.35 V of ground and MDI keeps
+0.26 V. The zero-charge pixel's integration node moves by at most 0.47 mV
+over Tint. The crossings of
 process, supply, temperature and passives are in ``doc/corners.rst``, and
 every row holds there too.
 
 .. figure:: plots/frame_readout.png
 
-   Readout of four pixels at tt (extracted pixel and amplifier): P0 with no
+   Readout of five pixels at tt (extracted pixel and amplifier): P0 with no
    detector is the zero-charge reference, P1 to P3 carry 0.2, 0.425 and
-   0.65 nA. The amplifier output steps by 2 VCON - Vint on each row select
+   0.65 nA, and P4 integrates the full 1.95 V. The amplifier output steps by 2 VCON - Vint on each row select
    and OUT follows at half that step.
 
 .. figure:: plots/colamp_loop.png
@@ -454,11 +493,18 @@ Noise
 The read noise is an estimate from ngspice's .noise of the transfer phase,
 held still with the pixel selected, plus the computed kTC of the CDS clamp
 and sample, because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The continuous noise at OUT is counted twice, once
-for each CDS sample. That overstates the buffer's share, which follows the
-hold capacitor and reaches a sample of OUT once, so the figures err high. ``make noise-spectrum`` records the parts
-(``benches/noise_spectrum.sp``, 2026-12-21, extracted pixel and amplifier,
-schematic CDS and buffer, at 85 C).
+are silent in a transient. ``scripts/noise_total.tcl`` doubles the noise
+power of the continuous noise at OUT, not its rms, for the two CDS samples,
+and adds the clamp's and the sample's kTC with Cc and Cs at their nominal
+1 pF scaled to the corner:
+
+   read noise = sqrt(2 v_out^2 + kT/(Cc + Cs) + kT/Cs)
+
+Doubling the power overstates the buffer's share, which follows the hold
+capacitor and reaches a sample of OUT once, so the figures err high.
+``make noise-spectrum`` records the parts (``benches/noise_spectrum.sp``,
+2026-12-21, extracted pixel and amplifier, schematic CDS and buffer, at
+85 C).
 
 .. list-table:: Read noise at OUT, uV rms, 85 C (estimates from .noise)
    :header-rows: 1
@@ -467,8 +513,8 @@ schematic CDS and buffer, at 85 C).
      - tt
      - fast_hot
    * - Column amplifier with the selected pixel and references, through the CDS and buffer
-     - 223.4
-     - 239.5
+     - 225.5
+     - 241.8
    * - Output buffer alone, unity gain, 5 pF
      - 136.2
      - 138.7
@@ -476,19 +522,31 @@ schematic CDS and buffer, at 85 C).
      - 86.1
      - 90.8
    * - Sum of the parts (root sum of squares)
-     - 275.5
-     - 291.3
+     - 277.2
+     - 293.2
    * - Read noise of the ``noise`` bench
-     - 275.8
-     - 291.6
-   * - Pixel reset kTC, reported apart
+     - 277.5
+     - 293.5
+   * - Pixel reset kTC, computed, reported apart
      - 49.7
      - 52.4
 
-The amplifier's share in the performance table above (259 and 271 uV) is its
-noise at its own output times half the CDS gain and the two samples, with
-no roll-off of the CDS and buffer above about 5 MHz, so it is 13 to 16 %
-above the filtered share here.
+The ``noise`` bench also runs .noise to the amplifier's own output and
+prints the amplifier's share at OUT (``amplifier_noise_uv``): that noise
+times the nominal CDS gain of 0.5, with its power doubled for the two
+samples. At 85 C it is 258.5 uV at tt, 249.4 uV at slow_cold and slow_hot
+and 270.2 uV at fast_hot (``signoff run`` of ``signoff/comread.toml``,
+2026-12-21, extracted pixel and amplifier, schematic CDS and buffer).
+That is 1.61 to 1.74 times the hand estimate of 155 uV, inside the factor
+of 2 that the script requires. It has no roll-off of the CDS and buffer
+above about 5 MHz, so it lies 12 to 15 % above the filtered share in the
+table.
+
+The pixel reset kTC is computed, not simulated. The script takes
+sqrt(kT/Cint) at the bench's 85 C, with Cint the nominal 0.5 pF scaled by
+the corner's MIM capacitance per area (0.45 to 0.55 pF), and multiplies it
+by the nominal chain gain of 0.5 (Cint/Ca of 1 times a CDS gain of 0.5).
+No extracted capacitance enters it.
 
 .. figure:: plots/noise_density.png
 
@@ -501,31 +559,41 @@ Power by block
 
 ``make power`` runs ``benches/power.sp``, the column with each block on a
 supply of its own, through one frame of the short sequencer build at tt
-(2026-12-21, extracted pixel and amplifier, the rest schematics). Weighted
-to the phases of a full frame the sum is 182.0 uW, the figure of the
-``frame`` bench.
+(250 us reset, 40 us integration, 25 us readout of five rows). The figures
+below are from that run (2026-12-21), with the pixel and the amplifier
+extracted and the other blocks as schematics. The blocks add up to the
+bench's ``power_uw`` of 181.47 uW, which counts VDD, VDDD, the bias inputs
+and the references as the ``frame`` bench does. The row drivers' high side
+on VROWS (0.64 uW, which charges the five 640-pixel select lines, so each
+column's share is 1/640 of it) is left out of both.
 
-.. list-table:: Power at tt, average over a short frame
+.. list-table:: Power at tt, average over the short frame (``make power``, 2026-12-21)
    :header-rows: 1
 
    * - Block
      - uW
    * - Output buffer, with IBBUF
-     - 115.9
+     - 115.91
    * - Column amplifier, with IBCOL
-     - 64.9
-   * - VDETREF (gate-line replica and the array's injection transistors)
-     - 1.92
-   * - Level shifters
-     - 0.23
+     - 64.90
+   * - VDETREF (gate-line replica, the array's injection transistors and the preset)
+     - 0.48
+   * - Level shifters, VDD and VDDD
+     - 0.18
    * - Pixels (VDD, wells only)
      - 0.03
-   * - CDS, VCON, VCLAMP, row drivers
-     - under 0.04 each
+   * - Row drivers (VDDD side), CDS, VCON and VCLAMP
+     - 0.00 (under 0.001 each)
    * - VRST (sinks current)
-     - -0.13
-   * - Sum
-     - 182.9
+     - -0.02
+   * - Sum, the bench's ``power_uw``
+     - 181.47
+
+The reset phase draws 181.4 uW, integration 181.7 uW and readout
+182.2 uW. Weighted to the full frame of the ``frame`` bench (500 us reset,
+1500 us integration, 25 us readout) the same run gives 181.61 uW
+(``full_frame_uw``). The ``frame`` bench itself prints 181.54 uW at tt, the
+182 uW of the performance table.
 
 Column model
 ------------
@@ -550,38 +618,63 @@ as the chip. The blocks are
      - OUT = Gbuf Vh + V_os
 
 VRST' is the integration node just after the reset opens, eta(I) the share
-of the detector current at its nominal 20 mV bias that reaches Cint
-(quadratic in ln I through three currents), dV_off(I) the step as the gate
-line turns off (a pixel without current has its own), V_sel the output step
-of the row select alone and V_inj the CDS switches' injection at zero
-signal. The model leaves out test mode, leakage during readout and noise.
+of the detector current at its nominal 20 mV bias that reaches Cint,
+dV_off(I) the step as the gate line turns off and the preset returns (a
+pixel without current has its own), V_sel the output step of the row select
+alone and V_inj the CDS switches' injection at zero signal. The model leaves
+out test mode, leakage during readout and noise.
+
+The pixel's eta(I) and dV_off(I) pass through points measured at the
+calibration currents I_k. Between two of them the efficiency is linear in
+ln I::
+
+    eta(I) = eta_k + (eta_k+1 - eta_k) ln(I / I_k) / ln(I_k+1 / I_k)
+
+Below the first point or above the last it keeps that point's value. The step
+is linear in I from the dark pixel's at I = 0 through the same points.
 
 The ``model`` bench (``scripts/model.tcl``) takes every parameter from
 block simulations at the corner, with the extracted pixel and amplifier:
 
-* ``benches/model_pixel.sp``: three lit pixels and one without a detector
-  through a whole frame's reset and 1.5 ms integration, with the bias block
-  and the array on the gate line. It gives VRST', eta, dV_off and the
-  detector bias.
 * ``benches/model_cint.sp``: Cint, from the AC current into the integration
-  node through the closed reset switch.
+  node through the closed reset switch. It runs first, because Cint scales
+  the calibration currents.
+* ``benches/model_pixel.sp``: eight lit pixels at the calibration currents
+  and one without a detector, through a whole frame's reset, 1.5 ms
+  integration and the preset's return, with the bias block and the rest of
+  the array on the global lines. It gives VRST', eta and dV_off at each
+  calibration current, and the detector bias.
 * ``benches/model_chain.sp``: four pixels preset across the span and read
   through the amplifier, CDS and buffer at the sequencer's row timing. Line
   fits at each block's own nodes give the amplifier's gain and V_sel, Gcds
-  and V_inj, and Gbuf and V_os.
-* ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz. Ca is
-  then Cint / (Gt (1 + 1/(A beta))), with Gt the amplifier's gain from the
-  chain bench.
+  and V_inj, and Gbuf and V_os. The largest residual of the three fits is
+  printed as ``chain_fit_residual_mv``.
+* ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz.
+
+Ca is not measured. It is derived from the transfer gain Gt of the chain
+bench as Ca = Cint / (Gt (1 + 1/(A beta))), so that the model's amplifier
+returns Gt.
+
+The calibration currents integrate 0.50, 0.75, 0.90, 1.05, 1.55, 1.65, 2.05
+and 2.25 V on the measured Cint in 1.5 ms (I = V Cint / Tint), so they
+follow Cint from corner to corner. They span the 0.60 to 1.95 V sweep with a
+point beyond each end, and 2.25 V covers P3 at fast_hot, which integrates
+2.16 V there. No calibration current is a current of the frame, so the
+frame's pixels lie between calibration points, and the agreement tests the
+pixel's equation rather than repeating its calibration. The bench fails if
+it is given fewer than six points, or a point within 3 % of a frame pixel's
+current at the corner. At the four corners the nearest point is 4.1 % from
+a frame pixel (2.25 V against P3 at fast_hot).
 
 The bench writes these into the package ``comread_parameters`` for the
 corner, runs the transistor frame (``benches/frame.sp``) and the model on the
 same pixel currents and INT window, and prints their largest output
-difference. It then runs the model at 56 pixel currents spanning 0.60 to
-1.95 V of integrated signal, for the INL against the best straight line.
-``model/nominal_parameters.sv`` holds the design values, which the
-sequencer's testbench uses.
+difference over P0 to P4. It then runs the model at 56 pixel currents
+spanning 0.60 to 1.95 V of integrated signal on the corner's nominal Cint,
+for the INL against the best straight line. ``model/nominal_parameters.sv``
+holds the design values, which the sequencer's testbench uses.
 
-.. list-table:: Model parameters from the block simulations (``signoff run``, 2026-12-21, extracted pixel and amplifier)
+.. list-table:: Model parameters from the block simulations (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; extracted pixel and amplifier, schematic bias, CDS, buffer and level shifters)
    :header-rows: 1
 
    * - Parameter
@@ -590,51 +683,86 @@ sequencer's testbench uses.
      - slow_hot
      - fast_hot
    * - VRST' (V)
-     - 0.1956
-     - 0.1967
-     - 0.1965
-     - 0.1943
+     - 0.1951
+     - 0.1962
+     - 0.1962
+     - 0.1937
    * - Cint (pF)
-     - 0.5081
-     - 0.5565
-     - 0.5568
-     - 0.4596
-   * - eta at 0.21 nA
-     - 1.0138
-     - 1.0112
-     - 1.0160
-     - 1.0176
-   * - eta at 0.44 nA
-     - 1.0046
-     - 1.0040
-     - 1.0042
-     - 1.0058
-   * - eta at 0.66 nA
+     - 0.5086
+     - 0.5570
+     - 0.5573
+     - 0.4601
+   * - calibration currents, 0.50 to 2.25 V (nA)
+     - 0.1695 to 0.7629
+     - 0.1857 to 0.8355
+     - 0.1858 to 0.8359
+     - 0.1534 to 0.6902
+   * - eta at 0.50 V
+     - 1.0220
+     - 1.0150
+     - 1.0221
+     - 1.0331
+   * - eta at 0.75 V
+     - 1.0109
+     - 1.0078
+     - 1.0100
+     - 1.0161
+   * - eta at 0.90 V
+     - 1.0080
+     - 1.0059
+     - 1.0069
+     - 1.0118
+   * - eta at 1.05 V
+     - 1.0062
+     - 1.0047
+     - 1.0051
+     - 1.0091
+   * - eta at 1.55 V
+     - 1.0035
      - 1.0029
-     - 1.0028
+     - 1.0023
+     - 1.0050
+   * - eta at 1.65 V
+     - 1.0032
+     - 1.0027
+     - 1.0020
+     - 1.0045
+   * - eta at 2.05 V
+     - 1.0025
+     - 1.0022
+     - 1.0013
+     - 1.0034
+   * - eta at 2.25 V
+     - 1.0023
      - 1.0021
-     - 1.0036
+     - 1.0011
+     - 1.0031
    * - dV_off without current (mV)
      - 0.33
-     - 0.31
+     - 0.30
      - 0.25
      - 0.37
-   * - dV_off at 0.66 nA (mV)
-     - 1.13
-     - 1.03
-     - 0.98
-     - 1.26
-   * - detector bias at 0.21 nA (mV)
-     - 37.4
-     - 33.8
-     - 40.5
-     - 40.6
-   * - detector bias at 0.66 nA (mV)
-     - 5.5
-     - 8.4
-     - 3.0
-     - 2.8
-   * - Ca (pF)
+   * - dV_off at 0.50 V (mV)
+     - 0.64
+     - 0.58
+     - 0.56
+     - 0.71
+   * - dV_off at 2.25 V (mV)
+     - 1.33
+     - 1.28
+     - 1.25
+     - 1.40
+   * - detector bias at 0.50 V (mV)
+     - 45.5
+     - 38.4
+     - 46.7
+     - 53.0
+   * - detector bias at 2.25 V (mV)
+     - -1.5
+     - -0.1
+     - -8.6
+     - -1.1
+   * - Ca, derived (pF)
      - 0.5017
      - 0.5501
      - 0.5504
@@ -645,15 +773,15 @@ sequencer's testbench uses.
      - 1845
      - 1658
    * - V_sel (mV)
-     - -7.37
-     - -5.13
+     - -7.41
      - -5.17
-     - -10.19
+     - -5.20
+     - -10.24
    * - Gcds
-     - 0.4943
-     - 0.4945
-     - 0.4945
-     - 0.4940
+     - 0.5001
+     - 0.5003
+     - 0.5003
+     - 0.4998
    * - V_inj (mV)
      - -0.28
      - -0.08
@@ -665,12 +793,17 @@ sequencer's testbench uses.
      - 1.00000
      - 1.00000
    * - V_os (mV)
-     - -0.040
-     - -0.019
-     - -0.062
-     - -0.079
+     - -0.039
+     - -0.022
+     - -0.060
+     - -0.076
+   * - largest residual of the chain fits (mV)
+     - 0.018
+     - 0.016
+     - 0.025
+     - 0.019
 
-.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run``, 2026-12-21)
+.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; model against the frame with the extracted pixel and amplifier)
    :header-rows: 1
 
    * - Figure
@@ -679,18 +812,23 @@ sequencer's testbench uses.
      - slow_cold
      - slow_hot
      - fast_hot
-   * - Agreement, largest output difference over four pixels
+   * - Agreement, largest output difference over P0 to P4
      - 2 %FS
-     - 0.007
-     - 0.004
-     - 0.012
-     - 0.028
+     - 0.025
+     - 0.011
+     - 0.032
+     - 0.029
    * - INL of the model, 0.60 to 1.95 V, 56 points (stretch row)
      - 0.5 %FS
-     - 0.047
-     - 0.041
-     - 0.071
-     - 0.048
+     - 0.086
+     - 0.053
+     - 0.101
+     - 0.131
+
+Every pixel agrees within 0.32 mV at OUT at every corner. The largest
+difference is P1's (0.2 nA) at slow_hot, where the model reads 0.32 mV low;
+P1 lies between the calibration points at 0.50 and 0.75 V, where the
+efficiency bends most.
 
 Gain error, offset and INL
 --------------------------
@@ -700,10 +838,18 @@ the output against the ideal integrated signal I Tint/Cint, with Cint at the
 corner's nominal value. The offset is referred to the integration node and
 taken against the zero-charge pixel P0, and the INL is the largest
 deviation from that line in % of the 1.95 V full scale. The transistor
-figures come from the three lit pixels of the model bench's frame, the model
+figures come from the four lit pixels of the model bench's frame, the model
 figures from its 56 points over the span.
 
-.. list-table:: Transfer figures (``model`` bench in ``signoff run``, 2026-12-21; the transistor frame has the extracted pixel and amplifier)
+In the model the amplifier, the CDS and the buffer are straight lines, and
+on the transistors their fits leave at most 0.025 mV. The model's INL is
+therefore the curvature of the measured efficiency, eta(I) I over the span,
+with its piecewise-linear interpolation between the calibration points. The
+efficiency falls steeply at the low end (1.022 at 0.50 V and 1.008 at
+0.90 V at tt), which bows the transfer there. The transistor INL has only
+the four lit pixels, with P3 and P4 both near 1.95 V at tt.
+
+.. list-table:: Transfer figures (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; the transistor frame has the extracted pixel and amplifier)
    :header-rows: 1
 
    * - Figure
@@ -714,52 +860,53 @@ figures from its 56 points over the span.
      - fast_hot
    * - Gain error (%)
      - transistors
-     - -1.73
-     - -1.25
-     - -1.62
-     - -2.26
+     - -0.65
+     - -0.14
+     - -0.52
+     - -1.22
    * - Gain error (%)
      - model
-     - -1.76
-     - -1.22
-     - -1.57
-     - -2.38
+     - -0.67
+     - -0.12
+     - -0.48
+     - -1.32
    * - Offset at the integration node (mV)
      - transistors
-     - 9.7
-     - 6.8
-     - 10.9
-     - 13.2
+     - 11.0
+     - 7.6
+     - 11.9
+     - 15.1
    * - Offset at the integration node (mV)
      - model
-     - 9.7
-     - 6.2
-     - 10.2
-     - 14.8
+     - 10.8
+     - 7.1
+     - 11.1
+     - 16.5
    * - INL (%FS)
-     - transistors, three points
-     - 0.043
-     - 0.031
+     - transistors, four points
      - 0.052
-     - 0.060
+     - 0.037
+     - 0.066
+     - 0.065
    * - INL (%FS)
      - model, 56 points
-     - 0.047
-     - 0.041
-     - 0.071
-     - 0.048
+     - 0.086
+     - 0.053
+     - 0.101
+     - 0.131
 
-The gain is 1.7 % low at tt (1.2 to 2.4 % over the corners) because the
-CDS gain is 0.494 and not 0.5 (Cp on the coupling node) and because the
-extracted Cint of 0.508 pF is above its nominal 0.5 pF, which the amplifier
-partly returns (Cint/Ca of 1.013). The offset is charge that the lit pixels
-collect and P0 does not. An efficiency above 1 means that a pixel integrates
-more than the detector current at its nominal bias, 2.9 pA more at 0.21 nA
-and 1.9 pA more at 0.66 nA at tt, and over 1.5 ms a nearly constant excess
-reads as an offset. Part of it is Rd's current at the real detector bias,
-which is 37 mV at 0.21 nA and 5 mV at 0.66 nA rather than 20 mV (the
-replica sets the bias for 0.4 nA). The gate line's turn-off step differs
-between lit and dark pixels by under 1 mV.
+The gain is 0.65 % low at tt (0.12 to 1.32 % over the corners). The
+extracted Cint of 0.509 pF is 1.7 % above its nominal 0.5 pF, and the
+amplifier returns 1.3 % of that (Cint/Ca of 1.013), because Ca is built from
+the same unit. The rest comes from the efficiency, whose excess falls as the
+current rises. The offset is charge that the lit pixels collect and P0 does
+not. An efficiency above 1 means that a pixel integrates more than the
+detector current at its nominal bias, 3.7 pA more at 0.17 nA and 1.7 pA more
+at 0.76 nA at tt, and over 1.5 ms a nearly constant excess reads as an
+offset. Part of it is Rd's current at the real detector bias, which is
+45 mV at 0.17 nA and -1.5 mV at 0.76 nA rather than 20 mV (the replica sets
+the bias for 0.4 nA). The gate line's turn-off step differs between lit and
+dark pixels by at most 1.1 mV.
 
 .. figure:: plots/transfer.png
 
@@ -769,51 +916,128 @@ between lit and dark pixels by under 1 mV.
 Readout of a whole column
 -------------------------
 
-A 512-row column holds its last row's integration node for 2.56 ms after the
-gate line turns off. Leakage into the node then differs from row to row, and
-no reference pixel removes it. ``make droop`` runs ``benches/droop.sp``, a
-full-scale and a dark pixel of the extracted layout with the bias block and
-the array load, and prints the change of each integration node over that
-hold, and their difference in %FS.
+With four outputs the last of 512 rows waits 34.9 ms between the gate line's
+turn-off and its row select. Leakage into the waiting integration nodes
+differs from row to row, and no reference pixel removes it. The preset holds
+every detector node at VDETREF during that wait, with the gate line at the
+same level, so MDI has no gate drive. A dark node then collects MDI's
+gate-induced drain leakage and its drain junction current, which grow with
+temperature, with the gate-to-drain voltage and with MDI's width (0.3 um).
 
-.. list-table:: Integration-node change over a 2.56 ms readout
+``make droop`` runs ``benches/droop.sp``, a full-scale and a dark pixel of
+the extracted layout with the bias block and the array load, and prints the
+change of each integration node over the 34.9 ms, and their difference in
+%FS (negative when the signal shrinks). It runs at every corner and
+crossing, with the gate line's readout level (the bias block's VOFF) swept
+from VDETREF to VDETREF + 0.4 V in 0.1 V steps. The readout time is the
+deck's parameter ``readout``.
+
+.. list-table:: Integration-node change over a 34.9 ms readout, gate line at VDETREF (``make droop``, 2026-12-21, extracted pixel)
    :header-rows: 1
 
    * - Corner
      - Full-scale pixel, mV
      - Dark pixel, mV
-     - Difference, %FS
+     - Signal change, %FS
    * - tt
-     - 0.52
-     - 0.03
-     - 0.03
-   * - slow_hot
-     - 1.57
-     - 0.53
+     - -0.09
      - 0.05
+     - -0.01
+   * - slow_cold
+     - -0.37
+     - 0.01
+     - -0.02
+   * - slow_hot
+     - -1.86
+     - 4.27
+     - -0.31
    * - fast_hot
-     - 0.83
-     - 2.53
-     - 0.09
+     - -0.57
+     - 20.74
+     - -1.09
+   * - ss, 3.6 V, -40 C (x_slow_cold_3v6)
+     - -0.17
+     - -0.04
+     - -0.01
    * - ff, 3.0 V, 85 C (x_fast_hot_3v0)
-     - 9.59
-     - 2.05
-     - 0.39
+     - -1.89
+     - 16.96
+     - -0.97
+   * - ss, bcs passives, 3.0 V, -40 C (x_slow_bcs_cold)
+     - -0.38
+     - -0.03
+     - -0.02
+   * - ff, wcs passives, 3.6 V, -40 C (x_fast_wcs_cold)
+     - -0.44
+     - 0.67
+     - -0.06
+   * - ff, wcs passives, 3.6 V, 85 C (x_fast_wcs_hot)
+     - -0.55
+     - 17.08
+     - -0.90
 
-The dark pixel collects MDI's drain junction and gate-induced drain leakage.
-The full-scale pixel's detector node floats up to the detector's forward
-voltage while the line sits at VDETREF, and MDI passes a little of it at the
-lowest supply, where its threshold is lowest. The last row's signal error can
-grow by these figures over the frame bench's.
+.. list-table:: Signal change over 34.9 ms against the gate line's readout level, %FS (``make droop``, 2026-12-21)
+   :header-rows: 1
+
+   * - Level above VDETREF
+     - 0
+     - 0.1 V
+     - 0.2 V
+     - 0.3 V
+     - 0.4 V
+   * - slow_hot
+     - -0.31
+     - -0.32
+     - -0.29
+     - -0.32
+     - -0.32
+   * - fast_hot
+     - -1.09
+     - -1.21
+     - -1.33
+     - -1.52
+     - -1.67
+   * - x_fast_hot_3v0
+     - -0.97
+     - -1.06
+     - -1.13
+     - -1.31
+     - -1.40
+   * - x_fast_wcs_hot
+     - -0.90
+     - -1.00
+     - -1.11
+     - -1.26
+     - -1.40
+
+At the cold corners and at tt every level stays within 0.04 %FS. A higher
+level only adds gate-induced leakage into the dark node, so the gate line
+waits at VDETREF. Before the preset held the detector nodes, a lit detector
+charged its node about 0.25 V above the line, and at 3.0 V and 85 C the
+full-scale node rose by 131 mV (design notes, "The last row of a
+multiplexed readout").
+
+The ``lastrow`` bench judges the result through the whole column: a
+zero-charge and a full-scale pixel (0.65 nA) integrate for 1.5 ms, wait
+34.9 ms with the sequencer's readout levels, and are read in the last two
+rows through the amplifier, the CDS and the buffer. Its signal error
+against I Tint/Cint is the project's own row ``last_row``, held to the
+function limit of 3 %FS at every corner: 0.12 at tt, 0.19 at slow_cold,
+0.10 at slow_hot and 1.66 %FS at fast_hot (``signoff run``, 2026-12-21,
+extracted pixel and amplifier). The dark node rises by 21 mV at fast_hot,
+which takes 1.07 %FS of the signal, and the frame's own error at that
+corner is 0.57 %FS. ``make crossings`` runs the same bench at the
+crossings (``doc/corners.rst``).
 
 Drawn cells
 -----------
 
 The pixel and the column amplifier are drawn from the PDK's device
 generators by ``layout/pixel.tcl`` and ``layout/colamp.tcl`` (``make
-layout``). Both pass the PDK's DRC deck and match their schematics in LVS,
-and every column bench simulates their extracted netlists (capacitance
-only). The other blocks are schematics with estimated wire loads and
+layout``). Both pass the PDK's main KLayout DRC deck with its maximal rule
+set (the antenna and density decks are not run) and match their schematics
+in LVS, and every column bench simulates their extracted netlists
+(capacitance only). The other blocks are schematics with estimated wire loads and
 junction areas.
 
 .. list-table::
@@ -825,7 +1049,7 @@ junction areas.
    * - pixel
      - 30 x 30 um, tiles the array
      - Cint and Cinj as a 2 x 3 array of one 8.4 x 9.64 um MIM unit over the
-       transistors, Cinj in the middle column. MDI (0.5/12 um) lies along the
+       transistors, Cinj in the middle column. MDI (0.3/20 um) lies along the
        row under the VG line, with MRST and MSEL mirrored about it. Every
        shared line runs edge to edge.
    * - colamp
@@ -858,16 +1082,21 @@ its column circuits alternately above and below the array.
 
 Only the pixel and the column amplifier are drawn. The bias block, the CDS,
 the buffer and the level shifters are schematics with estimated wire loads.
+The CDS gain depends on its parasitic capacitance being the 23 fF that the
+ninth Cc unit matches, so its layout must keep the coupling and hold nodes'
+wiring near that estimate.
 
 The model covers the normal frame. It has no test mode, no leakage of the
 integration node while a row waits for readout (``make droop`` gives that)
 and no noise, and it takes each pixel's current as constant over Tint.
 
-The chain's offset of about 10 mV at the integration node (tt) and its
-gain error of about -1.7 % are not trimmed. They are systematic, so a
-two-point calibration of the camera removes them.
+The chain's offset of about 11 mV at the integration node (tt) and its
+gain error of about -0.7 % are not trimmed. They are systematic, so a
+two-point calibration of the camera removes them. The leakage of a waiting
+row is not: it grows with the row's place in the readout and with
+temperature, up to 21 mV on a dark node of the last row at fast_hot.
 
 The detector bias follows the pixel's current through the injection
-transistor's weak-inversion slope, from 37 mV at 0.21 nA to 5 mV at
-0.66 nA with DETCOM 20 mV above VDETREF at tt. A detector that needs a
+transistor's weak-inversion slope, from 45 mV at 0.17 nA to -1.5 mV at
+0.76 nA with DETCOM 20 mV above VDETREF at tt. A detector that needs a
 fixed bias across the range needs a larger DETCOM offset.

@@ -99,20 +99,107 @@ Detector resistance read as milliohms
    and 100M, because SPICE reads M as milli. The sweep values are written
    with Meg.
 
+CDS gain short by its parasitics
+   The CDS gain came out 0.494 instead of 0.5 at every corner, because the
+   switches' junctions, the buffer's input pair and the wiring put about
+   23 fF on the coupling and hold nodes. With the extracted Ca slightly
+   above its nominal value the chain's gain was 1.2 to 2.4% low, which used
+   most of the function limit's margin and left none for the last row's
+   hold. A ninth Cc unit of 3.9 x 3.9 um adds the same 23 fF, so that
+   Cc = Cs + Cp, and the frame's error at fast_hot fell from 1.85% to
+   0.51%.
+
+Co-simulation stopped by an AC analysis
+   The frame first measured Cint with an AC analysis before its transient,
+   to set P4's photocurrent. The transient then ran with the sequencer
+   silent (the gate line never rose), because d_cosim does not restart
+   Icarus once an analysis has used it. The probes are now measured inside
+   the transient: a 50 mV ramp on two probe pixels' reset levels in the
+   first microseconds, a ``stop`` at 9 us, the photocurrent set with
+   ``alter``, and ``resume``.
+
+A 37 ms bench at 1 us steps
+   The last-row bench first ran ``.tran 1u`` over 36.9 ms and had not
+   finished after five minutes, because ngspice caps its step at the print
+   step when no maximum is given. A 10 us maximum step keeps the row
+   events on their breakpoints and runs the bench in about two minutes.
+
 Pixel and gate line
 -------------------
 
 Dark integration nodes rising during readout
    A 512-row column holds its last row for 2.56 ms with the gate line off.
    With the line at VDD, the 3.4 V from MDI's gate to a dark drain drew
-   16 pA of gate-induced drain leakage at fast_hot, and a dark pixel rose by
-   87 mV (4.4% of full scale) before it was read. The leakage scales with
-   the drain width and with the gate voltage. MDI is now 0.5/12 um (the same
-   gate area, so the same matching), and the line's off level is VDETREF,
-   which still holds MDI off because a detector node can only float up to
-   its diode's forward voltage above DETCOM. The dark pixel now moves 6 mV
-   and a full-scale one 0.3 mV at fast_hot (0.29% of full scale), from
-   ``benches/droop.sp``.
+   about 16 pA of gate-induced drain leakage at fast_hot, and a dark pixel
+   rose by 88 mV (4.4% of full scale) before it was read. The leakage
+   scales with the drain width and with the gate voltage. MDI became
+   0.5/12 um (the same gate area, so the same matching), and the line's off
+   level became VDETREF, which still holds MDI off because a detector node
+   can only float up to its diode's forward voltage above DETCOM. On the
+   schematic pixel at fast_hot the dark pixel then moved 6.1 mV and a
+   full-scale one 0.09 mV (0.31% of full scale). The extracted pixel moved
+   2.5 mV dark and 0.8 mV at full scale (0.09%). All of these come from ``benches/droop.sp`` at fast_hot,
+   run at commit b4a0163: ``make droop`` for the extracted pixel,
+   ``signoff sim`` with ``--schematic`` for the schematic one, and for the
+   88 mV the schematic pixel with the first MDI and replica (2/3 um) and
+   the line's off level at VDD put back.
+
+The last row of a multiplexed readout
+   With four outputs the last of 512 rows waits 34.9 ms for readout, 13.6
+   times the 2.56 ms above. ``benches/droop.sp`` stretched to that time put
+   the signal 1.65% of full scale low at fast_hot (the dark node rose 33 mV)
+   and 5.3% low at ff, 3.0 V, 85 C, where the lit node rose 131 mV. Two
+   paths caused it. A dark node at VRST collects MDI's gate-induced drain
+   leakage and its drain junction current, about 0.45 pA at fast_hot in the
+   extracted pixel, and both scale with MDI's width. A lit detector keeps
+   charging its node under light once the gate line is off, lifts it to
+   2.85 V, 0.25 V above the line, and at 3.0 V MDI's weak body effect lets
+   that drive about 2 pA through the off gate. MDI is now 0.3/20 um (the
+   same gate area), which cuts the dark node's leakage by 40%, and the
+   sequencer closes the preset again early in the readout, so that every
+   detector node waits at VDETREF and MDI at zero gate drive. A sweep of
+   the gate line's readout level (``make droop``) showed that a level above
+   VDETREF only adds gate-induced leakage once the preset holds the
+   detector nodes, so the line stays at VDETREF. The last row then read
+   2.95% low at fast_hot, which met the function limit by 0.05%. Most of the
+   remainder was the CDS gain's 1.1% shortfall (see "CDS gain short by
+   its parasitics"), and with that returned the last row reads 1.65%
+   (``lastrow`` bench, fast_hot).
+
+Preset edge inside the first row's transfer
+   The preset first returned 20 clocks into the readout, between the first
+   row's select and its sample. The preset line couples 37 aF a pixel to the
+   column bus, about 19 fF over 512 rows, so its 3.3 V edge would have put
+   some 60 mV on the first row's output (by hand). The frame showed only
+   0.5 mV, as a model mismatch on P0, because the array load did not carry
+   the bus's couplings to the global lines. The preset now returns at clock
+   5, while the amplifier is still in reset and the gate line is already
+   at its level (it settles in about 0.3 us), and the array load carries the
+   bus's extracted couplings to the reset, preset and Cinj lines.
+
+Gate-induced leakage of the drawn injection transistor
+   The extracted MDI leaks about half as much into a dark node as the
+   schematic's (0.45 against 1.07 pA at fast_hot with the first 0.5/12 um
+   device). The kit's hv MOS models shorten the gate overlap by 10 nm when
+   ``pre_layout=0``, as Magic writes for drawn devices, and the
+   gate-induced leakage follows the overlap. Hold figures come from the
+   extracted pixel.
+
+Zero-charge pixel lifted by the preset in readout
+   Once the preset closed in readout, the frame's signal error rose by
+   0.3% of full scale at tt. P0's detector node sits at VRST through its
+   bench resistor, so the preset lifted it by 2.4 V, and its 1.3 fF to the
+   floating integration node moved P0's reference by 6 mV. A real detector
+   node never leaves VDETREF by more than a few tens of millivolts. The
+   benches now hold P0's preset off.
+
+Gate line with the longer injection transistor
+   At L = 20 um MDI's gate bars run beside the guard ring for the whole
+   channel, and the gate line's wiring to VDD grew from 8.0 to 12.8 fF a
+   pixel, 2.5 pF more over 512 rows. The line now settles to 1 mV in 121 to
+   183 us after its switch closes at every corner and crossing (``make
+   gateline``, switch 70 us after power-up), still inside the 200 us preset
+   window.
 
 Gate line still moving when the preset opens
    The gate line carries 512 MDI gates and their wiring (about 6 pF more
@@ -130,9 +217,34 @@ Settling bench with a dark full-scale pixel
    stayed near VRST at most crossings, because the short sequencer build
    (20 us reset phase) opened MRST long before the line came down from its
    off level, and the bench still reported a settling time, for a small
-   step. The short build now has a 150 us reset phase with a 50 us preset,
+   step. The short build then got a 150 us reset phase with a 50 us preset,
    and the settling script refuses a run whose lit pixel is under 1.8 V
    before readout.
+
+Settling bench's short reset phase at two crossings
+   After MDI was lengthened, ``make crossings`` refused the settling bench
+   at ss, 3.6 V, -40 C and at ff with wcs passives, 3.6 V, 85 C: the lit
+   pixel reached only 1.58 and 1.79 V before readout. The short sequencer
+   build gave a 50 us preset and a 150 us reset phase, and the heavier gate
+   line needs up to 225 us at these crossings when the frame starts 9 us
+   after power-up (``make gateline``), so the fast-integrating pixel started
+   with its detector node still moving. The short build now has the real
+   2000-clock preset in a 2500-clock reset phase, and the pixel reaches 1.95
+   and 1.84 V there.
+
+Gate line late in the first frame after power-up
+   The frame printed a gate-line error of 15.6 mV at the preset's release
+   at ss, 3.6 V, -40 C. Taking the figure 0.1 us before the release, away
+   from the preset line's own edge, left 15.8 mV. The cause is the bias
+   node IBDI: during the 1 us supply ramp the replica's 250 gates drag it up
+   with VDD to about 3.6 V, above VDETREF, and only IBDI's 100 nA brings it
+   down. When the frame starts 9 us after power-up, the gate switch shares
+   that charge with the line, which then needs 225 us instead of 183 us to
+   settle, beyond the 200 us preset window (``make gateline``, which now
+   ramps the supplies and closes the switch 9 and 70 us after power-up).
+   With the first frame 70 us or more after power-up the line settles in
+   183 us or less at every corner and crossing. The benches keep their
+   early frame, and the datasheet gives the 70 us rule.
 
 Layout
 ------
@@ -141,6 +253,12 @@ MIM units wider than a third of the pitch
    Three columns of 9.075 um squares with their Metal5 enclosure and the
    wide-metal space need 31.4 um, over the 30 um pixel pitch. The unit is
    drawn 8.4 um wide, and the amplifier's Ca uses the same unit.
+
+Injection transistor pads below the metal minimum area
+   At W = 0.3 um the generator's source and drain pads of MDI are 0.30 x
+   0.21 um, under Metal1's 0.09 um2 minimum area (M1.d), and the gate bars
+   run 0.08 um above and below them. The pads are widened outward only, on
+   Metal1 and Metal2, with the Metal2-to-Metal3 via on the added metal.
 
 Plate fringe of the capacitor unit
    The extracted amplifier carried 8.3 fF from COL to OUT on top of Ca,

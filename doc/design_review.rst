@@ -4,12 +4,18 @@ Design review
 The column plan was reviewed twice before design work, by reading the
 specification and the plan and working concrete cases by hand, and the first
 cut was reviewed once more by reading its circuits, benches and scripts.
-Nothing was simulated in the reviews. Each fault found is listed below with
+Nothing was simulated in those reviews. The drawn core and the multiplexer
+plan were reviewed last, by the same reading and by hand calculation, with
+two bench runs: the model bench with a bent efficiency curve (R22) and the
+droop bench stretched to 34.9 ms (M3). Each fault found is listed below with
 the case that showed it, how it was fixed in the design, and the bench or row
 that now covers it. Findings R1 to R6 come from the first review, R7 and R8
-from the second, R9 to R15 from the review of the first cut, and R16 to R21
-from a reading of the sequencer before its testbench and flow were built. The
-severities are the reviewers' own where they gave one.
+from the second, R9 to R15 from the review of the first cut, R16 to R21 from
+a reading of the sequencer before its testbench and flow were built, and R22
+to R25 and M3 from the review of the drawn core and the multiplexer plan,
+which numbers them R7 to R10 and M3. Its other multiplexer findings wait for
+the multiplexer, which is not built yet. The severities are the reviewers'
+own where they gave one.
 
 .. list-table::
    :header-rows: 1
@@ -47,12 +53,15 @@ severities are the reviewers' own where they gave one.
      - serious
      - In ``frame`` and ``settle`` P0's DET is pulled to VRST through a
        1 MOhm bench resistor, so MDI stops within a microsecond of the
-       preset's release.
+       preset's release. Since the preset also holds the detector nodes in
+       readout, P0's own preset is held off in the benches, because it
+       would lift P0's DET by 2.4 V against the floating integration node.
      - ``frame`` prints ``p0_change_mv``, the change of P0's integration
-       node over Tint, which must stay within 1 mV. With both blocks
-       extracted it is 0.004 mV at tt and slow_cold, 0.31 mV at slow_hot and
-       0.71 mV at fast_hot, where the leakage of MDI's drain to its well
-       (about 0.3 pA for the 0.5 um drain) dominates.
+       node over Tint, which must stay within 1 mV. With the pixel and the
+       amplifier extracted it is 0.007 mV at tt, 0.002 mV at slow_cold,
+       0.20 mV at slow_hot and 0.47 mV at fast_hot (``signoff run``,
+       2026-12-21). The hot corners show the leakage of MDI's drain to its
+       well, about 0.14 pA at fast_hot (0.47 mV on 0.46 pF over 1.5 ms).
    * - R4
      - In the transfer configuration the summing node and the CDS nodes have
        no DC path, so an operating point leaves the amplifier at a rail and
@@ -82,9 +91,12 @@ severities are the reviewers' own where they gave one.
      - moderate
      - The gate line and MRST follow the sequencer's phases only. An INT rise
        during readout keeps the gate line off and pulses ``overrun``.
-     - ``tests/cases/cosim_smoke.sp`` shows the case in co-simulation. The
-       self-checking sequencer bench (row ``sequencer_bench``) is listed in
-       ``signoff/pending``.
+     - ``sequencer`` (row ``sequencer_bench``): at 4 and at 512 rows INT
+       rises in row 1 and stays high past the readout, and the testbench
+       fails if the gate line rises, a frame starts or ``overrun`` does not
+       pulse exactly once. ``make smoke``, part of ``make test``, runs the
+       same case in co-simulation and fails unless the shifted gate line
+       stays under 5% of VDD and ``overrun`` lasts one clock.
    * - R7
      - A tester has no 1 MOhm resistor on DET and one Cinj line serves the
        column. Subtracting a frame with VTEST quiet over the full Tint counts
@@ -102,7 +114,10 @@ severities are the reviewers' own where they gave one.
      - moderate
      - ``buffer_pm`` measures the loop gain at 1.00, 1.25, 1.50, 1.75 and
        2.09 V and reports the lowest margin.
-     - ``buffer_pm`` (row ``buffer_pm``).
+     - ``buffer_pm`` at every corner (row ``buffer_pm``), whose script
+       (``scripts/loop_gain.tcl -worst pm_deg``) keeps the lowest margin of
+       the five levels. ``tests/run.tcl`` checks that choice with the lower
+       margin in either of two files.
    * - R9
      - MDI works in weak inversion, so the detector bias moves by
        n UT ln(I2/I1) over the signal range and the current lost in a lower
@@ -128,12 +143,16 @@ severities are the reviewers' own where they gave one.
        the 1 pF of the first cut, and only IBDI's 100 nA pulls it down. At
        fast_hot it was still about 0.2 V high when the preset opened.
      - (none given)
-     - The column benches load the line with the other 508 gates and the
-       extracted wiring (11.7 fF a pixel), the line swings from VDETREF
-       rather than VDD, and the preset holds for 2000 of the 5000 reset
-       clocks.
+     - The column benches load the line with the other gates of the column
+       and the extracted wiring (16.8 fF a pixel with 0.3/20 um MDI, split
+       into its couplings), the line swings from VDETREF rather than VDD,
+       and the preset holds for 2000 of the 5000 reset clocks. The first
+       frame must start 70 us or more after power-up (datasheet, "Frame
+       timing").
      - ``frame`` prints ``gate_line_error_mv``, the line's distance from its
-       final level when the preset opens, at every corner.
+       final level just before the preset opens, at every corner, and
+       ``make gateline`` records the settling at every corner and crossing
+       with the switch 9 and 70 us after power-up.
    * - R12
      - ``testmode`` reused one ``t_read`` vector for every row, and a failed
        ``let`` keeps the old value, so a missed row edge would read the
@@ -150,10 +169,14 @@ severities are the reviewers' own where they gave one.
        integration node differs from row to row.
      - (none given)
      - MDI narrowed to 0.5/12 um and the line's off level moved to VDETREF,
-       after the bench showed 87 mV of gate-induced drain leakage on a dark
-       pixel at fast_hot (design notes).
-     - ``make droop`` runs ``benches/droop.sp`` at the hot corners; the
-       results are in ``doc/corners.rst``.
+       after the droop bench showed a dark pixel rising by 88 mV at fast_hot
+       through gate-induced drain leakage (design notes, "Dark integration
+       nodes rising during readout"). M3 narrows MDI again.
+     - ``lastrow`` at every corner (row ``last_row``) reads a zero-charge
+       and a full-scale pixel after the array's whole readout. ``make droop``
+       records the change of both integration nodes over the readout at
+       every corner and crossing, outside CI, and the datasheet gives it
+       (section "Readout of a whole column").
    * - R14
      - The diode term in the frame's expected detector current had the wrong
        sign (the diode is reverse-biased by 20 mV, so its current adds).
@@ -217,3 +240,75 @@ severities are the reviewers' own where they gave one.
      - The flow sets ROWS = 512 at synthesis.
      - ``flow`` (rows ``flow_violations``, ``flow_setup_slack``,
        ``flow_hold_slack``).
+   * - R22
+     - The model bench measured the pixel's efficiency at exactly the
+       frame's three currents, so at each compared pixel the model repeated
+       its own calibration. Any efficiency curve through those three points
+       gave the same agreement (a piecewise-linear curve left vout0 to vout3
+       unchanged to the last digit and moved the INL from 0.047 to
+       0.063 %FS), and the 56-point INL rested on three transistor points.
+     - serious
+     - The model bench measures the pixel's efficiency at six or more
+       currents other than the frame's, scaled with the corner's measured
+       Cint, so the frame's pixels fall between calibration points.
+     - ``model`` at every corner (rows ``model_agreement`` and ``inl``), and
+       a test in ``tests/model.test.tcl`` in which an efficiency bent
+       between two calibration points must move ``agreement_pct``.
+   * - R23
+     - On a machine without gnuplot a clean clone fails ``make test`` in
+       ``tests/records.test.tcl``, where ``scripts/noise_plot.tcl`` draws
+       the noise record, because ``.ci/run`` neither installed nor checked
+       gnuplot. The two smoke decks also named the PDK's install path.
+     - serious
+     - ``.ci/run`` installs gnuplot (Debian's gnuplot-nox) with the other
+       packages and checks for it, and for its cairo terminal, with the
+       other tools. The smoke decks take ``$PDK_ROOT``, which ``make smoke``
+       writes into them.
+     - ``.ci/run`` on a clean clone with an empty HOME, on a machine that
+       had no gnuplot before the run.
+   * - R24
+     - At slow_cold the wcs Cint of 0.55 pF gave the full-scale pixel P3
+       only 1.79 V, so CI never showed the full 1.95 V span at 3.0 V, slow
+       and cold. Only a recorded crossing reached it.
+     - serious
+     - The frame bench has a fifth pixel, P4, whose photocurrent gives
+       1.95 V on the Cint measured in the same deck at that corner. The
+       function rows judge it, and the headroom figures come from it.
+     - ``frame`` at every corner (rows ``function`` and ``function_tt``).
+   * - R25
+     - Each row driver carried one pixel, while the select line of a row of
+       640 columns is about 3 to 4 pF of wire and MSEL gates, which slows
+       the select edge by 15 to 20 ns and changes MSEL's injection. The
+       array load lumped the gate line's 11.7 fF a pixel to VSS and lost its
+       0.3, 0.17 and 0.65 fF couplings to RST, PRE_B and INJ, a kick of
+       about 45 mV at RST's fall by hand.
+     - moderate
+     - Every row driver in the column benches carries a 640-pixel select
+       line, the extracted pixel's SEL wiring and 639 more MSEL gates, and
+       the array load's gate-line wiring is split into its extracted
+       couplings, with the column bus's couplings to the reset, preset and
+       Cinj lines beside it. The gate, reset, preset and Cinj lines are
+       global along the rows and tied at the array's edges.
+     - ``frame``, ``testmode`` and ``settle`` at every corner.
+   * - M3
+     - With the multiplexer plan's readout the last row waits 34.9 ms, 13.6
+       times the droop record's 2.56 ms, and scaled from that record it
+       loses about 3.0 %FS at fast_hot. The droop bench stretched to
+       34.9 ms gave a signal droop of 1.65 %FS at fast_hot (the dark pixel
+       rose by 33 mV) and 5.3 %FS at ff, 3.0 V, 85 C, where the lit pixel
+       rose by 131 mV: its detector keeps charging DET under light and
+       drives current through MDI while MDI's gate is off.
+     - serious
+     - MDI is narrowed to W 0.3 um (L 20 um, the same gate area), and the
+       preset switch closes again five clocks into the readout and holds the
+       detector node at VDETREF, so that a lit detector cannot lift its node
+       above VDETREF and drive current through MDI while its gate is off.
+       The sweep showed that a readout level above VDETREF only adds
+       gate-induced leakage, so the gate line stays at VDETREF. The CDS gain,
+       1.1 % short through its parasitics, is returned by a ninth Cc unit,
+       which the last row's budget needed (design notes, "The last row of a
+       multiplexed readout").
+     - ``make droop`` records the droop over a 34.9 ms readout at every
+       corner and crossing, with the gate line's readout level swept from
+       VDETREF to VDETREF + 0.4 V. The project's own row ``last_row``
+       (bench ``lastrow``) judges the last row at every corner.

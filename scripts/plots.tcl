@@ -52,7 +52,7 @@ write_table [file join $scratch readout.dat] $readout
 gnuplot [string map [list @DATA@ [file join $scratch readout.dat] @OUT@ [file join $plots frame_readout.png]] {
 set terminal pngcairo size 720,400 font ",10"
 set output "@OUT@"
-set title "Readout of P0 (dark reference), P1 to P3 (0.2, 0.425, 0.65 nA) and P4 (full scale), extracted pixel and amplifier, tt"
+set title "Readout of P0 to P4 at tt, extracted pixel and amplifier"
 set xlabel "time after INT falls (us)"
 set ylabel "V"
 set key bottom left

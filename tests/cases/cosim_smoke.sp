@@ -21,9 +21,9 @@ vreset reset_source 0 pwl(0 0 2u 0 2.005u {vddd})
 rreset reset_source rst_n 1k
 
 * INT: a normal frame with a rise during readout, then a frame with Tint = 0
-vint int_source 0 pwl(0 0 3u 0 3.005u {vddd} 190u {vddd} 190.005u 0
-+ 195u 0 195.005u {vddd} 197u {vddd} 197.005u 0
-+ 220u 0 220.005u {vddd} 280u {vddd} 280.005u 0)
+vint int_source 0 pwl(0 0 3u 0 3.005u {vddd} 290u {vddd} 290.005u 0
++ 295u 0 295.005u {vddd} 297u {vddd} 297.005u 0
++ 330u 0 330.005u {vddd} 390u {vddd} 390.005u 0)
 rint int_source int 1k
 
 xsequencer int rst_n pix_rst gate_on det_preset col_rst clamp sample row0 row1 row2 row3 row4 overrun
@@ -71,7 +71,7 @@ pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
 save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv) v(row4_hv)
 echo "running two frames of sequencer_short"
-tran 100n 315u
+tran 100n 425u
 rusage time
 
 let half = v(vdd)[0] / 2
@@ -105,8 +105,8 @@ meas tran preset_return when v(det_preset_hv)=$&half rise=2
 meas tran int_overrun_rise when v(int)=$&logic_half rise=2
 meas tran overrun_rise when v(overrun)=$&logic_half rise=1
 meas tran overrun_fall when v(overrun)=$&logic_half fall=1
-meas tran overrun_peak max v(overrun) from=191u to=214u
-meas tran gate_during_readout max v(gate_on_hv) from=191u to=214u
+meas tran overrun_peak max v(overrun) from=291u to=314u
+meas tran gate_during_readout max v(gate_on_hv) from=291u to=314u
 
 * second frame: INT falls inside the reset phase
 meas tran gate_rise_2 when v(gate_on_hv)=$&half rise=2
@@ -150,7 +150,7 @@ let zero_tint_readout = (reset_rise_2 - gate_fall_2) / clock
 
 * compare with the expected counts
 set counts = ( preset_clocks reset_clocks col_rst_off_clock clamp_off_clock select_on_clock sample_off_clock select_off_clock col_rst_on_clock row_clocks row3_select_clock row3_deselect_clock row4_select_clock row4_deselect_clock readout_clocks preset_return_clock overrun_clocks zero_tint_preset zero_tint_gap zero_tint_select zero_tint_readout )
-set expected = ( 500 1500 10 13 14 39 40 41 50 164 190 214 240 250 5 1 500 0 14 250 )
+set expected = ( 2000 2500 10 13 14 39 40 41 50 164 190 214 240 250 5 1 600 0 14 250 )
 let failures = 0
 echo "clock counts:"
 foreach count $counts

@@ -35,40 +35,67 @@ matching corners), and the worst corner is named.
 
 | Row | Limit | tt | Worst corner | Bench | Drawn blocks in it |
 |---|---|---|---|---|---|
-| function_tt: signal error against I*Tint/Cint, whole column | 2.0 %FS | 1.24 | (tt only) | frame | pixel, amplifier |
-| function: the same at every corner | 3.0 %FS | 1.24 | 1.85 (fast_hot) | frame | pixel, amplifier |
+| function_tt: signal error against I*Tint/Cint, whole column | 2.0 %FS | 0.38 | (tt only) | frame | pixel, amplifier |
+| function: the same at every corner | 3.0 %FS | 0.38 | 0.57 (fast_hot) | frame | pixel, amplifier |
+| last_row (the project's own): the same after a 34.9 ms readout | 3.0 %FS | 0.12 | 1.66 (fast_hot) | lastrow | pixel, amplifier |
 | power per column | 250 uW | 182 | (tt only) | frame | pixel, amplifier |
-| readback in test mode, untrimmed | 3.0 % | 1.71 | 1.76 (fast_hot) | testmode | pixel, amplifier |
-| pixel_readback: the pixel alone in test mode | 3.0 % | 1.80 | 1.88 (fast_hot) | pixel_testmode | pixel |
-| read noise at 85 C, .noise estimate plus CDS kTC | 400 uV | 276 | 292 (fast_hot) | noise | pixel, amplifier |
-| pixel reset kTC at the output, 85 C (reported apart) | none | 49.7 | 52.4 (fast_hot) | noise | pixel, amplifier |
-| detector bias spread, sigma of 30 mismatch samples | 5.0 mV | 1.23 | 1.25 (fast_hot) | biasspread | pixel |
-| column amplifier phase margin, reset | 60 deg | 67.5 | 66.8 (fast_hot) | colamp_pm | pixel, amplifier |
-| column amplifier phase margin, transfer | 60 deg | 80.5 | 79.6 (fast_hot) | colamp_pm | pixel, amplifier |
+| readback in test mode, untrimmed | 3.0 % | 0.66 | 0.72 (fast_hot) | testmode | pixel, amplifier |
+| pixel_readback: the pixel alone in test mode | 3.0 % | 1.89 | 2.02 (fast_hot) | pixel_testmode | pixel |
+| read noise at 85 C, .noise estimate plus CDS kTC | 400 uV | 278 | 293 (fast_hot) | noise | pixel, amplifier |
+| pixel reset kTC at the output, 85 C, computed from kT/Cint (reported apart) | none | 49.7 | 52.4 (fast_hot) | noise | (computed) |
+| detector bias spread, sigma of 30 mismatch samples | 5.0 mV | 1.41 | 1.49 (fast_hot) | biasspread | pixel |
+| column amplifier phase margin, reset | 60 deg | 67.8 | 67.0 (fast_hot) | colamp_pm | pixel, amplifier |
+| column amplifier phase margin, transfer | 60 deg | 80.5 | 79.7 (fast_hot) | colamp_pm | pixel, amplifier |
 | buffer phase margin, lowest over 1.00 to 2.09 V | 60 deg | 79.1 | 69.5 (fast_hot) | buffer_pm | none |
-| settling to 0.1% after row select | 2.0 us | 0.57 | 0.61 (slow_hot) | settle | pixel, amplifier |
-| model_agreement: real-number model against the transistor frame | 2.0 %FS | 0.007 | 0.028 (fast_hot) | model | pixel, amplifier |
-| inl: the model over 0.60 to 1.95 V, 56 points (stretch) | 0.5 %FS | 0.047 | 0.071 (slow_hot) | model | (model) |
+| settling to 0.1% after row select | 2.0 us | 0.57 | 0.63 (slow_hot) | settle | pixel, amplifier |
+| model_agreement: real-number model against the transistor frame | 2.0 %FS | 0.025 | 0.032 (slow_hot) | model | pixel, amplifier |
+| inl: the model over 0.60 to 1.95 V, 56 points (stretch) | 0.5 %FS | 0.086 | 0.131 (fast_hot) | model | (model) |
 | sequencer_bench: failed checks of the testbench around the model | 0 | 0 | (one run) | sequencer | (logic) |
 | sequencer_reset: outputs unknown after reset, Icarus | 0 | 0 | (one run) | sequencer | (logic) |
 | flow_violations: routing and antenna, stock OpenROAD flow, 512 rows | 0 | 0 | (one run) | flow | (logic) |
-| flow_setup_slack, slow and fast Liberty, 5% derate | 0 ns | 75.8 | (one run) | flow | (logic) |
-| flow_hold_slack, slow and fast Liberty, 5% derate | 0 ns | 0.118 | (one run) | flow | (logic) |
+| flow_setup_slack, slow and fast Liberty, 5% derate | 0 ns | 75.3 | (one run) | flow | (logic) |
+| flow_hold_slack, slow and fast Liberty, 5% derate | 0 ns | 0.098 | (one run) | flow | (logic) |
+
+The frame reads five pixels: P0 without charge (the reference), P1 to P3 at
+0.2, 0.425 and 0.65 nA, and P4, whose photocurrent integrates 1.95 V on the
+Cint measured in the same run, so the full span reaches the pixel, the
+amplifier and the buffer input at every corner. The last_row row is the
+project's own: a zero-charge and a full-scale pixel read through the column
+after the 34.9 ms that the last of 512 rows waits with four outputs.
+
+`signoff/comread.toml` is a configuration of kind models, and signoff's
+tables (`spec/table.md` and `spec/values.csv` of a run) mark each of its rows
+"schematic". In that kind the label does not mean that every block is a
+schematic. A block without a `layout` key in the configuration (the bias
+block, the CDS, the buffer and the level shifters) is simulated from its
+schematic with estimated wire loads and junction areas, and a drawn block
+(the pixel and the column amplifier) from its extracted netlist. The last
+column of the table names the extracted blocks in each row.
+
+The drawn cells pass the kit's KLayout DRC deck as signoff runs it, the main
+deck (front and back end) and the maximal rule set. The antenna and density
+decks are not run, so neither cell has been checked for antennas or metal
+density. LVS is Magic's extraction matched by netgen, and the extracted
+netlists that the benches simulate hold capacitance only, with no wire
+resistance.
 
 The pixel is 30 x 30 um and the column amplifier 60 x 208.6 um (its column
 circuits alternate above and below the array). The readout noise figures are
-estimates from ngspice's .noise in the transfer configuration, doubled for
-the two CDS samples, plus the computed kTC of the clamp and sample, because
-ngspice has no periodic noise analysis. Crossings of process, supply,
-temperature and passives are in [doc/corners.rst](doc/corners.rst); every
-row holds there as well.
+estimates from ngspice's .noise in the transfer configuration, with the
+noise power (not the rms) doubled for the two CDS samples, plus the computed
+kTC of the clamp and sample, because ngspice has no periodic noise analysis.
+The pixel reset kTC row is computed, not simulated: `scripts/noise_total.tcl`
+takes sqrt(kT/Cint) at the noise bench's 85 C, with the nominal 0.5 pF Cint
+scaled to the corner's MIM capacitance, times the nominal chain gain of 0.5.
+Crossings of process, supply, temperature and passives are in
+[doc/corners.rst](doc/corners.rst); every row holds there as well.
 
 The model rows compare the real-number model (`model/`, run in Icarus) with
 a transistor frame at each corner; its parameters come from block
 simulations at the same corner, and the datasheet gives them with the
 chain's gain error, offset and INL. The sequencer rows come from its
 testbench and reset test in Icarus and from the stock OpenROAD flow at 512
-rows (49,452 um2 of standard cells). Four planted faults are caught: a
+rows (52,052 um2 of standard cells). Four planted faults are caught: a
 shorted nulling resistor in the buffer (`buffer_pm`), a missing CDS hold
 unit (`function_tt`), Ca's units off the summing node in the amplifier's
 layout (LVS of `signoff/colamp.toml`) and the sample opening after the row
@@ -82,10 +109,16 @@ with their reasons in [signoff/pending](signoff/pending), which CI prints.
 You need, on the PATH: `signoff` (the sign-off command), ngspice 45 with
 XSPICE and its Icarus co-simulation library (`ivlng`), Icarus Verilog 13,
 Magic 8.3, Yosys with its built-in slang front end, OpenROAD, Tcl 8.6, GNU
-make and patch, with OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP
-SG13G2 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: only its last line
-`SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that every failure is
-on the pending list.
+make and patch, and gnuplot with its cairo terminals (Debian's
+`gnuplot-nox`), with which `tests/records.test.tcl` draws a noise plot. You
+also need OpenROAD-flow-scripts under `$FLOW_HOME` and the IHP SG13G2 PDK in
+`$PDK_ROOT/ihp-sg13g2` (`$PDK_ROOT` defaults to `/opt/pdk`). `make smoke`
+writes `$PDK_ROOT` into its decks, so set it before you run `make`.
+`.ci/run` installs make, Tcl, patch and gnuplot with apt-get when they are
+missing, and stops before `make test` if any other tool is missing.
+
+`signoff` is the project's sign-off: only its last line `SIGNOFF PASS` means
+signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
@@ -93,7 +126,7 @@ on the pending list.
 `make test` is what CI runs (`.ci/run`); it took 21 to 26 minutes on a clean
 clone with eight cores. `make model`, `make sequencer` and `make flow` run
 the model bench at tt, the sequencer's testbench and the flow on their own.
-`make plots` redraws the datasheet plots and needs gnuplot and KLayout.
+`make plots` redraws the datasheet plots and also needs KLayout.
 `make crossings`, `make detector`, `make droop`, `make gateline`,
 `make noise-spectrum` and `make power` rerun the records kept in `doc/`,
 outside CI.
