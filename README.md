@@ -123,8 +123,9 @@ signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
     make sim     # one frame of the whole column at the typical corner
     make test    # the measurement tests, then signoff run on every configuration
 
-`make test` is what CI runs (`.ci/run`); it took 21 to 26 minutes on a clean
-clone with eight cores. `make model`, `make sequencer` and `make flow` run
+`make test` is what CI runs (`.ci/run`). On a clean clone with eight cores and
+an empty HOME, on a machine that had no gnuplot before the run, `.ci/run`
+installed it and passed in 25 minutes (1507 s). `make model`, `make sequencer` and `make flow` run
 the model bench at tt, the sequencer's testbench and the flow on their own.
 `make plots` redraws the datasheet plots and also needs KLayout.
 `make crossings`, `make detector`, `make droop`, `make gateline`,
