@@ -4,9 +4,16 @@
 
 .options method=gear reltol=1e-4
 
-* supplies, references and IBDI ramping up in the first microsecond, as in
+* supply, references and IBDI ramping up in the first microsecond, as in
 * the column benches
-.include benches/supplies.spice
+VDD vdd_source 0 pwl(0 0 1u {vdd})
+RVDD vdd_source vdd 1
+VDETREF vdetref_source 0 pwl(0 0 1u 2.60)
+RDETREF vdetref_source vdetref 100
+VRST vrst_source 0 pwl(0 0 1u 0.20)
+RRST vrst_source vrst 100
+IBDI ibdi 0 pwl(0 0 1u 100n)
+RBDI ibdi 0 10G
 
 * Time from power-up to the line switch closing. The replica's gate comes
 * up with VDD at power-up, so a switch that closes early finds it high.

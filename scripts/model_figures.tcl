@@ -95,15 +95,20 @@ proc model::line_residual {xs ys slope intercept} {
     return $worst
 }
 
+# refuse a calibration with too few points
+proc model::need_points {points} {
+    variable fewest_points
+    if {[llength $points] < $fewest_points} {
+        error "[llength $points] calibration points, fewer than $fewest_points"
+    }
+}
+
 # calibration currents that integrate the given signals on Cint in Tint
 proc model::calibration_currents {signals c_int tint} {
-    variable fewest_points
     if {!([string is double -strict $c_int] && $c_int > 0 && [string is double -strict $tint] && $tint > 0)} {
         error "Cint and Tint must be positive numbers"
     }
-    if {[llength $signals] < $fewest_points} {
-        error "[llength $signals] calibration points, fewer than $fewest_points"
-    }
+    need_points $signals
     set currents {}
     set last 0.0
     foreach signal $signals {
@@ -121,11 +126,8 @@ proc model::calibration_currents {signals c_int tint} {
 
 # refuse a calibration that repeats a frame pixel's current or is too short
 proc model::check_calibration {currents frame_currents} {
-    variable fewest_points
     variable guard
-    if {[llength $currents] < $fewest_points} {
-        error "[llength $currents] calibration points, fewer than $fewest_points"
-    }
+    need_points $currents
     foreach frame $frame_currents {
         if {!([string is double -strict $frame] && $frame > 0)} {
             error "frame pixel current is not a positive number: $frame"
@@ -141,15 +143,12 @@ proc model::check_calibration {currents frame_currents} {
 
 # pixel: reset level, and efficiency and turn-off step at each calibration current
 proc model::pixel_parameters {values currents c_int} {
-    variable fewest_points
     set tint [expr {[figures::need $values tint_us] * 1e-6}]
     if {$tint <= 0 || $c_int <= 0} {
         error "integration time and Cint must be positive"
     }
+    need_points $currents
     set count [llength $currents]
-    if {$count < $fewest_points} {
-        error "$count calibration points, fewer than $fewest_points"
-    }
     set pixels {}
     for {set pixel 0} {$pixel <= $count} {incr pixel} {
         lappend pixels $pixel
@@ -322,11 +321,7 @@ proc model::transfer_figures {signals outputs zero} {
     if {$slope >= 0} {
         error "the output must fall as the signal rises"
     }
-    set worst 0.0
-    foreach signal $signals output $outputs {
-        set residual [expr {abs($output - ($intercept + $slope * $signal))}]
-        set worst [expr {max($worst, $residual)}]
-    }
+    set worst [line_residual $signals $outputs $slope $intercept]
     return [dict create \
         gain_error_pct [expr {(-$slope / $chain_gain - 1.0) * 100.0}] \
         offset_mv [expr {($zero - $intercept) / $chain_gain * 1000.0}] \
