@@ -10,7 +10,7 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test model sequencer flow crossings droop gateline detector noise-spectrum power pending plots clean
+.PHONY: all rtl layout netlists sim smoke test model sequencer flow crossings droop lowlight gateline detector noise-spectrum power pending plots clean
 
 all: rtl layout netlists
 
@@ -88,24 +88,34 @@ test: rtl layout netlists smoke
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Records outside CI: the crossings, the detector sweeps and the readout droop.
-# Each keeps its log in build/, and its figures go into doc/.
+# Each keeps its log in build/, and its figures go into doc/. The last row's
+# crossings are part of the droop record.
 CROSSINGS := x_slow_cold_3v6,x_fast_hot_3v0,x_slow_bcs_cold,x_fast_wcs_cold,x_fast_wcs_hot
 RECORD = $(SIGNOFF) sim $(1) -j 3 --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1; \
 	status=$$?; grep -v '^ ' $(BUILD)/$(2).log; exit $$status
 
 crossings: rtl layout netlists
-	$(call RECORD,benches/crossings.toml frame lastrow colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
+	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
 
 # A detector that misses the function limit is a result here, so make goes on.
 detector: rtl layout netlists
 	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_rd=10G$(COMMA)3G$(COMMA)2G$(COMMA)1G$(COMMA)300Meg,detector_rd)
 	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)fast_hot --at detector_cd=0.3p$(COMMA)1p$(COMMA)2p$(COMMA)3p$(COMMA)10p,detector_cd)
 
+# P1's error against its own current below the specified 0.2 nA, for the
+# lowest photocurrent that meets the function limit. A current that misses
+# the limit is a result here, so make goes on.
+lowlight: rtl layout netlists
+	-$(call RECORD,$(CONFIG) frame --corner tt$(COMMA)slow_cold$(COMMA)fast_hot --at p1_photo=10p$(COMMA)20p$(COMMA)30p$(COMMA)50p$(COMMA)75p$(COMMA)100p$(COMMA)150p,lowlight)
+
 # the integration nodes over the array's readout at every corner and
-# crossing, with the gate line's readout level from VDETREF to VDETREF + 0.4 V
+# crossing, MDI at the fitted model and as extracted, with the hold level's
+# offset resistor segments at 165, 195 and 225 um, then the last row at
+# both leakages
 CORNERS := tt,slow_cold,slow_hot,fast_hot
 droop: layout netlists
-	$(call RECORD,benches/crossings.toml droop --corner $(CORNERS)$(COMMA)$(CROSSINGS) --at gate_off=0$(COMMA)0.1$(COMMA)0.2$(COMMA)0.3$(COMMA)0.4,droop)
+	$(call RECORD,benches/crossings.toml droop droop_extracted --corner $(CORNERS)$(COMMA)$(CROSSINGS) --at hold_length=165u$(COMMA)195u$(COMMA)225u,droop)
+	$(call RECORD,benches/crossings.toml lastrow lastrow_extracted --corner $(CORNERS)$(COMMA)$(CROSSINGS),lastrow)
 
 # the gate line's settling at every corner and crossing, with its switch
 # 70 us and 9 us after power-up

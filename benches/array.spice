@@ -12,16 +12,19 @@
 * because their edges kick it; its capacitance to the rest is in the
 * column's bus estimate.
 .subckt array_load VG RST PRE INJ COL DET INTG VDD VSS pixels=508
-XMDI INTG VG DET VDD sg13_hv_pmos w=0.3u l=20u ng=1 m={pixels}
+XMDIS MID VG DET VDD sg13_hv_pmos w=0.3u l=10u ng=1 m={pixels}
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XCVGRST VG RST cparasitic c={pixels*0.321f}
-XCVGPRE VG PRE cparasitic c={pixels*0.140f}
-XCVGINJ VG INJ cparasitic c={pixels*0.692f}
-XCVGCOL VG COL cparasitic c={pixels*0.128f}
-XCVGDET VG DET cparasitic c={pixels*0.445f}
-XCVGINTG VG INTG cparasitic c={pixels*0.166f}
-XCVGVDD VG VDD cparasitic c={pixels*12.835f}
-XCVGVSS VG VSS cparasitic c={pixels*2.092f}
+XMDID INTG VG MID VDD sg13_hv_pmos w=0.3u l=10u ng=1 m={pixels}
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCVGRST VG RST cparasitic c={pixels*0.309f}
+XCVGPRE VG PRE cparasitic c={pixels*0.135f}
+XCVGINJ VG INJ cparasitic c={pixels*0.663f}
+XCVGCOL VG COL cparasitic c={pixels*0.127f}
+XCVGDET VG DET cparasitic c={pixels*0.460f}
+XCVGINTG VG INTG cparasitic c={pixels*0.165f}
+XCVGMID VG MID cparasitic c={pixels*0.241f}
+XCVGVDD VG VDD cparasitic c={pixels*12.966f}
+XCVGVSS VG VSS cparasitic c={pixels*2.055f}
 XCCOLRST COL RST cparasitic c={pixels*0.050f}
 XCCOLPRE COL PRE cparasitic c={pixels*0.037f}
 XCCOLINJ COL INJ cparasitic c={pixels*0.609f}

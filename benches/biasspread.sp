@@ -17,18 +17,23 @@ VCON vcon_source 0 1.40
 RCON vcon_source col 100
 
 * replica bias sink
+* replica and hold sinks
 IBDI ibdi 0 100n
 RBDI ibdi 0 10G
+IBHOLD ibhold 0 1u
+RBHOLD ibhold 0 10G
 
 * reset phase: gate line on, integration node held at VRST
 RON vdd on 1k
 RONB on_b 0 1k
+RHOLD hold 0 1k
+RHOLDB vdd hold_b 1k
 RRST_LINE vdd rst 1k
 RSEL sel 0 1k
 RPRE vdd pre_b 1k
 RINJ inj 0 1k
 
-Xbias vdetref vdetref ibdi on on_b vg vdd 0 dibias
+Xbias vdetref vdetref ibdi ibhold on on_b hold hold_b vg vdd 0 dibias
 Xpixel det vg inj rst sel pre_b vrst vdetref col vdd 0 pixel
 Xdetector det detcom detector iph=0.425n on_at_start=1
 

@@ -42,11 +42,13 @@ VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 510u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 2009.9u 8n 8n 8n 32n 800)
+VGUARD4 guard4 0 pulse(0 1 2009.9u 8n 8n 8n 32n 80)
 RGUARD4 guard4 0 1Meg
+VGUARD5 guard5 0 pulse(0 1 2059.9u 8n 8n 8n 32n 820)
+RGUARD5 guard5 0 1Meg
 
 * sequencer in co-simulation
-Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
+Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun vddd 0 sequencer
 
 * row drivers, each with the rest of its 640-pixel row
@@ -61,8 +63,8 @@ XRL2 sel2 vrst buses vdd 0 row_load
 XRL3 sel3 vrst buses vdd 0 row_load
 XRL4 sel4 vrst buses vdd 0 row_load
 
-Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
-+ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels: P0 zero-charge reference, P1 to P3 lit, P4 at full scale
 * P0's preset is held off, because its detector node sits at VRST and a
@@ -71,7 +73,7 @@ Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample 
 Xp0 det0 vgl injl rstl sel0 vdd vrst vdetref col vdd 0 pixel
 RP0 det0 vrst 1Meg
 Xp1 det1 vgl injl rstl sel1 prel vrst vdetref col vdd 0 pixel
-Xd1 det1 detcom detector iph=0.2n rd={detector_rd} cd={detector_cd}
+Xd1 det1 detcom detector iph={p1_photo} rd={detector_rd} cd={detector_cd}
 Xp2 det2 vgl injl rstl sel2 prel vrst vdetref col vdd 0 pixel
 Xd2 det2 detcom detector iph=0.425n rd={detector_rd} cd={detector_cd}
 Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
@@ -79,8 +81,16 @@ Xd3 det3 detcom detector iph=0.65n rd={detector_rd} cd={detector_cd}
 Xp4 det4 vgl injl rstl sel4 prel vrst vdetref col vdd 0 pixel
 Xd4 det4 detcom detector iph=0 rd={detector_rd} cd={detector_cd}
 
+* a dark pixel, never read: the bench detector with no light
+VLOW low_source 0 0
+RROWDARK low_source row_dark 1k
+XROWDARK row_dark sel_dark sel_dark_b vddd vrows 0 lvlshift
+XRLDARK sel_dark vrst buses vdd 0 row_load
+Xpd detd vgl injl rstl sel_dark prel vrst vdetref col vdd 0 pixel
+Xdd detd detcom detector iph=0 rd={detector_rd} cd={detector_cd}
+
 * rest of the array on the global lines
-Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=507
+Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=506
 
 * Cint probes, off the column: A's reset is closed and B's open, and both
 * reset levels ramp by 50 mV in the first microseconds. The difference of
@@ -102,20 +112,23 @@ RDETB probe_detb vrst 1Meg
 * pad and board load
 CLOAD out 0 5p
 
-* detector shunt resistance and capacitance, swept by the detector target
-.param detector_rd=10G detector_cd=0.3p
+* detector shunt resistance and capacitance, swept by the detector target,
+* and P1's photocurrent, swept by the low-light target
+.param detector_rd=10G detector_cd=0.3p p1_photo=0.2n
 
 * bench-only probe nodes: the current in Rd at the nominal 20 mV bias in nA,
-* and the corner's Cint in pF
+* P1's photocurrent in nA, and the corner's Cint in pF
 VRDPROBE rd_probe 0 {0.02/detector_rd*1e9}
 RRDPROBE rd_probe 0 1Meg
+VP1PROBE p1_probe 0 {p1_photo*1e9}
+RP1PROBE p1_probe 0 1Meg
 VCINT cint_probe 0 {0.5*cap_carea/1.5e-15}
 RCINT cint_probe 0 1Meg
 
 .control
 save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3) v(row4)
-+ v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(xp4.intg) v(det1) v(det2) v(det3) v(det4)
-+ v(xcol.amp_out) v(xcol.hold) v(vgl) v(det_preset) v(cint_probe) v(rd_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
++ v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(xp4.intg) v(xpd.intg) v(det1) v(det2) v(det3) v(det4)
++ v(xcol.amp_out) v(xcol.hold) v(vgl) v(det_preset) v(cint_probe) v(rd_probe) v(p1_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
 + v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest) i(vprobea) i(vprobeb)
 
@@ -125,7 +138,7 @@ save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3) v(row4)
 * a pause, and at some corners as too many iterations; either way resume
 * goes on from the last accepted point, and P4 integrates its 1.95 V.
 stop when time > 9u
-tran 1u 2040u
+tran 1u 2090u
 meas tran probe_a avg i(vprobea) from=3u to=7u
 meas tran probe_b avg i(vprobeb) from=3u to=7u
 let cint_measured = (probe_b - probe_a) / (0.05 / 5u)
@@ -163,7 +176,8 @@ meas tran vout3 find v(out) at=$&t_read3
 meas tran vout4 find v(out) at=$&t_read4
 
 * detector currents at the nominal 20 mV bias: photo, dark, Rd and diode
-let current1_na = 0.2 + extra_na
+let current1_na = v(p1_probe)[0] + extra_na
+let dark_current_na = extra_na
 let current2_na = 0.425 + extra_na
 let current3_na = 0.65 + extra_na
 let cint_pf = v(cint_probe)[0]
@@ -174,6 +188,7 @@ echo "current1_na = $&current1_na"
 echo "current2_na = $&current2_na"
 echo "current3_na = $&current3_na"
 echo "current4_na = $&current4_na"
+echo "dark_current_na = $&dark_current_na"
 echo "vout0_v = $&vout0"
 echo "vout1_v = $&vout1"
 echo "vout2_v = $&vout2"
@@ -207,7 +222,10 @@ meas tran p4_colamp_v find v(xcol.amp_out) at=$&t_sample4
 meas tran p4_hold_v find v(xcol.hold) at=$&t_read4
 meas tran p0_early find v(xp0.intg) at=$&t_early
 meas tran p0_late find v(xp0.intg) at=$&t_late
+meas tran dark_early find v(xpd.intg) at=$&t_early
+meas tran dark_late find v(xpd.intg) at=$&t_late
 let p0_change_mv = abs(p0_late - p0_early) * 1000
+let dark_change_mv = (dark_late - dark_early) * 1000
 echo "colamp_min_v = $&colamp_min_v"
 echo "colamp_max_v = $&colamp_max_v"
 echo "intg_max_v = $&intg_max_v"
@@ -217,6 +235,7 @@ echo "p4_mdi_vsd_v = $&vsd4"
 echo "p4_colamp_v = $&p4_colamp_v"
 echo "p4_hold_v = $&p4_hold_v"
 echo "p0_change_mv = $&p0_change_mv"
+echo "dark_change_mv = $&dark_change_mv"
 
 * gate line as the preset opens against its level late in integration,
 * taken 0.1 us before the release, whose edge kicks the line through the

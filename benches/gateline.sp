@@ -14,6 +14,8 @@ VRST vrst_source 0 pwl(0 0 1u 0.20)
 RRST vrst_source vrst 100
 IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
+IBHOLD ibhold 0 pwl(0 0 1u 1u)
+RBHOLD ibhold 0 10G
 
 * Time from power-up to the line switch closing. The replica's gate comes
 * up with VDD at power-up, so a switch that closes early finds it high.
@@ -24,10 +26,12 @@ VON on_source 0 pwl(0 0 {t_on} 0 {t_on + 20n} {vdd})
 RON on_source on 1k
 VONB onb_source 0 pwl(0 0 1u {vdd} {t_on} {vdd} {t_on + 20n} 0)
 RONB onb_source onb 1k
+RHOLD hold 0 1k
+RHOLDB vdd hold_b 1k
 
 * replica bias driving a 512-row line; the other global lines as in the
 * reset phase, and the bus held by its amplifier
-Xbias vdetref vdetref ibdi on onb vg vdd 0 dibias
+Xbias vdetref vdetref ibdi ibhold on onb hold hold_b vg vdd 0 dibias
 Xarray vg vdd 0 0 0 vdetref vrst vdd 0 array_load pixels=512
 
 * bench-only probe of the switch time in s

@@ -12,13 +12,26 @@
 
 .include benches/supplies.spice
 
-* pixel levels across the span, each pixel on its own reset line
-VRST1 vrst1_source 0 pwl(0 0 1u 0.75)
+* pixel levels across the span, each pixel on its own reset line, and
+* raised for a second pass to 0.95, 1.70 and 2.45 V
+VRST1 vrst1_source 0 pwl(0 0 1u 0.575)
 RRST1 vrst1_source vrst1 100
-VRST2 vrst2_source 0 pwl(0 0 1u 1.30)
+VRST2 vrst2_source 0 pwl(0 0 1u 1.325)
 RRST2 vrst2_source vrst2 100
-VRST3 vrst3_source 0 pwl(0 0 1u 1.85)
+VRST3 vrst3_source 0 pwl(0 0 1u 2.075)
 RRST3 vrst3_source vrst3 100
+
+* Drive each lit pixel's reset gate 2 V above its level until 20 us. From a
+* VDD gate the reset switch passes no more than about 2.0 V at slow_cold,
+* short of the largest frame node, while 2 V of gate drive passes any level
+* with no more than 2 V across the gate oxide. The bench only sets the
+* level, which each row reads after the switch has opened.
+VRSTGATE1 rstgate1_source 0 pwl(0 0 1u 2.575 20u 2.575 20.002u 0)
+RRSTGATE1 rstgate1_source rst_high1 1k
+VRSTGATE2 rstgate2_source 0 pwl(0 0 1u 3.325 20u 3.325 20.002u 0)
+RRSTGATE2 rstgate2_source rst_high2 1k
+VRSTGATE3 rstgate3_source 0 pwl(0 0 1u 4.075 20u 4.075 20.002u 0)
+RRSTGATE3 rstgate3_source rst_high3 1k
 
 * reset the pixels until 20 us, then read four rows from 30 us at the
 * sequencer's clock events: col_rst off 10, clamp off 13, select on 14,
@@ -47,6 +60,7 @@ VROW3 row3_source 0 pwl(0 0 1u 0 46.4u 0 46.402u {vddd} 49u {vddd} 49.002u 0)
 RROW3 row3_source row3 1k
 VLOW low_source 0 0
 RGATE low_source gate_on 1k
+RHOLD low_source gate_hold 1k
 RPRESET low_source det_preset 1k
 RTESTEN low_source test 1k
 VTEST vtest_source 0 0
@@ -58,17 +72,17 @@ XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
 XROW2 row2 sel2 sel2_b vddd vrows 0 lvlshift
 XROW3 row3 sel3 sel3_b vddd vrows 0 lvlshift
 
-Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
-+ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels with no detector, gate line off
 Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
 RP0 det0 vrst 1Meg
-Xp1 det1 vgl injl rstl sel1 prel vrst1 vdetref col vdd 0 pixel
+Xp1 det1 vgl injl rst_high1 sel1 prel vrst1 vdetref col vdd 0 pixel
 RP1 det1 vrst1 1Meg
-Xp2 det2 vgl injl rstl sel2 prel vrst2 vdetref col vdd 0 pixel
+Xp2 det2 vgl injl rst_high2 sel2 prel vrst2 vdetref col vdd 0 pixel
 RP2 det2 vrst2 1Meg
-Xp3 det3 vgl injl rstl sel3 prel vrst3 vdetref col vdd 0 pixel
+Xp3 det3 vgl injl rst_high3 sel3 prel vrst3 vdetref col vdd 0 pixel
 RP3 det3 vrst3 1Meg
 
 CLOAD out 0 5p
@@ -107,5 +121,32 @@ meas tran amp_reset3_v find v(xcol.amp_out) at=46.35u
 meas tran amp3_v find v(xcol.amp_out) at=48.85u
 meas tran hold3_v find v(xcol.hold) at=49.6u
 meas tran out3_v find v(out) at=49.9u
+
+* second pass, read as rows 4 to 6
+alter @vrst1[pwl] = [ 0 0 1u 0.95 ]
+alter @vrst2[pwl] = [ 0 0 1u 1.70 ]
+alter @vrst3[pwl] = [ 0 0 1u 2.45 ]
+alter @vrstgate1[pwl] = [ 0 0 1u 2.95 20u 2.95 20.002u 0 ]
+alter @vrstgate2[pwl] = [ 0 0 1u 3.70 20u 3.70 20.002u 0 ]
+alter @vrstgate3[pwl] = [ 0 0 1u 4.45 20u 4.45 20.002u 0 ]
+tran 0.1u 52u
+
+meas tran pix4_v find v(xp1.intg) at=36.35u
+meas tran amp_reset4_v find v(xcol.amp_out) at=36.35u
+meas tran amp4_v find v(xcol.amp_out) at=38.85u
+meas tran hold4_v find v(xcol.hold) at=39.6u
+meas tran out4_v find v(out) at=39.9u
+
+meas tran pix5_v find v(xp2.intg) at=41.35u
+meas tran amp_reset5_v find v(xcol.amp_out) at=41.35u
+meas tran amp5_v find v(xcol.amp_out) at=43.85u
+meas tran hold5_v find v(xcol.hold) at=44.6u
+meas tran out5_v find v(out) at=44.9u
+
+meas tran pix6_v find v(xp3.intg) at=46.35u
+meas tran amp_reset6_v find v(xcol.amp_out) at=46.35u
+meas tran amp6_v find v(xcol.amp_out) at=48.85u
+meas tran hold6_v find v(xcol.hold) at=49.6u
+meas tran out6_v find v(out) at=49.9u
 .endc
 .end

@@ -14,20 +14,24 @@
 
 .include benches/supplies.spice
 
-* The calibration currents current1 to current8 (A, detector current at the
-* nominal 20 mV bias) are .param lines that scripts/model.tcl writes into
-* its copy of this deck, scaled with the corner's Cint. The deck has no
-* defaults, so a copy without them stops with an error.
+* The calibration currents current1 to current8 and the check currents
+* check1 to check4 (A, detector current at the nominal 20 mV bias) are .param
+* lines that scripts/model.tcl writes into its copy of this deck, scaled with
+* the corner's Cint. The deck has no defaults, so a copy without them stops
+* with an error.
 
 * dark, Rd and diode current at the nominal bias, which the detector adds
 .param detector_extra = {10p + 0.1p*(1 - exp(-0.02/0.025865)) + 0.02/10G}
 
 * phase controls with the sequencer's frame timing and real edges: preset on
 * from power-up, gate line on at 10 us, preset off at 210 us, reset off at
-* 510 us, gate line off at 2010 us and preset back on 0.5 us later. The
-* readout stays in reset, and no row is selected.
+* 510 us, gate line off at 2010 us, preset back on 0.5 us later and the line
+* handed to its hold level 1 us after it turned off. The readout stays in
+* reset, and no row is selected.
 VGATE gate_source 0 pwl(0 0 10u 0 10.002u {vddd} 2010u {vddd} 2010.002u 0)
 RGATE gate_source gate_on 1k
+VHOLD hold_source 0 pwl(0 0 2011u 0 2011.002u {vddd})
+RHOLD hold_source gate_hold 1k
 VPRESET preset_source 0 pwl(0 0 1u {vddd} 210u {vddd} 210.002u 0 2010.5u 0 2010.502u {vddd})
 RPRESET preset_source det_preset 1k
 VPIXRST pixrst_source 0 pwl(0 0 1u {vddd} 510u {vddd} 510.002u 0)
@@ -45,8 +49,8 @@ RTEST vtest_source vtest 100
 * row select low for every pixel
 XROW row sel sel_b vddd vrows 0 lvlshift
 
-Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
-+ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels: P0 with no detector, P1 to P8 lit at the calibration currents
 * P0's preset is held off as in the frame, where its return in readout would
@@ -70,14 +74,25 @@ Xd7 det7 detcom detector iph={current7 - detector_extra}
 Xp8 det8 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
 Xd8 det8 detcom detector iph={current8 - detector_extra}
 
+* check pixels P9 to P12, each in the middle of a calibration segment
+Xp9 det9 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd9 det9 detcom detector iph={check1 - detector_extra}
+Xp10 det10 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd10 det10 detcom detector iph={check2 - detector_extra}
+Xp11 det11 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd11 det11 detcom detector iph={check3 - detector_extra}
+Xp12 det12 vgl injl rstl sel prel vrst vdetref col vdd 0 pixel
+Xd12 det12 detcom detector iph={check4 - detector_extra}
+
 * rest of the array on the global lines
-Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=503
+Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=499
 CLOAD out 0 5p
 
 .control
 save v(pix_rst) v(gate_on) v(detcom) v(xp0.intg)
 + v(det1) v(det2) v(det3) v(det4) v(det5) v(det6) v(det7) v(det8)
 + v(xp1.intg) v(xp2.intg) v(xp3.intg) v(xp4.intg) v(xp5.intg) v(xp6.intg) v(xp7.intg) v(xp8.intg)
++ v(xp9.intg) v(xp10.intg) v(xp11.intg) v(xp12.intg)
 tran 1u 2030u
 
 * integration window at the logic inputs
@@ -110,6 +125,10 @@ meas tran before7_v find v(xp7.intg) at=$&t_before
 meas tran after7_v find v(xp7.intg) at=$&t_after
 meas tran before8_v find v(xp8.intg) at=$&t_before
 meas tran after8_v find v(xp8.intg) at=$&t_after
+meas tran check1_v find v(xp9.intg) at=$&t_after
+meas tran check2_v find v(xp10.intg) at=$&t_after
+meas tran check3_v find v(xp11.intg) at=$&t_after
+meas tran check4_v find v(xp12.intg) at=$&t_after
 
 * detector bias over the integration, DETCOM less DET
 let bias1_wave = v(detcom) - v(det1)

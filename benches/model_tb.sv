@@ -5,6 +5,8 @@ module model_tb;
 
     parameter int ROWS = 4;
 
+    localparam int SETTLE_CYCLES = 500;
+
     logic            clk = 1'b0;
     logic            rst_n = 1'b0;
     logic            int_in = 1'b0;
@@ -12,6 +14,7 @@ module model_tb;
     real             v_out;
     logic            pix_rst;
     logic            gate_on;
+    logic            gate_hold;
     logic            det_preset;
     logic            col_rst;
     logic            clamp;
@@ -23,7 +26,7 @@ module model_tb;
     realtime t_int_end;
     int      rows_read = 0;
 
-    comread_column #(.ROWS(ROWS)) column (.*);
+    comread_column #(.ROWS(ROWS), .SETTLE_CYCLES(SETTLE_CYCLES)) column (.*);
 
     // 10 MHz clock
     always #50 clk = ~clk;
@@ -45,7 +48,7 @@ module model_tb;
         #2000 rst_n = 1'b1;
         #8000 int_in = 1'b1;
         #2000000 int_in = 1'b0;
-        #(ROWS * 5000 + 20000);
+        #(SETTLE_CYCLES * 100 + ROWS * 5000 + 20000);
         $fatal(1, "read %0d of %0d rows", rows_read, ROWS);
     end
 
@@ -65,6 +68,13 @@ module model_tb;
                 end
             end
         end
+
+        // integration node just after the gate line turns off
+        always @(negedge gate_on)
+            if (rst_n) begin
+                #1;
+                $display("vint%0d_v = %.9f", row, column.v_int[row]);
+            end
     end
 
 endmodule

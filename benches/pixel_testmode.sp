@@ -17,6 +17,8 @@ VCON vcon_source 0 pwl(0 0 1u 1.40)
 RCON vcon_source col 1k
 IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
+IBHOLD ibhold 0 pwl(0 0 1u 1u)
+RBHOLD ibhold 0 10G
 
 * controls at VDD level with 20 ns edges: a ramp frame, VTEST returned,
 * then a Tint = 0 reference frame, with the preset on but for the end of
@@ -27,6 +29,12 @@ RGATE gate_source gate 1k
 VGATEB gateb_source 0 pwl(0 {vdd} 10u {vdd} 10.02u 0 2010u 0 2010.02u {vdd}
 + 2050u {vdd} 2050.02u 0 2400u 0 2400.02u {vdd})
 RGATEB gateb_source gate_b 1k
+VHOLD hold_source 0 pwl(0 0 2011u 0 2011.02u {vdd} 2049u {vdd} 2049.02u 0
++ 2401u 0 2401.02u {vdd})
+RHOLD hold_source hold 1k
+VHOLDB holdb_source 0 pwl(0 {vdd} 2011u {vdd} 2011.02u 0 2049u 0 2049.02u {vdd}
++ 2401u {vdd} 2401.02u 0)
+RHOLDB holdb_source hold_b 1k
 VPREB preb_source 0 pwl(0 0 210u 0 210.02u {vdd} 2010.5u {vdd} 2010.52u 0
 + 2250u 0 2250.02u {vdd} 2400.5u {vdd} 2400.52u 0)
 RPREB preb_source pre_b 1k
@@ -42,7 +50,7 @@ RTEST vtest_source inj 100
 
 * pixel under test, the replica bias and the rest of the array
 Xpixel det gate_line inj rst sel pre_b vrst vdetref col vdd 0 pixel
-Xbias vdetref vdetref ibdi gate gate_b gate_line vdd 0 dibias
+Xbias vdetref vdetref ibdi ibhold gate gate_b hold hold_b gate_line vdd 0 dibias
 Xarray gate_line rst pre_b inj col vdetref vrst vdd 0 array_load pixels=511
 
 * line loads: 512 rows of Cinj line and column bus
@@ -66,12 +74,12 @@ let t_read_test = t_end + 5u
 let t_read_ref = t_ref + 5u
 meas tran intg_test find v(xpixel.intg) at=$&t_read_test
 meas tran intg_ref find v(xpixel.intg) at=$&t_read_ref
-let change_mv = (intg_test - intg_ref) * 1000
-let readback_error_pct = abs((intg_test - intg_ref) / (0.5 * step_v) - 1) * 100
-echo "step_v = $&step_v"
-echo "intg_test_v = $&intg_test"
-echo "intg_ref_v = $&intg_ref"
-echo "change_mv = $&change_mv"
-echo "readback_error_pct = $&readback_error_pct"
+
+* inputs of scripts/pixel_readback.tcl
+* Print them to nine digits: echo keeps six, which moves the error's fourth digit.
+set numdgt=9
+let intg_test_v = intg_test
+let intg_ref_v = intg_ref
+print step_v intg_test_v intg_ref_v
 .endc
 .end

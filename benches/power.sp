@@ -57,6 +57,8 @@ RCLAMP vclamp_source vclamp 100
 * bias currents, each from the supply of the block it biases
 IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
+IBHOLD ibhold 0 pwl(0 0 1u 1u)
+RBHOLD ibhold 0 10G
 IBCOL vdd_amp ibcol pwl(0 0 1u 2u)
 RBCOL vdd_amp ibcol 10G
 IBBUF vdd_buffer ibbuf pwl(0 0 1u 2u)
@@ -91,7 +93,7 @@ VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 800)
 RGUARD4 guard4 0 1Meg
 
 * sequencer in co-simulation, 250 us reset phase
-Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
+Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun vddd_rows 0 sequencer_short
 
 * row drivers, each with the rest of its 640-pixel row
@@ -109,6 +111,7 @@ XRL4 sel4 vrst buses vdd_pixels 0 row_load pixels=640
 * control level shifters
 XLSRST pix_rst rstl pix_rst_hv_b vddd_shifters vdd_shifters 0 lvlshift
 XLSGATE gate_on gate_hv gate_hv_b vddd_shifters vdd_shifters 0 lvlshift
+XLSHOLD gate_hold hold_hv hold_hv_b vddd_shifters vdd_shifters 0 lvlshift
 XLSPRE det_preset preset_hv prel vddd_shifters vdd_shifters 0 lvlshift
 XLSCOL col_rst col_rst_hv col_rst_hv_b vddd_shifters vdd_shifters 0 lvlshift
 XLSCLAMP clamp clamp_hv clamp_hv_b vddd_shifters vdd_shifters 0 lvlshift
@@ -116,7 +119,7 @@ XLSSAMPLE sample sample_hv sample_hv_b vddd_shifters vdd_shifters 0 lvlshift
 XLSTEST test test_hv test_hv_b vddd_shifters vdd_shifters 0 lvlshift
 
 * replica bias and gate line
-Xbias vdetref vdetref ibdi gate_hv gate_hv_b vgl vdd_pixels 0 dibias
+Xbias vdetref vdetref ibdi ibhold gate_hv gate_hv_b hold_hv hold_hv_b vgl vdd_pixels 0 dibias
 
 * charge amplifier on the column bus
 Xamp col col amp_out vcon col_rst_hv col_rst_hv_b ibcol vdd_amp 0 colamp

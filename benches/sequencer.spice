@@ -5,32 +5,32 @@
 * VDDD is not used inside. Logic levels come from the parameter vddd, which
 * follows the corner.
 
-.subckt sequencer INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VDDD VSS
+.subckt sequencer INT RST_N PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VDDD VSS
 .model seq_logic d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq.vvp"]
 alogic [logic_clock logic_rst_n logic_int]
-+ [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row4 logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
-xbridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
++ [logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row4 logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
+xbridges INT RST_N PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
 + logic_clock logic_rst_n logic_int
-+ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun sequencer_bridges
++ logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun sequencer_bridges
 .ends sequencer
 
-.subckt sequencer_short INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VDDD VSS
+.subckt sequencer_short INT RST_N PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VDDD VSS
 .model seq_logic d_cosim delay=10n simulation="ivlng" sim_args=["$ROOT/build/rtl/comread_seq_short.vvp"]
 alogic [logic_clock logic_rst_n logic_int]
-+ [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row4 logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
-xbridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
++ [logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row4 logic_row3 logic_row2 logic_row1 logic_row0 logic_overrun] seq_logic
+xbridges INT RST_N PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
 + logic_clock logic_rst_n logic_int
-+ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun sequencer_bridges
++ logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun sequencer_bridges
 .ends sequencer_short
 
-.subckt sequencer_bridges INT RST_N PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
+.subckt sequencer_bridges INT RST_N PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE ROW0 ROW1 ROW2 ROW3 ROW4 OVERRUN VSS
 + logic_clock logic_rst_n logic_int
-+ logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun
++ logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun
 
 * 10 MHz clock
 aclock 0 logic_clock clock_10meg
@@ -43,11 +43,12 @@ ainputs [%vd(RST_N VSS) %vd(INT VSS)] [logic_rst_n logic_int] input_bridge
 .model input_bridge adc_bridge in_low={vddd/2} in_high={vddd/2}
 
 * output drivers
-aoutputs [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp logic_sample
-+ logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun]
-+ [%vd(drive_pix_rst VSS) %vd(drive_gate_on VSS) %vd(drive_det_preset VSS) %vd(drive_col_rst VSS)
-+ %vd(drive_clamp VSS) %vd(drive_sample VSS) %vd(drive_row0 VSS) %vd(drive_row1 VSS)
-+ %vd(drive_row2 VSS) %vd(drive_row3 VSS) %vd(drive_row4 VSS) %vd(drive_overrun VSS)] output_bridge
+aoutputs [logic_pix_rst logic_gate_on logic_gate_hold logic_det_preset logic_col_rst logic_clamp
++ logic_sample logic_row0 logic_row1 logic_row2 logic_row3 logic_row4 logic_overrun]
++ [%vd(drive_pix_rst VSS) %vd(drive_gate_on VSS) %vd(drive_gate_hold VSS) %vd(drive_det_preset VSS)
++ %vd(drive_col_rst VSS) %vd(drive_clamp VSS) %vd(drive_sample VSS) %vd(drive_row0 VSS)
++ %vd(drive_row1 VSS) %vd(drive_row2 VSS) %vd(drive_row3 VSS) %vd(drive_row4 VSS)
++ %vd(drive_overrun VSS)] output_bridge
 * Outputs follow the clock by 10 ns and ramp in 2 ns. With a 1 ns delay,
 * or 1 ns edges, ngspice stopped with 'timestep too small' at some output
 * events once level shifters were loaded (PSP devices on the port).
@@ -56,6 +57,7 @@ aoutputs [logic_pix_rst logic_gate_on logic_det_preset logic_col_rst logic_clamp
 * driver source resistance
 rpix_rst drive_pix_rst PIX_RST 1k
 rgate_on drive_gate_on GATE_ON 1k
+rgate_hold drive_gate_hold GATE_HOLD 1k
 rdet_preset drive_det_preset DET_PRESET 1k
 rcol_rst drive_col_rst COL_RST 1k
 rclamp drive_clamp CLAMP 1k

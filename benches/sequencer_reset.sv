@@ -2,12 +2,13 @@
 `timescale 1ns/1ps
 
 module sequencer_reset #(
-    parameter int ROWS       = 4,
-    parameter int ROW_CYCLES = 50
+    parameter int ROWS          = 4,
+    parameter int ROW_CYCLES    = 50,
+    parameter int SETTLE_CYCLES = 500
 );
 
     localparam int PERIOD  = 100;   // ns
-    localparam int OUTPUTS = ROWS + 7;
+    localparam int OUTPUTS = ROWS + 8;
 
     logic clk = 1'b0;
     logic int_in = 1'b0;
@@ -21,12 +22,13 @@ module sequencer_reset #(
     logic [OUTPUTS-1:0] late_outputs;
 
     // outputs in the order that output_name() lists them
-    comread_seq #(.ROWS(ROWS), .ROW_CYCLES(ROW_CYCLES)) early (
+    comread_seq #(.ROWS(ROWS), .ROW_CYCLES(ROW_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) early (
         .clk       (clk),
         .rst_n     (early_rst_n),
         .int_in    (int_in),
-        .pix_rst   (early_outputs[ROWS + 6]),
-        .gate_on   (early_outputs[ROWS + 5]),
+        .pix_rst   (early_outputs[ROWS + 7]),
+        .gate_on   (early_outputs[ROWS + 6]),
+        .gate_hold (early_outputs[ROWS + 5]),
         .det_preset(early_outputs[ROWS + 4]),
         .col_rst   (early_outputs[ROWS + 3]),
         .clamp     (early_outputs[ROWS + 2]),
@@ -35,12 +37,13 @@ module sequencer_reset #(
         .row_sel   (early_outputs[ROWS-1:0])
     );
 
-    comread_seq #(.ROWS(ROWS), .ROW_CYCLES(ROW_CYCLES)) late (
+    comread_seq #(.ROWS(ROWS), .ROW_CYCLES(ROW_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES)) late (
         .clk       (clk),
         .rst_n     (late_rst_n),
         .int_in    (int_in),
-        .pix_rst   (late_outputs[ROWS + 6]),
-        .gate_on   (late_outputs[ROWS + 5]),
+        .pix_rst   (late_outputs[ROWS + 7]),
+        .gate_on   (late_outputs[ROWS + 6]),
+        .gate_hold (late_outputs[ROWS + 5]),
         .det_preset(late_outputs[ROWS + 4]),
         .col_rst   (late_outputs[ROWS + 3]),
         .clamp     (late_outputs[ROWS + 2]),
@@ -52,7 +55,7 @@ module sequencer_reset #(
     int unknown = 0;
 
     function automatic string output_name(int index);
-        string names [7] = '{"overrun", "sample", "clamp", "col_rst", "det_preset", "gate_on", "pix_rst"};
+        string names [8] = '{"overrun", "sample", "clamp", "col_rst", "det_preset", "gate_hold", "gate_on", "pix_rst"};
         if (index < ROWS)
             return $sformatf("row_sel[%0d]", index);
         return names[index - ROWS];
@@ -123,7 +126,7 @@ module sequencer_reset #(
         int_in = 1'b1;
         pause(20);
         int_in = 1'b0;
-        pause(3 + ROW_CYCLES + 20);
+        pause(3 + SETTLE_CYCLES + ROW_CYCLES + 20);
         if (early_outputs[ROWS-1:0] !== ROWS'(2))
             $fatal(1, "row 1 is not selected, so the reset in readout cannot be tested");
         early_rst_n = 1'b0;

@@ -8,6 +8,7 @@ module sequencer_tb
     parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
     parameter int ROW_CYCLES    = 50,
+    parameter int SETTLE_CYCLES = 500,
     parameter bit ONE_FRAME     = 0
 );
 
@@ -24,7 +25,10 @@ module sequencer_tb
     localparam int SAMPLE_OFF  = 39;
     localparam int SELECT_OFF  = 40;
     localparam int COL_RST_ON  = 41;
-    localparam int PRESET_HOLD = 5;         // readout clock at which the preset returns
+
+    // clock of each event after gate_on falls
+    localparam int PRESET_HOLD = 5;
+    localparam int HOLD_ON     = 10;
 
     localparam int READOUT_CYCLES = ROWS * ROW_CYCLES;
 
@@ -35,6 +39,7 @@ module sequencer_tb
     real             v_out;
     logic            pix_rst;
     logic            gate_on;
+    logic            gate_hold;
     logic            det_preset;
     logic            col_rst;
     logic            clamp;
@@ -46,7 +51,8 @@ module sequencer_tb
         .RESET_CYCLES (RESET_CYCLES),
         .PRESET_CYCLES(PRESET_CYCLES),
         .ROWS         (ROWS),
-        .ROW_CYCLES   (ROW_CYCLES)
+        .ROW_CYCLES   (ROW_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES)
     ) column (
         .clk       (clk),
         .rst_n     (rst_n),
@@ -55,6 +61,7 @@ module sequencer_tb
         .v_out     (v_out),
         .pix_rst   (pix_rst),
         .gate_on   (gate_on),
+        .gate_hold (gate_hold),
         .det_preset(det_preset),
         .col_rst   (col_rst),
         .clamp     (clamp),
@@ -146,28 +153,39 @@ module sequencer_tb
         cycle <= cycle + 1;
 
     // frame records
-    int frame_starts = 0;
-    int readouts     = 0;
-    int overruns     = 0;
+    int frame_starts    = 0;
+    int readouts        = 0;
+    int overruns        = 0;
+    int settle_overruns = 0;
     int last_window;
     int last_reset;
     int last_preset;
     int last_tint;
+    int last_preset_back;
+    int last_hold;
+    int last_settle;
     int rows_read;
 
     // monitor state
+    // reading runs from the fall of gate_on, through the settle phase and
+    // the rows, to the rise of pix_rst.
     bit       in_frame     = 1'b0;
     bit       reading      = 1'b0;
     bit       reset_pulsed = 1'b0;
-    bit [5:0] off_pattern  = '0;
+    bit [7:0] off_pattern  = '0;
     int       frame_start;
     int       preset_fall;
     int       reset_fall;
-    int       readout_start;
+    int       gate_fall;
+    int       preset_back;
+    int       hold_rise;
+    int       row_start;
     int       overrun_rise;
     logic     was_pix_rst;
     logic     was_gate_on;
+    logic     was_gate_hold;
     logic     was_det_preset;
+    logic     was_col_rst;
     logic     was_overrun;
 
     always @(negedge rst_n)
@@ -194,6 +212,11 @@ module sequencer_tb
         off_pattern[index] = 1'b1;
     endtask
 
+    // clocks from a recorded edge to the fall of gate_on, or -1 if it was not seen
+    function automatic int since_gate_fall(int edge_cycle);
+        return (edge_cycle < 0) ? -1 : edge_cycle - gate_fall;
+    endfunction
+
     task automatic watch_frame();
         if (gate_on && !was_gate_on) begin
             frame_starts++;
@@ -208,8 +231,9 @@ module sequencer_tb
             preset_fall = -1;
             reset_fall  = -1;
         end else if (det_preset && !was_det_preset) begin
-            if (!reading || cycle - readout_start != PRESET_HOLD)
-                fail($sformatf("clock %0d: det_preset rose, expected %0d clocks into a readout", cycle, PRESET_HOLD));
+            if (!reading || cycle - gate_fall != PRESET_HOLD)
+                fail($sformatf("clock %0d: det_preset rose, expected %0d clocks after gate_on fell", cycle, PRESET_HOLD));
+            preset_back = cycle;
         end
 
         if (!det_preset && was_det_preset) begin
@@ -232,29 +256,62 @@ module sequencer_tb
                     fail($sformatf("clock %0d: pix_rst %b at the end of integration, expected 0", cycle, pix_rst));
                 if (det_preset !== 1'b0)
                     fail($sformatf("clock %0d: det_preset %b at the end of integration, expected 0", cycle, det_preset));
-                last_window   = cycle - frame_start;
-                last_preset   = preset_fall - frame_start;
-                last_reset    = reset_fall - frame_start;
-                last_tint     = cycle - reset_fall;
-                in_frame      = 1'b0;
-                reading       = 1'b1;
-                readout_start = cycle;
-                rows_read     = 0;
+                last_window = cycle - frame_start;
+                last_preset = preset_fall - frame_start;
+                last_reset  = reset_fall - frame_start;
+                last_tint   = cycle - reset_fall;
+                in_frame    = 1'b0;
+                reading     = 1'b1;
+                gate_fall   = cycle;
+                preset_back = -1;
+                hold_rise   = -1;
+                row_start   = -1;
+                rows_read   = 0;
             end
         end
 
         // hold the detector nodes from the hold point to the next preset window's end
-        if (!in_frame && det_preset !== (!reading || cycle - readout_start >= PRESET_HOLD))
+        if (!in_frame && det_preset !== (!reading || cycle - gate_fall >= PRESET_HOLD))
             report_level(5, $sformatf("clock %0d: det_preset %b outside integration", cycle, det_preset));
         else
             off_pattern[5] = 1'b0;
 
+        if (gate_hold && !was_gate_hold) begin
+            if (!reading || cycle - gate_fall != HOLD_ON)
+                fail($sformatf("clock %0d: gate_hold rose, expected %0d clocks after gate_on fell", cycle, HOLD_ON));
+            hold_rise = cycle;
+        end
+
+        if (!gate_hold && was_gate_hold) begin
+            if (!reading || cycle - gate_fall != SETTLE_CYCLES + READOUT_CYCLES)
+                fail($sformatf("clock %0d: gate_hold fell, expected at the end of a readout", cycle));
+        end
+
+        // row 0 starts COL_RST_OFF clocks before its col_rst opens
+        if (!col_rst && was_col_rst && reading && row_start < 0)
+            row_start = cycle - COL_RST_OFF;
+
         if (pix_rst && !was_pix_rst) begin
-            if (!reading || cycle - readout_start != READOUT_CYCLES)
+            if (!reading || cycle - gate_fall != SETTLE_CYCLES + READOUT_CYCLES)
                 fail($sformatf("clock %0d: pix_rst rose, expected at the end of a readout", cycle));
+            last_preset_back = since_gate_fall(preset_back);
+            last_hold        = since_gate_fall(hold_rise);
+            last_settle      = since_gate_fall(row_start);
             reading = 1'b0;
             readouts++;
         end
+
+        // gate line on the hold source from HOLD_ON to the end of the readout
+        if (gate_hold !== (reading && cycle - gate_fall >= HOLD_ON))
+            report_level(6, $sformatf("clock %0d: gate_hold %b, expected %b", cycle, gate_hold,
+                                      reading && cycle - gate_fall >= HOLD_ON));
+        else
+            off_pattern[6] = 1'b0;
+
+        if (gate_on === 1'b1 && gate_hold === 1'b1)
+            report_level(7, $sformatf("clock %0d: gate_on and gate_hold high together", cycle));
+        else
+            off_pattern[7] = 1'b0;
     endtask
 
     // levels of col_rst, clamp, sample and row_sel at each clock
@@ -270,10 +327,10 @@ module sequencer_tb
         logic [ROWS-1:0] want_row_sel;
         real             expected;
 
-        position = cycle - readout_start;
+        position = cycle - gate_fall - SETTLE_CYCLES;
         row      = position / ROW_CYCLES;
         clock    = position % ROW_CYCLES;
-        in_rows  = reading && position < READOUT_CYCLES;
+        in_rows  = reading && position >= 0 && position < READOUT_CYCLES;
 
         if (in_rows) begin
             want_col_rst = !(clock >= COL_RST_OFF && clock < COL_RST_ON);
@@ -292,6 +349,8 @@ module sequencer_tb
                 || row_sel !== want_row_sel || !$onehot0(row_sel)) begin
             if (in_rows)
                 where = $sformatf("row %0d clock %0d", row, clock);
+            else if (reading)
+                where = $sformatf("settle clock %0d", cycle - gate_fall);
             else
                 where = $sformatf("clock %0d outside a readout", cycle);
             if (col_rst !== want_col_rst)
@@ -326,7 +385,9 @@ module sequencer_tb
             overruns++;
             overrun_rise = cycle;
             if (!reading)
-                fail($sformatf("clock %0d: overrun rose outside a readout", cycle));
+                fail($sformatf("clock %0d: overrun rose outside the settle phase and the readout", cycle));
+            else if (cycle - gate_fall < SETTLE_CYCLES)
+                settle_overruns++;
         end
         if (overrun && was_overrun && cycle == overrun_rise + 1)
             fail($sformatf("clock %0d: overrun still high, expected a pulse of 1 clock", cycle));
@@ -346,7 +407,9 @@ module sequencer_tb
         end
         was_pix_rst    = pix_rst;
         was_gate_on    = gate_on;
+        was_gate_hold  = gate_hold;
         was_det_preset = det_preset;
+        was_col_rst    = col_rst;
         was_overrun    = overrun;
     end
 
@@ -361,6 +424,7 @@ module sequencer_tb
     task automatic expect_reset_values(string label);
         if (pix_rst !== 1'b1)    fail($sformatf("%s: pix_rst %b, expected 1", label, pix_rst));
         if (gate_on !== 1'b0)    fail($sformatf("%s: gate_on %b, expected 0", label, gate_on));
+        if (gate_hold !== 1'b0)  fail($sformatf("%s: gate_hold %b, expected 0", label, gate_hold));
         if (det_preset !== 1'b1) fail($sformatf("%s: det_preset %b, expected 1", label, det_preset));
         if (col_rst !== 1'b1)    fail($sformatf("%s: col_rst %b, expected 1", label, col_rst));
         if (clamp !== 1'b1)      fail($sformatf("%s: clamp %b, expected 1", label, clamp));
@@ -386,6 +450,8 @@ module sequencer_tb
         expect_count({label, ": frames started"}, frame_starts - starts, 0);
         if (gate_on !== 1'b0)
             fail($sformatf("%s: gate_on %b, expected 0", label, gate_on));
+        if (gate_hold !== 1'b0)
+            fail($sformatf("%s: gate_hold %b, expected 0", label, gate_hold));
     endtask
 
     // INT high for a window of clocks, leaving INT low
@@ -399,7 +465,7 @@ module sequencer_tb
     task automatic await_readout(string label, int done);
         int clocks;
         clocks = 0;
-        while (readouts == done && clocks < READOUT_CYCLES + 20) begin
+        while (readouts == done && clocks < SETTLE_CYCLES + READOUT_CYCLES + 20) begin
             @(posedge clk);
             clocks++;
         end
@@ -417,6 +483,9 @@ module sequencer_tb
         expect_count({label, ": pix_rst clocks after the frame start"}, last_reset, reset);
         expect_count({label, ": det_preset clocks"}, last_preset, smaller(window, PRESET_CYCLES));
         expect_count({label, ": Tint clocks"}, last_tint, window - reset);
+        expect_count({label, ": det_preset return clocks after gate_on fell"}, last_preset_back, PRESET_HOLD);
+        expect_count({label, ": gate_hold clocks after gate_on fell"}, last_hold, HOLD_ON);
+        expect_count({label, ": row 0 start clocks after gate_on fell"}, last_settle, SETTLE_CYCLES);
         expect_count({label, ": rows read"}, rows_read, ROWS);
     endtask
 
@@ -432,25 +501,42 @@ module sequencer_tb
 
     // Scenarios
 
-    // Raise INT again in the middle of row 1 and hold it past the end of
-    // the readout. The rise must be flagged and dropped, not kept for later.
-    task automatic overrun_frame(string label, int window);
-        int starts;
-        int done;
-        int pulses;
-        starts = frame_starts;
-        done   = readouts;
-        pulses = overruns;
+    // Raise INT again some clocks after its fall and hold it past the end
+    // of the readout. The rise must be flagged and dropped, not kept for
+    // later, and must leave the gate line and the row selects alone.
+    task automatic overrun_frame(string label, int window, int clocks, bit in_settle);
+        int              starts;
+        int              done;
+        int              pulses;
+        int              settle_pulses;
+        logic [ROWS-1:0] selected;
+        starts        = frame_starts;
+        done          = readouts;
+        pulses        = overruns;
+        settle_pulses = settle_overruns;
         drive_window(label, window);
-        pause(3 + ROW_CYCLES + 20);
-        $display("%s: INT rises in row 1", label);
+        pause(clocks);
+        if (in_settle)
+            $display("%s: INT rises in the settle phase", label);
+        else
+            $display("%s: INT rises in row 1", label);
         int_in = 1'b1;
+
+        // wait out the overrun pulse, 3 clocks after the rise
+        selected = row_sel;
+        pause(4);
+        if (gate_on !== 1'b0)
+            fail($sformatf("%s: gate_on %b after the overrun, expected 0", label, gate_on));
+        if (row_sel !== selected)
+            fail($sformatf("%s: row_sel %s after the overrun, expected %s", label, rows_text(row_sel), rows_text(selected)));
+
         await_readout(label, done);
         check_frame(label, window, starts);
         expect_no_frame({label, ", INT held high after the readout"}, 100);
         int_in = 1'b0;
         expect_no_frame({label, ", INT low again"}, 20);
         expect_count({label, ": overrun pulses"}, overruns - pulses, 1);
+        expect_count({label, ": overrun pulses in the settle phase"}, settle_overruns - settle_pulses, in_settle);
     endtask
 
     task automatic reset_in_integration(string label);
@@ -473,12 +559,30 @@ module sequencer_tb
         done = readouts;
         row  = ROWS / 2;
         drive_window(label, window);
-        pause(3 + row * ROW_CYCLES + SELECT_ON + 10);
+        pause(3 + SETTLE_CYCLES + row * ROW_CYCLES + SELECT_ON + 10);
         $display("%s: rst_n falls in row %0d", label, row);
         if (row_sel !== ROWS'(1) << row)
             fail($sformatf("%s: row_sel %s when rst_n fell, expected row %0d", label, rows_text(row_sel), row));
+        if (gate_hold !== 1'b1)
+            fail($sformatf("%s: gate_hold %b when rst_n fell, expected 1", label, gate_hold));
         pulse_reset(label, 10);
-        expect_no_frame({label, ", after the release"}, READOUT_CYCLES);
+        expect_no_frame({label, ", after the release"}, SETTLE_CYCLES + READOUT_CYCLES);
+        expect_count({label, ": readouts ended"}, readouts - done, 0);
+    endtask
+
+    // assert rst_n in the settle phase, with the gate line already held
+    task automatic reset_in_settle(string label, int window);
+        int done;
+        int clock;
+        done  = readouts;
+        clock = (HOLD_ON + SETTLE_CYCLES) / 2;
+        drive_window(label, window);
+        pause(3 + clock);
+        $display("%s: rst_n falls at settle clock %0d", label, clock);
+        if (gate_hold !== 1'b1)
+            fail($sformatf("%s: gate_hold %b when rst_n fell, expected 1", label, gate_hold));
+        pulse_reset(label, 10);
+        expect_no_frame({label, ", after the release"}, SETTLE_CYCLES + READOUT_CYCLES);
         expect_count({label, ": readouts ended"}, readouts - done, 0);
     endtask
 
@@ -486,7 +590,8 @@ module sequencer_tb
         for (int row = 0; row < ROWS; row++)
             current[row] = FULL_CURRENT * ((row * 7) % ROWS) / ((ROWS > 1) ? ROWS - 1 : 1);
 
-        $display("sequencer bench: %0d rows, reset %0d, preset %0d clocks", ROWS, RESET_CYCLES, PRESET_CYCLES);
+        $display("sequencer bench: %0d rows, reset %0d, preset %0d, settle %0d clocks",
+                 ROWS, RESET_CYCLES, PRESET_CYCLES, SETTLE_CYCLES);
 
         // power-up with INT already high
         rst_n  = 1'b0;
@@ -499,7 +604,7 @@ module sequencer_tb
         int_in = 1'b0;
         expect_no_frame("power-up, INT low again", 20);
 
-        overrun_frame("full frame", RESET_CYCLES + FULL_TINT);
+        overrun_frame("full frame", RESET_CYCLES + FULL_TINT, 3 + SETTLE_CYCLES + ROW_CYCLES + 20, 1'b0);
 
         if (!ONE_FRAME) begin
             run_frame("INT falls in the preset", (PRESET_CYCLES > 1) ? PRESET_CYCLES / 2 : 1);
@@ -517,6 +622,10 @@ module sequencer_tb
             pause(20);
             reset_in_readout("reset in readout", RESET_CYCLES + 2000);
             run_frame("frame after a reset in readout", RESET_CYCLES + FULL_TINT);
+            pause(20);
+            overrun_frame("INT again in the settle phase", RESET_CYCLES + 1000, 3 + SETTLE_CYCLES / 2, 1'b1);
+            reset_in_settle("reset in the settle phase", RESET_CYCLES + 1000);
+            run_frame("frame after a reset in the settle phase", RESET_CYCLES + FULL_TINT);
         end
 
         pause(20);

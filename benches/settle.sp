@@ -42,12 +42,14 @@ VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 260u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 320)
+VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 80)
 RGUARD4 guard4 0 1Meg
+VGUARD5 guard5 0 pulse(0 1 349.9u 8n 8n 8n 32n 320)
+RGUARD5 guard5 0 1Meg
 
 * sequencer in co-simulation, 250 us reset phase with the 200 us preset, so
 * that the gate line settles before the preset opens
-Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
+Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
 
 * row drivers, each with the rest of its 640-pixel row
@@ -56,8 +58,8 @@ XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
 XRL0 sel0 vrst buses vdd 0 row_load
 XRL1 sel1 vrst buses vdd 0 row_load
 
-Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
-+ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * zero-charge pixel and a pixel lit to full scale in the 40 us integration
 Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
@@ -73,10 +75,10 @@ CLOAD out 0 5p
 
 .control
 save v(out) v(sel0) v(sel1) v(xp1.intg)
-tran 1u 310u
+tran 1u 360u
 
-meas tran t_sel0 when v(sel0)=1.5 rise=1 td=290u
-meas tran t_sel1 when v(sel1)=1.5 rise=1 td=290u
+meas tran t_sel0 when v(sel0)=1.5 rise=1 td=340u
+meas tran t_sel1 when v(sel1)=1.5 rise=1 td=340u
 meas tran intg_fs find v(xp1.intg) at=$&t_sel1
 let t_sel0_us = t_sel0 * 1e6
 let t_sel1_us = t_sel1 * 1e6

@@ -29,6 +29,8 @@ RBUSES buses_source buses 100
 * bias currents
 IBDI ibdi 0 pwl(0 0 1u 100n)
 RBDI ibdi 0 10G
+IBHOLD ibhold 0 pwl(0 0 1u 1u)
+RBHOLD ibhold 0 10G
 IBCOL vdd ibcol pwl(0 0 1u 2u)
 RBCOL vdd ibcol 10G
 IBBUF vdd ibbuf pwl(0 0 1u 2u)

@@ -18,18 +18,24 @@
 .include benches/supplies.spice
 
 * test ramps returned between frames: a short Tint = 0 frame with a fast
-* ramp, then the judged frame with 2.0 V over its 1.5 ms integration
+* ramp, then the judged frame with 1.333 V/ms, 2.0 V over its 1.5 ms
+* integration
 VTEST vtest_source 0 pwl(0 0 10u 0 60u 2.5333 70u 2.5333 80u 0
-+ 210u 0 2110u 2.5333 2135u 2.5333 2145u 0)
++ 250u 0 1900u 2.2 1985u 2.2 1995u 0)
 RTEST vtest_source vtest 100
 
-* logic inputs with real edges: the ramp frames, then a Tint = 0 reference
+* logic inputs with real edges for the short reset build: the ramp frames,
+* then a Tint = 0 reference
+* RST_N ends the first frame 2 us after its INT falls, before its rows are
+* read. No figure comes from them, and their guarded readout took a third of
+* the run. The reset leaves the sequencer as a finished readout does, in
+* idle with the preset closed, which is where VTEST then returns.
 VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 60u {vddd} 60.005u 0
-+ 110u 0 110.005u {vddd} 2110u {vddd} 2110.005u 0
-+ 2160u 0 2160.005u {vddd} 2410u {vddd} 2410.005u 0)
++ 150u 0 150.005u {vddd} 1900u {vddd} 1900.005u 0
++ 2010u 0 2010.005u {vddd} 2250u {vddd} 2250.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
-VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
+VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd} 62u {vddd} 62.005u 0 64u 0 64.005u {vddd})
 RRSTN rstn_source rst_n 1k
 CRSTN rst_n 0 0.1p
 VTESTEN testen_source 0 {vddd}
@@ -42,26 +48,30 @@ VGUARD0 guard0 0 pulse(0 1 0 8n 8n 8n 32n 94)
 RGUARD0 guard0 0 1Meg
 VGUARD1 guard1 0 pulse(0 1 9.9u 8n 8n 8n 32n 25)
 RGUARD1 guard1 0 1Meg
-VGUARD2 guard2 0 pulse(0 1 59.9u 8n 8n 8n 32n 800)
+VGUARD2 guard2 0 pulse(0 1 59.9u 8n 8n 8n 32n 160)
 RGUARD2 guard2 0 1Meg
-VGUARD3 guard3 0 pulse(0 1 109.9u 8n 8n 8n 32n 25)
+VGUARD3 guard3 0 pulse(0 1 149.9u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 310u 8n 8n 8n 32n 25)
+VGUARD4 guard4 0 pulse(0 1 350u 8n 8n 8n 32n 25)
 RGUARD4 guard4 0 1Meg
-VGUARD5 guard5 0 pulse(0 1 610u 8n 8n 8n 32n 25)
+VGUARD5 guard5 0 pulse(0 1 400u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 2109.9u 8n 8n 8n 32n 800)
+VGUARD6 guard6 0 pulse(0 1 1899.9u 8n 8n 8n 32n 80)
 RGUARD6 guard6 0 1Meg
-VGUARD7 guard7 0 pulse(0 1 2159.9u 8n 8n 8n 32n 25)
+VGUARD7 guard7 0 pulse(0 1 1949.9u 8n 8n 8n 32n 820)
 RGUARD7 guard7 0 1Meg
-VGUARD8 guard8 0 pulse(0 1 2360u 8n 8n 8n 32n 25)
+VGUARD8 guard8 0 pulse(0 1 2009.9u 8n 8n 8n 32n 25)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 2409.9u 8n 8n 8n 32n 800)
+VGUARD9 guard9 0 pulse(0 1 2210u 8n 8n 8n 32n 25)
 RGUARD9 guard9 0 1Meg
+VGUARD10 guard10 0 pulse(0 1 2249.9u 8n 8n 8n 32n 80)
+RGUARD10 guard10 0 1Meg
+VGUARD11 guard11 0 pulse(0 1 2299.9u 8n 8n 8n 32n 820)
+RGUARD11 guard11 0 1Meg
 
-* sequencer in co-simulation
-Xseq int rst_n pix_rst gate_on det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd 0 sequencer
+* sequencer in co-simulation, 250 us reset phase with the 200 us preset
+Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
++ row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
 
 * row drivers, each with the rest of its 640-pixel row; row 4 holds no
 * bench pixel
@@ -76,8 +86,8 @@ XRL2 sel2 vrst buses vdd 0 row_load
 XRL3 sel3 vrst buses vdd 0 row_load
 XRL4 sel4 vrst buses vdd 0 row_load pixels=640
 
-Xcol vgl rstl prel injl col out pix_rst gate_on det_preset col_rst clamp sample test
-+ vdetref vcon vclamp vtest ibdi ibcol ibbuf vdd vddd 0 column
+Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
++ vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels with no detector, all on the one Cinj line
 Xp0 det0 vgl injl rstl sel0 prel vrst vdetref col vdd 0 pixel
@@ -94,7 +104,7 @@ CLOAD out 0 5p
 .control
 save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
-tran 1u 2440u
+tran 1u 2330u
 
 * second test frame and the reference frame
 meas tran t_start when v(pix_rst)=0.5 fall=1 td=100u
@@ -104,14 +114,14 @@ meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
 
-meas tran t_test0 when v(row0)=0.5 fall=1 td=2100u
-meas tran t_test1 when v(row1)=0.5 fall=1 td=2100u
-meas tran t_test2 when v(row2)=0.5 fall=1 td=2100u
-meas tran t_test3 when v(row3)=0.5 fall=1 td=2100u
-meas tran t_ref0 when v(row0)=0.5 fall=1 td=2400u
-meas tran t_ref1 when v(row1)=0.5 fall=1 td=2400u
-meas tran t_ref2 when v(row2)=0.5 fall=1 td=2400u
-meas tran t_ref3 when v(row3)=0.5 fall=1 td=2400u
+meas tran t_test0 when v(row0)=0.5 fall=1 td=1900u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=1900u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=1900u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=1900u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=2200u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=2200u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=2200u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=2200u
 
 * output in the valid window of each row
 let t_read_test0 = t_test0 + 0.8u

@@ -1,21 +1,22 @@
 * comread readout column
 
 .subckt column VGL RSTL PREL INJL COL OUT
-+ PIX_RST GATE_ON DET_PRESET COL_RST CLAMP SAMPLE TEST
-+ VDETREF VCON VCLAMP VTEST IBDI IBCOL IBBUF VDD VDDD VSS
++ PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE TEST
++ VDETREF VCON VCLAMP VTEST IBDI IBHOLD IBCOL IBBUF VDD VDDD VSS
 
 * control level shifters
 * Net names are case-blind in SPICE, so the VDD-level nets carry a _hv suffix.
 XLSRST PIX_RST RSTL pix_rst_hv_b VDDD VDD VSS lvlshift
 XLSGATE GATE_ON gate_hv gate_hv_b VDDD VDD VSS lvlshift
+XLSHOLD GATE_HOLD hold_hv hold_hv_b VDDD VDD VSS lvlshift
 XLSPRE DET_PRESET preset_hv PREL VDDD VDD VSS lvlshift
 XLSCOL COL_RST col_rst_hv col_rst_hv_b VDDD VDD VSS lvlshift
 XLSCLAMP CLAMP clamp_hv clamp_hv_b VDDD VDD VSS lvlshift
 XLSSAMPLE SAMPLE sample_hv sample_hv_b VDDD VDD VSS lvlshift
 XLSTEST TEST test_hv test_hv_b VDDD VDD VSS lvlshift
 
-* replica bias and gate line
-Xbias VDETREF VDETREF IBDI gate_hv gate_hv_b VGL VDD VSS dibias
+* replica bias, hold level and gate line
+Xbias VDETREF VDETREF IBDI IBHOLD gate_hv gate_hv_b hold_hv hold_hv_b VGL VDD VSS dibias
 
 * charge amplifier on the column bus
 Xamp COL COL amp_out VCON col_rst_hv col_rst_hv_b IBCOL VDD VSS colamp

@@ -2,12 +2,15 @@
 
 .subckt pixel DET VG INJ RST SEL PRE_B VRST VDETREF COL VDD VSS
 
-* injection transistor, common gate
-XMDI intg VG DET VDD sg13_hv_pmos w=0.3u l=20u ng=1
+* injection transistor, common gate, as two devices in series
+* Each half stays inside the hv PMOS card's fitted range (L 0.4 to 10 um).
+* The pair keeps the 6 um2 of gate that holds sigma(Vt) near 1.8 mV, and W
+* stays 0.3 um because gate-induced drain leakage and the drain junction
+* grow with W while the last row waits for readout.
+XMDIS mdi_mid VG DET VDD sg13_hv_pmos w=0.3u l=10u ng=1
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* W*L = 6 um2 keeps sigma(Vt) near 1.8 mV. Gate-induced drain leakage and
-* the drain junction grow with W, and at 0.3 um they put about 0.26 pA into
-* a dark integration node at ff, 85 C, while the last row waits 34.9 ms.
+XMDID intg VG mdi_mid VDD sg13_hv_pmos w=0.3u l=10u ng=1
++ as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * integration node reset
 XMRST intg RST VRST VSS sg13_hv_nmos w=0.5u l=0.8u ng=1

@@ -67,9 +67,10 @@ Pins
    * - VDETREF
      - reference
      - 2.60 V
-     - detector bias, preset level and the gate line's level outside
-       integration; it sinks every detector's current while the rows wait
-       for readout (0.33 uA a column at full scale)
+     - detector bias and preset level, and the gate line's level between
+       frames; it sinks every detector's current while the rows wait for
+       readout (0.33 uA a column at full scale) and sources the replicas'
+       1.1 uA a column
    * - VRST
      - reference
      - 0.20 V
@@ -90,6 +91,11 @@ Pins
      - bias
      - 100 nA out of the pin
      - replica current, 0.4 nA per pixel-sized unit
+   * - IBHOLD
+     - bias
+     - 1 uA out of the pin
+     - hold-level current; its offset is IBHOLD times about 0.8 Mohm of
+       rppd, so take it from a voltage over rppd
    * - IBCOL, IBBUF
      - bias
      - 2 uA into each pin
@@ -110,12 +116,25 @@ A rising INT starts a frame. For RESET_CYCLES clocks (5000, 500 us) MRST
 holds every integration node at VRST while the gate line is on, and the
 detector preset is closed for the first PRESET_CYCLES (2000) of them. MRST
 then opens and integration runs until INT falls, so Tint is the INT high time
-less the reset phase. The falling INT turns the gate line off and starts the
-readout, one row every 50 clocks. Five clocks into the readout, while the
-column amplifier is still in reset, the preset closes again and holds every
-detector node at VDETREF until the next preset window ends. A lit detector
-would otherwise charge its node above the gate line and drive current
-through the injection transistor of a row that waits.
+less the reset phase. The falling INT turns the gate line off, to VDETREF,
+and starts a settle phase of SETTLE_CYCLES clocks (500, 50 us). Five clocks
+into it the preset closes again and holds every detector node at VDETREF
+until the next preset window ends, because a lit detector would otherwise
+charge its node above the gate line and drive current through the injection
+transistor of a row that waits. Ten clocks into it GATE_HOLD hands the line
+to the hold level, and the rows follow, one every 50 clocks. GATE_HOLD
+returns the line to VDETREF when the readout ends.
+
+The hold level is the replica's gate plus an offset of about 0.5 V, from a
+second replica with an rppd resistor between its gate and its drain, fed by
+IBHOLD. It lowers the gate-to-drain voltage of every waiting injection
+transistor, and with it the gate-induced drain leakage into the stored
+nodes, while the offset keeps the channel shut. Its well is VDD, so the
+level follows the injection transistor's threshold with the supply. The
+hold source can only pull the line down, which is why the line first goes to
+VDETREF. It brings the line from VDETREF to the hold level in under 10 us,
+and the settle phase keeps that move away from every row's transfer, where
+the line's 65 fF to the column bus would put its charge on the amplifier.
 
 The gate line carries the gates of every injection transistor in the column
 and their wiring, and only the replica's IBDI current pulls it down from its
@@ -162,17 +181,17 @@ starts.
 
 The sequencer reacts to an INT edge about three clocks late, because INT
 passes a two-stage synchroniser. A falling INT inside the reset phase gives a
-frame with Tint = 0. A rising INT during readout is ignored, keeps the gate
-line off and pulses ``overrun`` for one clock.
+frame with Tint = 0. A rising INT in the settle phase or the readout is
+ignored, keeps the gate line off and pulses ``overrun`` for one clock.
 
 RST_N is asynchronous. While it is low every output holds its reset value
 (pixels in reset, gate line off, preset closed, amplifier reset, clamp and
-sample closed, no row selected). Hold it low for at least 2 us at power-up. The synchroniser
+sample closed, no row selected, gate line at VDETREF). Hold it low for at least 2 us at power-up. The synchroniser
 resets as if INT were high, so a frame starts only on an INT rise seen after
 RST_N is released: releasing RST_N while INT is high starts nothing, and the
 next frame needs INT low, then high. PRESET_CYCLES must not exceed
-RESET_CYCLES, and ROW_CYCLES must be at least 42; elaboration stops with an
-error otherwise.
+RESET_CYCLES, SETTLE_CYCLES must be at least 11 and ROW_CYCLES at least 42;
+elaboration stops with an error otherwise.
 
 Test mode
 ---------
@@ -191,7 +210,7 @@ settling charge as signal.
 Sequencer
 ---------
 
-``rtl/comread_seq.sv`` is synthesisable SystemVerilog with four parameters.
+``rtl/comread_seq.sv`` is synthesisable SystemVerilog with five parameters.
 The chip's column has 512 rows. The column benches run 5 rows, and the short
 build of ``make rtl`` (reset 2500, preset 2000 clocks) serves the settling
 bench and the co-simulation smoke test.
@@ -208,6 +227,9 @@ bench and the co-simulation smoke test.
    * - PRESET_CYCLES
      - 2000
      - 1 to RESET_CYCLES, and long enough for the gate line (see above)
+   * - SETTLE_CYCLES
+     - 500
+     - at least 11, and long enough for the hold level (see above)
    * - ROWS
      - 4 (512 on the chip)
      - at least 1
@@ -217,15 +239,19 @@ bench and the co-simulation smoke test.
 
 The testbench ``benches/sequencer_tb.sv`` runs the sequencer inside the
 column model with the design values and counts failed checks: the reset and
-preset lengths in clocks, the preset's return five clocks into the readout
-and its level at every clock outside integration, Tint against the INT
-window, the order and spacing of every row event, one row selected at a
-time and in order, Tint = 0 on an INT fall in the reset phase, an INT rise
-during readout, RST_N in mid-frame and released with INT high, and every
-row's output against the model's equations. It runs at 4 rows, at a short reset (200 and 100 or 200
-clocks) and for one frame at 512 rows. The ``sequencer`` bench
-(``scripts/sequencer.tcl``) also checks that elaboration refuses four bad
-parameter sets with their own message, that Yosys elaborates the RTL with
+preset lengths in clocks, the preset's return five clocks into the settle
+phase and its level at every clock outside integration, GATE_HOLD ten
+clocks after the gate line's fall, high through every row, low in idle and
+after RST_N and never with the gate line, row 0 SETTLE_CYCLES after the
+gate line's fall, Tint against the INT window, the order and spacing of
+every row event, one row selected at a time and in order, Tint = 0 on an
+INT fall in the reset phase, an INT rise in the settle phase and during
+readout, RST_N in mid-frame and released with INT high, and every row's
+output against the model's equations. It runs at 4 rows, at a short reset
+(200 and 100 or 200 clocks) with the shortest settle phase, and for one
+frame at 512 rows. The ``sequencer`` bench (``scripts/sequencer.tcl``) also
+checks that elaboration refuses five bad parameter sets with their own
+message, that Yosys elaborates the RTL with
 both its native and its slang front end, and runs the reset test
 ``benches/sequencer_reset.sv`` in Icarus, which counts every output bit
 that is X or Z after RST_N, asserted from time zero or between clock edges.
@@ -919,115 +945,137 @@ Readout of a whole column
 With four outputs the last of 512 rows waits 34.9 ms between the gate line's
 turn-off and its row select. Leakage into the waiting integration nodes
 differs from row to row, and no reference pixel removes it. The preset holds
-every detector node at VDETREF during that wait, with the gate line at the
-same level, so MDI has no gate drive. A dark node then collects MDI's
-gate-induced drain leakage and its drain junction current, which grow with
-temperature, with the gate-to-drain voltage and with MDI's width (0.3 um).
+every detector node at VDETREF during that wait, and the gate line waits at
+the hold level, about 0.5 V above the replica's gate, so MDI's channel is
+shut and its gate-to-drain voltage is lower than at VDETREF. A dark node
+then collects MDI's gate-induced drain leakage and its drain junction
+current, which grow with temperature and with the gate-to-drain voltage.
+
+The kit's hv PMOS model gives a drawn device (``pre_layout=0``) a shorter
+gate overlap, so that the extraction's overlap capacitance is not counted
+twice, and its gate-induced drain leakage follows the overlap. The extracted
+MDI therefore leaks about half as much as the fitted model says. Leakage is
+a device property that extraction never adds back, so every hold figure
+below, and the row ``last_row``, is taken with both MDI halves at the
+fitted model (``scripts/fitted_mdi.tcl`` sets them back to
+``pre_layout=1`` in the extracted pixel).
 
 ``make droop`` runs ``benches/droop.sp``, a full-scale and a dark pixel of
-the extracted layout with the bias block and the array load, and prints the
-change of each integration node over the 34.9 ms, and their difference in
-%FS (negative when the signal shrinks). It runs at every corner and
-crossing, with the gate line's readout level (the bias block's VOFF) swept
-from VDETREF to VDETREF + 0.4 V in 0.1 V steps. The readout time is the
-deck's parameter ``readout``.
+the extracted layout (each with the bench detector, the dark one without
+light) with the bias block and the array load, and prints the change of
+each integration node from row 0 to the last row and the larger of the two
+in %FS. It runs at every corner and crossing, with the offset resistor's
+segments at 165, 195 (the design value) and 225 um, at the fitted and at the
+extracted leakage. The readout time is the deck's parameter ``readout``.
 
-.. list-table:: Integration-node change over a 34.9 ms readout, gate line at VDETREF (``make droop``, 2026-12-21, extracted pixel)
+.. list-table:: Integration-node change over a 34.9 ms readout at the hold level (``make droop`` at COMMIT, ``benches/crossings.toml`` bench ``droop``, extracted pixel with MDI at the fitted model)
    :header-rows: 1
 
    * - Corner
+     - Hold offset, mV
      - Full-scale pixel, mV
      - Dark pixel, mV
-     - Signal change, %FS
+     - Larger, %FS
+     - Larger as extracted, %FS
    * - tt
-     - -0.09
-     - 0.05
-     - -0.01
+     - 570
+     - 0.09
+     - 0.47
+     - 0.02
+     - 0.03
    * - slow_cold
-     - -0.37
-     - 0.01
-     - -0.02
-   * - slow_hot
-     - -1.86
-     - 4.27
-     - -0.31
-   * - fast_hot
-     - -0.57
-     - 20.74
-     - -1.09
-   * - ss, 3.6 V, -40 C (x_slow_cold_3v6)
-     - -0.17
-     - -0.04
+     - 675
      - -0.01
+     - 0.36
+     - 0.02
+     - 0.01
+   * - slow_hot
+     - 608
+     - -0.07
+     - 5.17
+     - 0.27
+     - 0.26
+   * - fast_hot
+     - 470
+     - 4.23
+     - 21.55
+     - 1.11
+     - 0.71
+   * - ss, 3.6 V, -40 C (x_slow_cold_3v6)
+     - 674
+     - -0.01
+     - 0.23
+     - 0.01
+     - 0.01
    * - ff, 3.0 V, 85 C (x_fast_hot_3v0)
-     - -1.89
-     - 16.96
-     - -0.97
+     - 465
+     - 0.20
+     - 23.62
+     - 1.21
+     - 0.69
    * - ss, bcs passives, 3.0 V, -40 C (x_slow_bcs_cold)
-     - -0.38
-     - -0.03
-     - -0.02
+     - 518
+     - 0.08
+     - 0.33
+     - 0.02
+     - 0.01
    * - ff, wcs passives, 3.6 V, -40 C (x_fast_wcs_cold)
-     - -0.44
-     - 0.67
-     - -0.06
+     - 681
+     - 0.17
+     - 0.84
+     - 0.04
+     - 0.02
    * - ff, wcs passives, 3.6 V, 85 C (x_fast_wcs_hot)
-     - -0.55
-     - 17.08
-     - -0.90
+     - 631
+     - 1.98
+     - 22.18
+     - 1.14
+     - 0.63
 
-.. list-table:: Signal change over 34.9 ms against the gate line's readout level, %FS (``make droop``, 2026-12-21)
+.. list-table:: Larger droop over 34.9 ms against the offset resistor, %FS, with the hold offset in mV (``make droop`` at COMMIT, fitted MDI)
    :header-rows: 1
 
-   * - Level above VDETREF
-     - 0
-     - 0.1 V
-     - 0.2 V
-     - 0.3 V
-     - 0.4 V
+   * - Corner
+     - 165 um
+     - 195 um
+     - 225 um
    * - slow_hot
-     - -0.31
-     - -0.32
-     - -0.29
-     - -0.32
-     - -0.32
+     - 0.32 (482)
+     - 0.27 (608)
+     - 0.26 (681)
    * - fast_hot
-     - -1.09
-     - -1.21
-     - -1.33
-     - -1.52
-     - -1.67
+     - 1.34 (360)
+     - 1.11 (470)
+     - 1.26 (581)
    * - x_fast_hot_3v0
-     - -0.97
-     - -1.06
-     - -1.13
-     - -1.31
-     - -1.40
+     - 1.67 (356)
+     - 1.21 (465)
+     - 1.31 (547)
    * - x_fast_wcs_hot
-     - -0.90
-     - -1.00
-     - -1.11
-     - -1.26
-     - -1.40
+     - 0.95 (495)
+     - 1.14 (631)
+     - 1.36 (752)
 
-At the cold corners and at tt every level stays within 0.04 %FS. A higher
-level only adds gate-induced leakage into the dark node, so the gate line
-waits at VDETREF. Before the preset held the detector nodes, a lit detector
-charged its node about 0.25 V above the line, and at 3.0 V and 85 C the
-full-scale node rose by 131 mV (design notes, "The last row of a
-multiplexed readout").
+At the cold corners and at tt every length stays within 0.07 %FS. Below an
+offset of about 0.4 V MDI's channel opens at ff, 85 C and the droop climbs
+fast (1.67 %FS at 356 mV), while above about 0.5 V the gate-induced leakage
+grows again with the gate-to-drain voltage. 195 um gives the lowest of the
+worst droops (1.21 %FS, ff at 3.0 V and 85 C). The offset follows IBHOLD
+times the rppd corner, which sets the spread between fast_hot (bcs) and the
+wcs crossing. A droop of 0.5 %FS (0.126 pA over 34.9 ms on 0.45 pF) is not
+reached by the level alone, because the gate-induced and junction leakage
+that remain at the best level are about 0.25 pA at ff, 85 C.
 
 The ``lastrow`` bench judges the result through the whole column: a
-zero-charge and a full-scale pixel (0.65 nA) integrate for 1.5 ms, wait
-34.9 ms with the sequencer's readout levels, and are read in the last two
-rows through the amplifier, the CDS and the buffer. Its signal error
-against I Tint/Cint is the project's own row ``last_row``, held to the
-function limit of 3 %FS at every corner: 0.12 at tt, 0.19 at slow_cold,
-0.10 at slow_hot and 1.66 %FS at fast_hot (``signoff run``, 2026-12-21,
-extracted pixel and amplifier). The dark node rises by 21 mV at fast_hot,
-which takes 1.07 %FS of the signal, and the frame's own error at that
-corner is 0.57 %FS. ``make crossings`` runs the same bench at the
-crossings (``doc/corners.rst``).
+zero-charge pixel is read in row 0, after the settle phase, and a
+full-scale pixel (0.65 nA) in the last row after 34.9 ms at the sequencer's
+readout levels, both through the amplifier, the CDS and the buffer, with
+MDI at the fitted model. Its signal error against I Tint/Cint is the
+project's own row ``last_row``, held to the function limit of 3 %FS at
+every corner. The bench also prints the droop of the full-scale pixel and
+of a dark pixel over the readout, each on its own node.
+
+LASTROW_TABLE
 
 Drawn cells
 -----------

@@ -246,6 +246,29 @@ Gate line late in the first frame after power-up
    183 us or less at every corner and crossing. The benches keep their
    early frame, and the datasheet gives the 70 us rule.
 
+Hold level with a high-resistance offset
+   The hold level first took its offset from rhigh, eight segments of
+   145 um carrying 200 nA. The kit's rhigh spans 1020 to 1700 ohm a square
+   over its corners and falls 2300 ppm/K, so at 85 C the offset came to
+   0.34 V with bcs passives (fast_hot) and 0.67 V with wcs, a factor of
+   two, and at 0.34 V MDI's channel leaks about 0.3 pA into a waiting node
+   at ff. The offset now comes from rppd (234 to 286 ohm a square, 170
+   ppm/K), eight segments of 195 um at 1 uA. It spans 0.47 V (fast_hot) to
+   0.63 V (ff, wcs, 85 C) at the corners that leak (``make droop``).
+
+Hold node joined to its own control
+   The first hold branch named its output node ``hold`` inside a subcircuit
+   whose port HOLD is the switch control. SPICE net names are case-blind, so
+   the level sat on the control line at VDD and the gate line with it. The
+   node is now ``hold_level``.
+
+Test-mode readout timed before the settle phase
+   With the settle phase between integration and row 0, the test-mode
+   bench's rows moved 50 us later, outside the guard windows, and the
+   co-simulation printed "time reversal" at each row event. Every column
+   bench now has its guards around the settle phase's three events and the
+   rows after it, and reads its rows from the new times.
+
 Layout
 ------
 

@@ -5,17 +5,21 @@ The column plan was reviewed twice before design work, by reading the
 specification and the plan and working concrete cases by hand, and the first
 cut was reviewed once more by reading its circuits, benches and scripts.
 Nothing was simulated in those reviews. The drawn core and the multiplexer
-plan were reviewed last, by the same reading and by hand calculation, with
+plan were reviewed next, by the same reading and by hand calculation, with
 two bench runs: the model bench with a bent efficiency curve (R22) and the
-droop bench stretched to 34.9 ms (M3). Each fault found is listed below with
+droop bench stretched to 34.9 ms (M3). The last review read the pixel's hold
+and the model, ran the ``lastrow`` bench at fast_hot with the fitted MDI,
+changed the typical model by hand one parameter at a time, and made DC runs
+of MDI and its replica at ff, 85 C. Each fault found is listed below with
 the case that showed it, how it was fixed in the design, and the bench or row
 that now covers it. Findings R1 to R6 come from the first review, R7 and R8
 from the second, R9 to R15 from the review of the first cut, R16 to R21 from
 a reading of the sequencer before its testbench and flow were built, and R22
 to R25 and M3 from the review of the drawn core and the multiplexer plan,
 which numbers them R7 to R10 and M3. Its other multiplexer findings wait for
-the multiplexer, which is not built yet. The severities are the reviewers'
-own where they gave one.
+the multiplexer, which is not built yet. H1 to H7, C1 to C4, D1 and D2 come
+from the review of the pixel's hold and the model. The severities are the
+reviewers' own where they gave one.
 
 .. list-table::
    :header-rows: 1
@@ -44,8 +48,9 @@ own where they gave one.
      - VRST 0.20 V, VCON 1.40 V and VDETREF 2.60 V, and the colamp output
        stack is sized for 0.25 V from either rail at 85 C.
      - ``frame`` prints ``colamp_min_v``, ``intg_max_v`` and
-       ``mdi_vsd_min_v`` at every corner (rows ``function`` and
-       ``function_tt``). The fast, hot, 3.0 V crossing is in
+       ``mdi_vsd_min_v`` at every corner as recorded figures, which no row
+       bounds; the rows ``function`` and ``function_tt`` judge the error
+       that lost headroom would cause. The fast, hot, 3.0 V crossing is in
        ``doc/corners.rst``.
    * - R3
      - The zero-charge pixel P0, with no detector, drains DET through MDI's
@@ -56,8 +61,9 @@ own where they gave one.
        preset's release. Since the preset also holds the detector nodes in
        readout, P0's own preset is held off in the benches, because it
        would lift P0's DET by 2.4 V against the floating integration node.
-     - ``frame`` prints ``p0_change_mv``, the change of P0's integration
-       node over Tint, which must stay within 1 mV. With the pixel and the
+     - ``frame`` and ``lastrow`` print ``p0_change_mv``, the change of P0's
+       integration node over Tint, and ``scripts/frame_error.tcl`` fails
+       both benches when it exceeds 1 mV. With the pixel and the
        amplifier extracted it is 0.007 mV at tt, 0.002 mV at slow_cold,
        0.20 mV at slow_hot and 0.47 mV at fast_hot (``signoff run``,
        2026-12-21). The hot corners show the leakage of MDI's drain to its
@@ -150,9 +156,10 @@ own where they gave one.
        frame must start 70 us or more after power-up (datasheet, "Frame
        timing").
      - ``frame`` prints ``gate_line_error_mv``, the line's distance from its
-       final level just before the preset opens, at every corner, and
-       ``make gateline`` records the settling at every corner and crossing
-       with the switch 9 and 70 us after power-up.
+       final level just before the preset opens, at every corner, as a
+       recorded figure that no row bounds, and ``make gateline`` records the
+       settling at every corner and crossing with the switch 9 and 70 us
+       after power-up.
    * - R12
      - ``testmode`` reused one ``t_read`` vector for every row, and a failed
        ``let`` keeps the old value, so a missed row edge would read the
@@ -312,3 +319,139 @@ own where they gave one.
        corner and crossing, with the gate line's readout level swept from
        VDETREF to VDETREF + 0.4 V. The project's own row ``last_row``
        (bench ``lastrow``) judges the last row at every corner.
+   * - H1
+     - The extracted pixel carries pre_layout=0, which shortens the hv PMOS
+       gate overlap from 34.7 to 10.7 nm so that the extracted overlap
+       capacitance is not counted twice, and the model's gate-induced drain
+       leakage follows it. At ff, 85 C MDI leaks 0.63 pA into a dark node at
+       the fitted model and 0.26 pA as extracted, and the last row at
+       fast_hot with the fitted MDI read 2.99 %FS against the limit of 3.
+     - serious
+     - ``lastrow`` and the droop record run through ``scripts/fitted_mdi.tcl``,
+       which sets both MDI halves of the extracted pixel to pre_layout=1 and
+       leaves every other device as extracted. The gate line is held below
+       VDETREF in readout (H4).
+     - ``lastrow`` at every corner (row ``last_row``); ``make droop`` at
+       every corner and crossing, at the fitted and at the extracted
+       leakage.
+   * - H2
+     - MDI (0.3/20 um) and the replica's units lay outside the hv PMOS
+       card's fitted range (L 0.4 to 10 um), so bias, efficiency, matching
+       and leakage were extrapolated.
+     - serious
+     - MDI, every replica unit and the hold replica are two 0.3/10 um
+       devices in series, with the same gate area, in the schematic and the
+       pixel's layout.
+     - ``biasspread``, ``frame`` and ``lastrow`` at every corner; DRC and
+       LVS of ``signoff/pixel.toml``.
+   * - H3
+     - P0 (DET tied to VRST, preset off) is a reference that no array has.
+       A real dark pixel at fast_hot ends integration with DET 94 mV below
+       VDETREF and collects 103 mV against the 40 mV that its current
+       predicts, 3.2 %FS, because at 12 pA the detector node's time constant
+       is about Tint. P0's own 1 mV bound was printed and never judged.
+     - moderate
+     - ``frame`` and ``lastrow`` carry a dark pixel (the bench detector with
+       no light, its preset on the line), and ``scripts/frame_error.tcl``
+       prints its error against its own current and fails when P0 moves by
+       more than 1 mV over Tint. ``make lowlight`` sweeps P1's photocurrent
+       below 0.2 nA for the datasheet.
+     - ``frame`` and ``lastrow`` at every corner; tests of
+       ``frame_error.tcl`` on both sides of the bound and with the figure
+       missing; ``make lowlight``.
+   * - H4
+     - A hold level fixed at VDETREF - 0.4 V suits 3.6 V only. MDI's well is
+       VDD, so its threshold follows the supply, and at ff, 3.0 V, 85 C a
+       gate of 2.2 V passes 1.66 pA into a dark node, which fast_hot at
+       3.6 V cannot show.
+     - serious
+     - The hold level is the replica's gate plus an offset of about 0.5 V,
+       from a second replica whose well is VDD with an rppd resistor from
+       its gate to its drain, fed by IBHOLD (1 uA).
+     - ``make droop`` at every corner and crossing with the offset resistor
+       swept; ``lastrow`` at every corner.
+   * - H5
+     - Below VDETREF the channel's current reaches every pixel whose DET
+       waits at VDETREF, lit and dark alike, but not P0, whose DET sits at
+       VRST. A lit pixel read against P0 in the last row can therefore cancel
+       P0's own leakage while a real dark node collects 0.4 pA.
+     - serious
+     - ``lastrow`` reads P0 in row 0, before the wait, and the full-scale
+       pixel in the last row against its own current, and prints the droop
+       of the full-scale pixel and of a real dark pixel, each on its own
+       node. The offset was chosen by the larger of the two droops.
+     - ``lastrow`` at every corner; ``make droop``.
+   * - H6
+     - A source built like the replica cannot lift the line and approaches
+       a level below its own conduction point only slowly, and at power-up
+       a low line would join VDETREF to VRST through every pixel.
+     - serious
+     - At the end of integration the line goes to VDETREF first and is
+       handed to the hold level ten clocks later, inside a 50 us settle
+       phase before row 0, so that the hold source only pulls it down while
+       MDI stays off and its move stays out of every row's transfer. In idle
+       and at power-up (sequencer reset) the line is at VDETREF.
+     - ``frame`` and ``lastrow`` at every corner; the sequencer bench
+       (GATE_HOLD timing); ``make gateline`` after power-up.
+   * - H7
+     - The hold level alone cannot reach a droop of 0.5 %FS: that allows
+       0.126 pA over 34.9 ms on 0.45 pF, against 0.16 to 0.27 pA at the best
+       level at ff, 85 C.
+     - moderate
+     - Recorded. A separate lower gate for the drain-side half in readout
+       was not built.
+     - ``make droop``.
+   * - C1
+     - A fully nominal model with no block simulation agreed within
+       0.71 %FS, and a CDS gain 1.9 % low within 1.18 %FS, so the 2 %FS row
+       could not see a model that ignores the transistors.
+     - serious
+     - The project's own row ``model_agreement_tight`` holds agreement to
+       0.25 %FS.
+     - ``model`` at every corner.
+   * - C2
+     - Cint cancels out of the model, because the efficiency is computed on
+       it, so a wrong Cint bench only shifted the calibration points.
+     - moderate
+     - The model bench fails when C_INT is more than 1 % from the frame's
+       measured Cint, or when the calibration currents do not bracket the
+       frame's and the INL sweep's.
+     - ``model``; tests on each side of both bounds.
+   * - C3
+     - No frame pixel lies between the calibration signals 0.75 and 1.05 V
+       or 1.55 and 1.65 V, so a 2 % bend of the efficiency at 0.90 V left
+       agreement unchanged and moved the INL from 0.086 to 0.784 %FS.
+     - serious
+     - Check currents in the middle of each calibration segment that holds
+       no frame pixel compare the model's integration node with the
+       transistors', held by the project's own row ``model_midsegment``
+       (0.5 mV).
+     - ``model`` at every corner; a bent-efficiency test in that segment.
+   * - C4
+     - The chain bench drove the integration node only to 1.85 V, while the
+       span needs 2.15 V and fast_hot's largest frame node is 2.38 V, and
+       the chain's fit residual had no bound.
+     - moderate
+     - The chain is driven beyond each corner's largest frame node with at
+       least six points, and ``chain_fit_residual_mv`` has the project's own
+       row ``model_chain_fit``. The INL covers the pixel's efficiency alone.
+     - ``model`` at every corner.
+   * - D1
+     - Rows of this table claimed checks that nothing made (R3's 1 mV, R2's
+       headroom, R11's gate-line error), and documents named a date, not the
+       commit, for their figures.
+     - moderate
+     - R3's bound is judged (H3). The headroom and gate-line figures are
+       labelled as recorded. Figures name the commit, configuration and
+       bench that made them.
+     - The documents at this landing.
+   * - D2
+     - Measurements without known-answer tests: pixel_readback and power
+       inside decks, ``loop_gain.tcl -worst`` accepting a missing input
+       level, the sequencer script's counts, ``noise_total.tcl``'s
+       cap_scale, and an empty test set that passed.
+     - moderate
+     - pixel_readback moved to ``scripts/pixel_readback.tcl``, and each of
+       the others has its tests. Power is still averaged inside the frame
+       deck, with no test of its own.
+     - ``make test``.

@@ -60,8 +60,10 @@ proc place {cell x y {orientation ""}} {
 
 puts "generating devices"
 
-# Generate the transistors, each with its own guard ring
-device pixel_mdi sg13_hv_pmos {w 0.3 l 20 nf 1 guard 1}
+# Generate the transistors, each with its own guard ring. MDI is drawn as
+# one L 10 um half placed twice in series, because the hv PMOS card is
+# fitted only up to L 10 um.
+device pixel_mdi sg13_hv_pmos {w 0.3 l 10 nf 1 guard 1}
 device pixel_mpre sg13_hv_pmos {w 0.5 l 0.5 nf 1 guard 1}
 device pixel_mrst sg13_hv_nmos {w 0.5 l 0.8 nf 1 guard 1}
 device pixel_msel sg13_hv_nmos {w 1 l 0.45 nf 1 guard 1}
@@ -76,10 +78,13 @@ puts "placing devices"
 load pixel -silent
 box values 0 0 0 0
 
-# Place the transistors, MDI in the middle with its channel along the row.
+# Place the transistors, the MDI halves in the middle with their channels
+# along the row. The halves sit 11.4 um apart so that their guard rings
+# share the column at x 15; the cuts of both cells then coincide.
 # MDI sits 0.6 um below the VG line so that the line overlaps its upper gate
-# bar and still clears the source and drain pads by the Metal2 space.
-place pixel_mdi 15 14.4
+# bars and still clears the source and drain pads by the Metal2 space.
+place pixel_mdi 9.3 14.4
+place pixel_mdi 20.7 14.4
 place pixel_mpre 15 21 270
 place pixel_mrst 11 8 180
 place pixel_msel 19 8
@@ -143,9 +148,9 @@ contact 11.59 8
 contact 18.585 8
 
 # Bring the MDI drain down the left end, over the VRST drop
-contact 4.61 14.4
-rect m3 4.51 8.45 4.71 14.4
-rect m3 4.51 8.45 11.69 8.65
+contact 3.91 14.4
+rect m3 3.81 8.45 4.01 14.4
+rect m3 3.81 8.45 11.69 8.65
 rect m3 11.49 8.0 11.69 8.65
 
 # Join DET: MDI source and MPRE drain
@@ -153,11 +158,14 @@ rect m3 14.9 16.9 15.1 28.38
 contact 15 20.56
 
 # Bring the MDI source across COL on Metal2
-contact 25.39 14.4
-rect m3 25.29 14.4 25.49 17.1
-via via2 m2 m3 25.39 17
+contact 26.09 14.4
+rect m3 25.99 14.4 26.19 17.1
+via via2 m2 m3 26.09 17
 via via2 m2 m3 15 17
-rect m2 15 16.9 25.39 17.1
+rect m2 15 16.9 26.09 17.1
+
+# Join the MDI halves at mdi_mid on Metal2, over the shared ring column
+rect m2 14.39 14.255 15.61 14.545
 
 # Connect MPRE source to VDETREF
 rect m2 14.85 21.5 15.15 22.9
@@ -182,11 +190,14 @@ rect m2 14.78 20.2 15.22 20.66
 # Widen the MDI source and drain pads outward only. At W 0.3 the generator's
 # pads fall under the Metal1 and Metal2 minimum areas, and its gate bars end
 # 0.1 um (Metal1) and 0.2 um (Metal2) from them, just above and below.
-# The Metal3 drops land on the added Metal2.
-rect m1 4.58 14.2 4.88 14.6
-rect m1 25.12 14.2 25.42 14.6
-rect m2 4.31 14.255 4.91 14.545
-rect m2 25.09 14.255 25.69 14.545
+# The Metal3 drops land on the added Metal2. The inner Metal1 pads grow
+# toward the shared ring column and stay 0.2 um clear of it.
+rect m1 3.88 14.2 4.18 14.6
+rect m1 14.42 14.2 14.72 14.6
+rect m1 15.28 14.2 15.58 14.6
+rect m1 25.82 14.2 26.12 14.6
+rect m2 3.61 14.255 4.21 14.545
+rect m2 25.79 14.255 26.39 14.545
 
 # Tie the guard rings to VSS and VDD
 rect m1 10.85 2.8 11.15 7.2
@@ -200,7 +211,7 @@ via via1 m1 m2 16.5 25
 rect m1 14.85 21.95 15.15 25.1
 via via1 m1 m2 15 25
 
-# Label the ports in the order of the schematic, and intg
+# Label the ports in the order of the schematic, intg and mdi_mid
 pin DET m6 15 28.8 1
 pin VG m2 1 15 2
 pin INJ m4 1 15 3
@@ -213,6 +224,7 @@ pin COL m3 19.415 29 9
 pin VDD m2 1 25 10
 pin VSS m2 1 3 11
 pin intg m3 15 5 0
+pin mdi_mid m2 15 14.35 0
 
 select top cell
 puts "pixel bounding box: [box values] um"

@@ -5,7 +5,8 @@ module comread_column #(
     parameter int RESET_CYCLES  = 5000,
     parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
-    parameter int ROW_CYCLES    = 50
+    parameter int ROW_CYCLES    = 50,
+    parameter int SETTLE_CYCLES = 500
 ) (
     input  logic            clk,
     input  logic            rst_n,
@@ -14,6 +15,7 @@ module comread_column #(
     output real             v_out,
     output logic            pix_rst,
     output logic            gate_on,
+    output logic            gate_hold,
     output logic            det_preset,
     output logic            col_rst,
     output logic            clamp,
@@ -31,13 +33,15 @@ module comread_column #(
         .RESET_CYCLES (RESET_CYCLES),
         .PRESET_CYCLES(PRESET_CYCLES),
         .ROWS         (ROWS),
-        .ROW_CYCLES   (ROW_CYCLES)
+        .ROW_CYCLES   (ROW_CYCLES),
+        .SETTLE_CYCLES(SETTLE_CYCLES)
     ) sequencer (
         .clk       (clk),
         .rst_n     (rst_n),
         .int_in    (int_in),
         .pix_rst   (pix_rst),
         .gate_on   (gate_on),
+        .gate_hold (gate_hold),
         .det_preset(det_preset),
         .col_rst   (col_rst),
         .clamp     (clamp),

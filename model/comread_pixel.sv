@@ -29,7 +29,8 @@ module comread_pixel
     endfunction
 
     // gate line turn-off step, linear in I from the dark pixel's through the
-    // calibration points and held beyond the last
+    // calibration points and held beyond the last; the dark pixel's also
+    // holds its drift over Tint
     function automatic real turn_off_step(input real i);
         real at;
         real step;

@@ -8,7 +8,7 @@ package comread_parameters;
     // pixel
     parameter real V_RESET      = 0.20;      // integration node at the start of Tint (V)
     parameter real C_INT        = 0.5e-12;   // integration capacitance (F)
-    parameter real STEP_DARK    = 0.0;       // gate line turn-off step, MDI off (V)
+    parameter real STEP_DARK    = 0.0;       // dark pixel's drift over Tint and turn-off step (V)
 
     // efficiency and turn-off step at the calibration currents (A), which
     // integrate 0.50 to 2.25 V on 0.5 pF in 1.5 ms

@@ -5,13 +5,15 @@ module comread_seq #(
     parameter int RESET_CYCLES  = 5000,
     parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
-    parameter int ROW_CYCLES    = 50
+    parameter int ROW_CYCLES    = 50,
+    parameter int SETTLE_CYCLES = 500
 ) (
     input  logic            clk,
     input  logic            rst_n,
     input  logic            int_in,
     output logic            pix_rst,
     output logic            gate_on,
+    output logic            gate_hold,
     output logic            det_preset,
     output logic            col_rst,
     output logic            clamp,
@@ -28,21 +30,30 @@ module comread_seq #(
     localparam int SELECT_OFF   = 40;
     localparam int COL_RST_ON   = 41;
 
-    // The preset returns 0.5 us into the readout, once the gate line is off
-    // and while the amplifier is still in reset, which takes the preset
-    // line's kick on the column bus. It then holds every detector node at
-    // VDETREF until the next preset window ends, so that a lit detector
-    // cannot lift its node and drive current through the injection
-    // transistor of a row that waits.
+    // clock index of each event after the gate line turns off
+    // The preset returns 0.5 us after the gate line turns off, while the
+    // amplifier is still in reset, which takes the preset line's kick on the
+    // column bus. It then holds every detector node at VDETREF until the
+    // next preset window ends, so that a lit detector cannot lift its node
+    // and drive current through the injection transistor of a row that
+    // waits. The hold source gets the gate line only once the line has
+    // reached VDETREF. It pulls the line below VDETREF slowly, and the line
+    // couples into the column bus, so row 0 starts SETTLE_CYCLES after the
+    // gate line turned off.
     localparam int PRESET_HOLD  = 5;
+    localparam int HOLD_ON      = 10;
 
-    localparam int PHASE_CYCLES = (PRESET_CYCLES > RESET_CYCLES) ? PRESET_CYCLES : RESET_CYCLES;
+    localparam int START_CYCLES = (PRESET_CYCLES > RESET_CYCLES) ? PRESET_CYCLES : RESET_CYCLES;
+    localparam int PHASE_CYCLES = (SETTLE_CYCLES > START_CYCLES) ? SETTLE_CYCLES : START_CYCLES;
     localparam int PHASE_BITS   = (PHASE_CYCLES > 0) ? $clog2(PHASE_CYCLES + 1) : 1;
     localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
     localparam int ROW_BITS   = (ROWS > 1) ? $clog2(ROWS) : 1;
 
     localparam logic [PHASE_BITS-1:0] RESET_LAST  = PHASE_BITS'(RESET_CYCLES - 1);
     localparam logic [PHASE_BITS-1:0] PRESET_LAST = PHASE_BITS'(PRESET_CYCLES - 1);
+    localparam logic [PHASE_BITS-1:0] SETTLE_LAST = PHASE_BITS'(SETTLE_CYCLES - 1);
+    localparam logic [PHASE_BITS-1:0] PRESET_BACK = PHASE_BITS'(PRESET_HOLD - 1);
+    localparam logic [PHASE_BITS-1:0] HOLD_START  = PHASE_BITS'(HOLD_ON - 1);
     localparam logic [CLOCK_BITS-1:0] CLOCK_LAST  = CLOCK_BITS'(ROW_CYCLES - 1);
     localparam logic [ROW_BITS-1:0]   ROW_LAST    = ROW_BITS'(ROWS - 1);
 
@@ -53,11 +64,14 @@ module comread_seq #(
         $error("PRESET_CYCLES must not exceed RESET_CYCLES");
     if (ROW_CYCLES <= COL_RST_ON)
         $error("ROW_CYCLES must exceed 41");
+    if (SETTLE_CYCLES <= HOLD_ON)
+        $error("SETTLE_CYCLES must be at least 11");
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         IDLE,
         RESET,
         INTEGRATE,
+        SETTLE,
         READOUT
     } state_t;
 
@@ -105,6 +119,7 @@ module comread_seq #(
             row         <= '0;
             pix_rst     <= 1'b1;
             gate_on     <= 1'b0;
+            gate_hold   <= 1'b0;
             det_preset  <= 1'b1;
             col_rst     <= 1'b1;
             clamp       <= 1'b1;
@@ -127,12 +142,11 @@ module comread_seq #(
                 RESET, INTEGRATE: begin
                     if (int_fall) begin
                         // A fall during the reset phase gives Tint = 0.
-                        state      <= READOUT;
-                        row_clock  <= '0;
-                        row        <= '0;
-                        pix_rst    <= 1'b0;
-                        gate_on    <= 1'b0;
-                        det_preset <= 1'b0;
+                        state       <= SETTLE;
+                        phase_count <= '0;
+                        pix_rst     <= 1'b0;
+                        gate_on     <= 1'b0;
+                        det_preset  <= 1'b0;
                     end else if (state == RESET) begin
                         phase_count <= phase_count + 1'b1;
                         if (phase_count == PRESET_LAST)
@@ -145,19 +159,33 @@ module comread_seq #(
                     end
                 end
 
+                SETTLE: begin
+                    if (int_rise)
+                        overrun <= 1'b1;
+
+                    phase_count <= phase_count + 1'b1;
+                    if (phase_count == PRESET_BACK)
+                        det_preset <= 1'b1;
+                    if (phase_count == HOLD_START)
+                        gate_hold <= 1'b1;
+                    if (phase_count == SETTLE_LAST) begin
+                        state     <= READOUT;
+                        row_clock <= '0;
+                        row       <= '0;
+                    end
+                end
+
                 READOUT: begin
                     if (int_rise)
                         overrun <= 1'b1;
 
                     row_clock <= next_clock;
 
-                    if (row == '0 && next_clock == PRESET_HOLD)
-                        det_preset <= 1'b1;
-
                     if (row_clock == CLOCK_LAST) begin
                         if (row == ROW_LAST) begin
-                            state   <= IDLE;
-                            pix_rst <= 1'b1;
+                            state     <= IDLE;
+                            pix_rst   <= 1'b1;
+                            gate_hold <= 1'b0;
                         end else begin
                             row <= row + 1'b1;
                         end

@@ -9,6 +9,9 @@ set full_scale 1.95
 # lit pixels that the frame bench reads, after the zero-charge pixel 0
 set lit_pixels {1 2 3 4}
 
+# largest change of the zero-charge pixel's integration node over Tint, mV
+set p0_change_limit 1.0
+
 proc frame_errors {values} {
     global chain_gain full_scale lit_pixels
     set tint [expr {[figures::need $values tint_us] * 1e-6}]
@@ -31,6 +34,26 @@ proc frame_errors {values} {
     return $errors
 }
 
+# refuse a zero-charge reference that moved over Tint
+proc check_reference {values} {
+    global p0_change_limit
+    set change [figures::need $values p0_change_mv]
+    if {abs($change) > $p0_change_limit} {
+        error [format "P0 changed by %.3g mV over Tint, more than %.3g mV" $change $p0_change_limit]
+    }
+}
+
+# the dark pixel's integrated signal against its own current, in % of FS
+proc dark_error {values} {
+    global full_scale
+    set tint [expr {[figures::need $values tint_us] * 1e-6}]
+    set cint [expr {[figures::need $values cint_pf] * 1e-12}]
+    set current [expr {[figures::need $values dark_current_na] * 1e-9}]
+    set measured [expr {[figures::need $values dark_change_mv] * 1e-3}]
+    set expected [expr {$current * $tint / $cint}]
+    return [expr {abs($measured - $expected) / $full_scale * 100.0}]
+}
+
 # arguments: [-lit "PIXEL ..."] [run folder]; -lit names the lit pixels of
 # a bench that reads other ones than the frame
 figures::main {
@@ -42,9 +65,12 @@ figures::main {
         }
     }
     set folder [figures::run_folder $argv]
-    set errors [frame_errors [figures::read_log [file join $folder run.log]]]
+    set values [figures::read_log [file join $folder run.log]]
+    set errors [frame_errors $values]
+    check_reference $values
     foreach pixel $lit_pixels error $errors {
         figures::emit pixel${pixel}_error_pct $error
     }
+    figures::emit dark_error_pct [dark_error $values]
     figures::emit signal_error_pct [tcl::mathfunc::max {*}$errors]
 }

@@ -4,6 +4,9 @@ source [file join [file dirname [info script]] figures.tcl]
 
 set pi [expr {acos(-1.0)}]
 
+# input levels that benches/buffer_pm.sp sweeps, one loop_<level>.dat each
+set buffer_levels {1v00 1v25 1v50 1v75 2v09}
+
 # complex arithmetic on {re im} pairs
 proc complex_multiply {a b} {
     lassign $a ar ai
@@ -84,7 +87,25 @@ proc loop_figures {rows} {
     error "loop gain never falls to unity in the sweep"
 }
 
-# arguments: [-worst NAME] [run folder]; NAME takes the lowest margin of all loops
+# sweep files of every buffer level, and no others
+proc level_files {folder levels} {
+    set files {}
+    foreach level $levels {
+        set path [file join $folder loop_$level.dat]
+        if {![file exists $path]} {
+            error "missing loop_$level.dat in $folder"
+        }
+        lappend files $path
+    }
+    foreach path [glob -nocomplain -directory $folder loop_*.dat] {
+        if {[string range [file rootname [file tail $path]] 5 end] ni $levels} {
+            error "unexpected [file tail $path] in $folder"
+        }
+    }
+    return $files
+}
+
+# arguments: [-worst NAME] [run folder]; NAME takes the lowest margin over the buffer levels
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
@@ -92,10 +113,17 @@ figures::main {
     set worst_name ""
     if {[lindex $argv 0] eq "-worst"} {
         set worst_name [lindex $argv 1]
+        if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $worst_name]} {
+            error "-worst needs a figure name, not '$worst_name'"
+        }
         set argv [lrange $argv 2 end]
     }
     set folder [figures::run_folder $argv]
-    set files [lsort [glob -nocomplain -directory $folder loop_*.dat]]
+    if {$worst_name ne ""} {
+        set files [level_files $folder $buffer_levels]
+    } else {
+        set files [lsort [glob -nocomplain -directory $folder loop_*.dat]]
+    }
     if {[llength $files] == 0} {
         error "no loop_*.dat file in $folder"
     }

@@ -16,6 +16,11 @@ set span_points 56
 # P3 at fast_hot (2.16 V). Each stays 4% or more from every frame pixel at
 # the four corners, whose signals spread with Cint.
 set calibration_signals {0.50 0.75 0.90 1.05 1.55 1.65 2.05 2.25}
+# Calibration segments with a check pixel in benches/model_pixel.sp, from 0
+# for 0.50 to 0.75 V. The frame's P1, P2 and P4 lie in segments 0, 3 and 5 at
+# every corner, and only fast_hot's P3 reaches one of the other four; the
+# bench fails if a segment holds neither a frame pixel nor a check.
+set checked_segments {1 2 4 6}
 # integration time of the pixel deck, s
 set calibration_tint 1.5e-3
 # frame pixels, P0 without charge
@@ -74,17 +79,42 @@ figures::main {
     foreach pixel [lrange $frame_pixels 1 end] {
         lappend currents [expr {[figures::need $frame current${pixel}_na] * 1e-9}]
     }
+
+    # hold the model's Cint to the frame's measured one
+    figures::emit cint_difference_pct [model::cint_difference_pct $c_int $frame]
+
+    # build the INL sweep on the frame's Cint and Tint
+    set tint [expr {[figures::need $frame tint_us] * 1e-6}]
+    set c_nominal [expr {[figures::need $frame cint_pf] * 1e-12}]
+    set span_signals {}
+    set span_currents {}
+    for {set point 0} {$point < $span_points} {incr point} {
+        set signal [expr {$span_low + ($span_high - $span_low) * $point / ($span_points - 1)}]
+        lappend span_signals $signal
+        lappend span_currents [expr {$signal * $c_nominal / $tint}]
+    }
+
+    # place the calibration clear of the frame's pixels and around them and the sweep
     set calibration [model::calibration_currents $calibration_signals $c_int $calibration_tint]
     model::check_calibration $calibration [lrange $currents 1 end]
+    model::check_bracket $calibration [lrange $currents 1 end] "frame pixel"
+    model::check_bracket $calibration $span_currents "INL sweep"
+    set checks [model::check_currents $calibration $checked_segments [lrange $currents 1 end]]
 
-    # pixel at the calibration currents, then chain and loop gain
+    # pixel at the calibration and check currents, then chain and loop gain
     set deck_parameters {}
     set point 0
     foreach current $calibration {
         dict set deck_parameters current[incr point] $current
     }
+    set point 0
+    foreach current $checks {
+        dict set deck_parameters check[incr point] $current
+    }
     set pixel_values [simulate pixel benches/model_pixel.sp $deck_parameters]
     set chain [simulate chain benches/model_chain.sp]
+    figures::emit chain_top_v [model::chain_top $chain [figures::need $frame intg_max_v]]
+
     simulate loop benches/colamp_pm.sp
     exec tclsh [file join $root scripts loop_gain.tcl] [file join $folder loop] > [file join $folder loop post.log]
     set loop_db [figures::need [figures::read_log [file join $folder loop post.log]] loop_dc_transfer_db]
@@ -107,6 +137,17 @@ figures::main {
     }
     figures::emit chain_fit_residual_mv [expr {[dict get $parameters FIT_RESIDUAL] * 1000.0}]
 
+    # run the model at the check currents against the pixel bench
+    set checked [run_model model_check [linsert $checks 0 0.0]]
+    set point 0
+    foreach current $checks {
+        incr point
+        figures::emit check${point}_na [expr {$current * 1e9}]
+        figures::emit check${point}_node_mv [expr {([figures::need $checked vint${point}_v] -
+            [figures::need $pixel_values check${point}_v]) * 1000.0}]
+    }
+    figures::emit midsegment_node_mv [model::check_node_mv $checked $pixel_values [llength $checks]]
+
     # the model on the frame's inputs
     set model [run_model model_frame $currents]
     if {abs([figures::need $model tint_us] - [figures::need $frame tint_us]) > 0.2} {
@@ -119,8 +160,6 @@ figures::main {
     figures::emit agreement_pct [model::agreement_pct $model $frame $frame_pixels]
 
     # gain error, offset and INL: transistors at the frame's pixels, model over the span
-    set tint [expr {[figures::need $frame tint_us] * 1e-6}]
-    set c_nominal [expr {[figures::need $frame cint_pf] * 1e-12}]
     set zero [figures::need $frame vout0_v]
     set signals {}
     set outputs {}
@@ -131,19 +170,12 @@ figures::main {
     dict for {name value} [model::transfer_figures $signals $outputs $zero] {
         figures::emit transistor_$name $value
     }
-    set signals {}
-    set currents {}
-    for {set point 0} {$point < $span_points} {incr point} {
-        set signal [expr {$span_low + ($span_high - $span_low) * $point / ($span_points - 1)}]
-        lappend signals $signal
-        lappend currents [expr {$signal * $c_nominal / $tint}]
-    }
-    set sweep [run_model model_span [linsert $currents 0 0.0]]
+    set sweep [run_model model_span [linsert $span_currents 0 0.0]]
     set outputs {}
     for {set point 1} {$point <= $span_points} {incr point} {
         lappend outputs [figures::need $sweep vout${point}_v]
     }
-    set figures [model::transfer_figures $signals $outputs [figures::need $sweep vout0_v]]
+    set figures [model::transfer_figures $span_signals $outputs [figures::need $sweep vout0_v]]
     figures::emit model_gain_error_pct [dict get $figures gain_error_pct]
     figures::emit model_offset_mv [dict get $figures offset_mv]
     figures::emit inl_pct [dict get $figures inl_pct]

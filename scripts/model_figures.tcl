@@ -7,11 +7,13 @@ namespace eval model {
     variable chain_gain 0.5
     variable full_scale 1.95
     # rows of the chain bench, each a pixel preset to its own level
-    variable chain_rows {0 1 2 3}
+    variable chain_rows {0 1 2 3 4 5 6}
     # fewest calibration points of the pixel's efficiency, and the closest
     # that one may come to a frame pixel's current, as a fraction of it
     variable fewest_points 6
     variable guard 0.03
+    # largest difference of the model's Cint from the frame's measured one, %
+    variable cint_tolerance_pct 1.0
 }
 
 # deck text with the corner's header and the cells' netlists in place of
@@ -141,6 +143,112 @@ proc model::check_calibration {currents frame_currents} {
     }
 }
 
+# refuse currents outside the calibration, where the model holds the end
+# point's efficiency instead of interpolating
+proc model::check_bracket {calibration currents label} {
+    need_points $calibration
+    foreach current [concat $calibration $currents] {
+        if {!([string is double -strict $current] && $current > 0)} {
+            error "$label: current is not a positive number: $current"
+        }
+    }
+    set sorted [lsort -real $calibration]
+    set lowest [lindex $sorted 0]
+    set highest [lindex $sorted end]
+    foreach current $currents {
+        if {$current < $lowest || $current > $highest} {
+            error [format "%s current %.4g nA lies outside the calibration, %.4g to %.4g nA" \
+                $label [expr {$current * 1e9}] [expr {$lowest * 1e9}] [expr {$highest * 1e9}]]
+        }
+    }
+}
+
+# check currents in the middle, in ln(I), of the listed calibration segments
+# Segment k runs from calibration current k to k+1, counted from 0. Every
+# other segment must hold a frame pixel, so that no stretch of the
+# interpolated efficiency goes untested.
+proc model::check_currents {calibration segments frame_currents} {
+    need_points $calibration
+    set last 0.0
+    foreach current $calibration {
+        if {!([string is double -strict $current] && $current > $last)} {
+            error "calibration currents must be positive and rise: $calibration"
+        }
+        set last $current
+    }
+    foreach frame $frame_currents {
+        if {!([string is double -strict $frame] && $frame > 0)} {
+            error "frame pixel current is not a positive number: $frame"
+        }
+    }
+    set count [expr {[llength $calibration] - 1}]
+    foreach segment $segments {
+        if {!([string is integer -strict $segment] && $segment >= 0 && $segment < $count)} {
+            error "no calibration segment $segment: there are $count, from 0"
+        }
+    }
+
+    set checks {}
+    for {set segment 0} {$segment < $count} {incr segment} {
+        set low [lindex $calibration $segment]
+        set high [lindex $calibration $segment+1]
+        if {$segment in $segments} {
+            lappend checks [expr {sqrt($low * $high)}]
+            continue
+        }
+        set held 0
+        foreach frame $frame_currents {
+            if {$frame > $low && $frame < $high} {
+                set held 1
+            }
+        }
+        if {!$held} {
+            error [format "calibration segment %d, %.4g to %.4g nA, holds neither a frame pixel nor a check current" \
+                $segment [expr {$low * 1e9}] [expr {$high * 1e9}]]
+        }
+    }
+    if {[llength $checks] == 0} {
+        error "no check currents"
+    }
+    return $checks
+}
+
+# largest difference of the model's integration node (vint<n>_v) from the
+# bench's (check<n>_v) over the check pixels 1 to count, in mV
+proc model::check_node_mv {model bench count} {
+    if {!([string is integer -strict $count] && $count > 0)} {
+        error "the check pixel count must be a positive integer: $count"
+    }
+    set numbers {}
+    for {set number 1} {$number <= $count} {incr number} {
+        lappend numbers $number
+    }
+    figures::need_exactly $bench check $numbers
+    set worst 0.0
+    foreach number $numbers {
+        set difference [expr {[figures::need $model vint${number}_v] - [figures::need $bench check${number}_v]}]
+        set worst [expr {max($worst, abs($difference))}]
+    }
+    return [expr {$worst * 1000.0}]
+}
+
+# difference of the model's Cint from the frame's measured Cint, in %
+# Cint cancels out of the model, whose efficiency is computed on it, so only
+# this comparison can find a wrong one.
+proc model::cint_difference_pct {c_int frame} {
+    variable cint_tolerance_pct
+    set measured [expr {[figures::need $frame cint_measured_pf] * 1e-12}]
+    if {!([string is double -strict $c_int] && $c_int > 0 && $measured > 0)} {
+        error "Cint must be positive: model $c_int F, frame $measured F"
+    }
+    set difference [expr {abs($c_int - $measured) / $measured * 100.0}]
+    if {$difference > $cint_tolerance_pct} {
+        error [format "the model's Cint %.4f pF is %.2f%% from the frame's measured %.4f pF, more than %.1f%%" \
+            [expr {$c_int * 1e12}] $difference [expr {$measured * 1e12}] $cint_tolerance_pct]
+    }
+    return $difference
+}
+
 # pixel: reset level, and efficiency and turn-off step at each calibration current
 proc model::pixel_parameters {values currents c_int} {
     set tint [expr {[figures::need $values tint_us] * 1e-6}]
@@ -169,9 +277,30 @@ proc model::pixel_parameters {values currents c_int} {
         lappend etas [expr {($before - $v_reset) * $c_int / ($current * $tint)}]
         lappend steps [expr {[figures::need $values after${pixel}_v] - $before}]
     }
+    # The dark pixel's step is taken from the reset level, so that it keeps
+    # the dark node's drift over Tint, which no efficiency carries.
     return [dict create V_RESET $v_reset \
-        STEP_DARK [expr {[figures::need $values after0_v] - [figures::need $values before0_v]}] \
+        STEP_DARK [expr {[figures::need $values after0_v] - $v_reset}] \
         CALIBRATION_CURRENT $currents CALIBRATION_ETA $etas CALIBRATION_STEP $steps]
+}
+
+# highest pixel level of the chain bench, which must lie beyond the frame's
+# largest integration node, so that the chain's fit spans every frame pixel
+proc model::chain_top {values largest} {
+    variable chain_rows
+    figures::need_exactly $values pix $chain_rows
+    if {![string is double -strict $largest]} {
+        error "the frame's largest integration node is not a number: $largest"
+    }
+    set top [figures::need $values pix[lindex $chain_rows 0]_v]
+    foreach row $chain_rows {
+        set top [expr {max($top, [figures::need $values pix${row}_v])}]
+    }
+    if {$top <= $largest} {
+        error [format "the chain bench drives the pixel to %.3f V, short of the frame's largest integration node %.3f V" \
+            $top $largest]
+    }
+    return $top
 }
 
 # amplifier, CDS and buffer from the chain bench's rows

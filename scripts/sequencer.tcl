@@ -15,7 +15,7 @@ namespace eval sequencer {
     # runs and their parameters
     variable bench_runs {
         rows4   {}
-        short   {RESET_CYCLES=200 PRESET_CYCLES=100}
+        short   {RESET_CYCLES=200 PRESET_CYCLES=100 SETTLE_CYCLES=11}
         equal   {RESET_CYCLES=200 PRESET_CYCLES=200}
         rows512 {ROWS=512 ONE_FRAME=1}
     }
@@ -30,6 +30,7 @@ namespace eval sequencer {
         no_preset          {RESET_CYCLES=200 PRESET_CYCLES=0}   "RESET_CYCLES and PRESET_CYCLES must be at least 1"
         no_reset           {RESET_CYCLES=0 PRESET_CYCLES=0}     "RESET_CYCLES and PRESET_CYCLES must be at least 1"
         short_row          {ROW_CYCLES=41}                      "ROW_CYCLES must exceed 41"
+        short_settle       {SETTLE_CYCLES=10}                   "SETTLE_CYCLES must be at least 11"
     }
 }
 

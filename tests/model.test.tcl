@@ -2,15 +2,22 @@
 
 source [file join $root scripts model_figures.tcl]
 
-# expect a body to fail with the given reason
-proc expect_error {label body reason} {
-    set status [catch {uplevel 1 $body} message]
-    check $label [expr {$status != 0 && [string first $reason $message] >= 0}] \
-        "expected an error saying '$reason', got status $status: $message"
-}
-
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
+}
+
+# bound of a row of the project's sign-off configuration
+proc row_max {name} {
+    global root
+    set channel [open [file join $root signoff comread.toml] r]
+    set text [read $channel]
+    close $channel
+    foreach block [split [string map {{[[} \x01} $text] \x01] {
+        if {[regexp -line "^name = \"$name\"\$" $block] && [regexp -line {^max = (\S+)$} $block -> value]} {
+            return $value
+        }
+    }
+    error "signoff/comread.toml has no row $name with a max"
 }
 
 lassign [model::line_fit {0 1 2 3} {1 3 5 7}] slope intercept
@@ -46,8 +53,67 @@ expect_error "calibration of five points" {model::check_calibration [lrange $cal
     "fewer than 6"
 expect_error "garbled frame current" {model::check_calibration $calibration {0.212e-9 0.4x}} "not a positive number"
 
-# pixel: efficiency 0.99 at the first point and 1.02 at the last, and a
-# turn-off step of 1 mV a point
+# model's Cint against the frame's measured 0.5025 pF
+set frame [figures::read_log $cases/model/frame/run.log]
+check "Cint 0.5% under the frame's" [near [model::cint_difference_pct 0.5e-12 $frame] [expr {0.0025 / 0.5025 * 100.0}] 1e-9] \
+    [model::cint_difference_pct 0.5e-12 $frame]
+set measured [dict create cint_measured_pf 0.5]
+check "Cint 0.9% over the frame's" [near [model::cint_difference_pct 0.5045e-12 $measured] 0.9 1e-9] ""
+check "Cint 0.9% under the frame's" [near [model::cint_difference_pct 0.4955e-12 $measured] 0.9 1e-9] ""
+expect_error "Cint 1.1% over the frame's" {model::cint_difference_pct 0.5055e-12 $measured} "1.10% from the frame's"
+expect_error "Cint 1.1% under the frame's" {model::cint_difference_pct 0.4945e-12 $measured} "1.10% from the frame's"
+expect_error "frame without its measured Cint" {model::cint_difference_pct 0.5e-12 [dict remove $frame cint_measured_pf]} \
+    "missing figure cint_measured_pf"
+expect_error "garbled measured Cint" {model::cint_difference_pct 0.5e-12 [dict create cint_measured_pf 0.5p]} \
+    "cint_measured_pf is not a number"
+expect_error "model without Cint" {model::cint_difference_pct "" $frame} "Cint must be positive"
+
+# calibration currents bracketing the frame's and the INL sweep's
+set frame_currents {}
+foreach pixel {1 2 3 4} {
+    lappend frame_currents [expr {[figures::need $frame current${pixel}_na] * 1e-9}]
+}
+check "frame inside the calibration" \
+    [expr {![catch {model::check_bracket $calibration $frame_currents "frame pixel"} message]}] $message
+proc sweep {c_int} {
+    set currents {}
+    for {set point 0} {$point < 56} {incr point} {
+        lappend currents [expr {(0.60 + 1.35 * $point / 55) * $c_int / 1.5e-3}]
+    }
+    return $currents
+}
+check "sweep on the calibration's Cint inside it" \
+    [expr {![catch {model::check_bracket $calibration [sweep 0.5e-12] "INL sweep"} message]}] $message
+expect_error "sweep on a 20% larger Cint, past the top" {model::check_bracket $calibration [sweep 0.6e-12] "INL sweep"} \
+    "nA lies outside the calibration, 0.1667 to 0.75 nA"
+expect_error "sweep on a 20% smaller Cint, under the bottom" \
+    {model::check_bracket $calibration [sweep 0.4e-12] "INL sweep"} "INL sweep current 0.16 nA lies outside"
+expect_error "frame pixel under the first calibration point, listed last" \
+    {model::check_bracket $calibration [list {*}$frame_currents 0.16e-9] "frame pixel"} "frame pixel current 0.16 nA"
+expect_error "frame pixel over the last calibration point, listed first" \
+    {model::check_bracket $calibration [list 0.76e-9 {*}$frame_currents] "frame pixel"} "frame pixel current 0.76 nA"
+expect_error "garbled frame current in the bracket" {model::check_bracket $calibration {0.3e-9 x} "frame pixel"} \
+    "not a positive number: x"
+expect_error "bracket of a short calibration" {model::check_bracket [lrange $calibration 0 4] $frame_currents "frame pixel"} \
+    "fewer than 6"
+
+# check currents in the middle of the segments without a frame pixel
+set checks [model::check_currents $calibration {1 2 4 6} $frame_currents]
+check "four check currents" [expr {[llength $checks] == 4}] $checks
+check "check current between 0.75 and 0.90 V" \
+    [near [lindex $checks 0] [expr {sqrt(0.75 * 0.90) / 3.0 * 1e-9}] 1e-20] $checks
+check "check current between 2.05 and 2.25 V" \
+    [near [lindex $checks 3] [expr {sqrt(2.05 * 2.25) / 3.0 * 1e-9}] 1e-20] $checks
+expect_error "segment without a frame pixel or a check" \
+    {model::check_currents $calibration {1 2 4 6} [lrange $frame_currents 0 0]} "segment 3, 0.35 to 0.5167 nA"
+expect_error "no frame pixels" {model::check_currents $calibration {1 2 4 6} {}} "segment 0"
+expect_error "segment past the last" {model::check_currents $calibration {1 2 4 7} $frame_currents} \
+    "no calibration segment 7"
+expect_error "garbled segment" {model::check_currents $calibration {1 x} $frame_currents} "no calibration segment x"
+
+# pixel: efficiency 0.99 at the first point and 1.02 at the last, a turn-off
+# step of 1 mV a point, and a dark pixel that drifts 2 mV over Tint and
+# steps 0.5 mV
 set values [figures::read_log $cases/model/pixel/run.log]
 set pixel [model::pixel_parameters $values $calibration 0.5e-12]
 set etas [dict get $pixel CALIBRATION_ETA]
@@ -55,7 +121,7 @@ check "efficiency at the first point" [near [lindex $etas 0] 0.99 1e-9] $etas
 check "efficiency in the middle" [near [lindex $etas 4] 1.0 1e-9] $etas
 check "efficiency at the last point" [near [lindex $etas 7] 1.02 1e-9] $etas
 set steps [dict get $pixel CALIBRATION_STEP]
-check "turn-off steps, dark and lit" [expr {[near [dict get $pixel STEP_DARK] 0.0005 1e-9]
+check "turn-off steps, dark with its drift and lit" [expr {[near [dict get $pixel STEP_DARK] 0.0025 1e-9]
     && [near [lindex $steps 0] 0.001 1e-9] && [near [lindex $steps 7] 0.008 1e-9]}] $pixel
 check "calibration currents kept" [expr {[dict get $pixel CALIBRATION_CURRENT] eq $calibration}] $pixel
 expect_error "garbled pixel level" \
@@ -106,7 +172,15 @@ expect_error "amplifier that does not invert" {model::chain_parameters $swapped}
 expect_error "missing row" {model::chain_parameters [dict remove $values hold2_v]} "missing figure for hold2"
 check "straight chain has no residual" [near [dict get $chain FIT_RESIDUAL] 0.0 1e-12] $chain
 
-# A bow d on the second of four evenly spaced points leaves 0.7 d there.
+# chain span against the frame's largest integration node, 2.38 V at fast_hot
+check "chain to 2.6 V" [near [model::chain_top $values 2.38] 2.6 1e-12] ""
+check "chain's top level in a middle row" [near [model::chain_top [dict replace $values pix3_v 2.7] 2.38] 2.7 1e-12] ""
+expect_error "chain short of the frame" {model::chain_top $values 2.65} \
+    "drives the pixel to 2.600 V, short of the frame's largest integration node 2.650 V"
+expect_error "chain without its top row" {model::chain_top [dict remove $values pix6_v] 2.38} "missing figure for pix6"
+expect_error "frame without its largest node" {model::chain_top $values ""} "is not a number"
+
+# A bow d on the second of seven evenly spaced points leaves 5/7 d there.
 # The CDS bow moves the hold level and the output together, the amplifier
 # bow moves the step with the CDS and buffer following, and the buffer bow
 # moves the output alone.
@@ -117,16 +191,26 @@ proc bowed_chain {values row amplifier cds buffer} {
     return $values
 }
 foreach {label amplifier cds buffer expected} {
-    "amplifier bow alone"          0.002 0     0     0.0014
-    "CDS bow alone"                0     0.002 0     0.0014
-    "buffer bow alone"             0     0     0.002 0.0014
-    "CDS bow above buffer bow"     0     0.002 0.001 0.0014
-    "buffer bow above CDS bow"     0     0.001 0.002 0.0014
-    "amplifier bow above CDS bow"  0.004 0.001 0     0.0028
+    "amplifier bow alone"          0.0021 0      0      0.0015
+    "CDS bow alone"                0      0.0021 0      0.0015
+    "buffer bow alone"             0      0      0.0021 0.0015
+    "CDS bow above buffer bow"     0      0.0021 0.0007 0.0015
+    "buffer bow above CDS bow"     0      0.0007 0.0021 0.0015
+    "amplifier bow above CDS bow"  0.0042 0.0007 0      0.0030
 } {
     set bowed [model::chain_parameters [bowed_chain $values 1 $amplifier $cds $buffer]]
-    check "chain fit residual, $label" [near [dict get $bowed FIT_RESIDUAL] $expected 1e-6] \
+    check "chain fit residual, $label" [near [dict get $bowed FIT_RESIDUAL] $expected 1e-5] \
         [dict get $bowed FIT_RESIDUAL]
+}
+
+# an amplifier bow either side of the project's row on the residual
+set bound [row_max model_chain_fit]
+foreach {label share passes} {"within" 0.9 1 "beyond" 1.1 0} {
+    set bowed [model::chain_parameters [bowed_chain $values 1 [expr {$share * $bound * 1.4e-3}] 0 0]]
+    set residual [expr {[dict get $bowed FIT_RESIDUAL] * 1000.0}]
+    check "chain fit residual $label the project's row" \
+        [expr {[near $residual [expr {$share * $bound}] 1e-6] && ($residual <= $bound) == $passes}] \
+        "$residual mV against $bound mV"
 }
 
 # Ca from the transfer gain and a 60 dB loop gain
@@ -154,6 +238,13 @@ set transistor [dict create vout0_v 2.097 vout1_v 1.801]
 check "agreement, worse pixel first" [near [model::agreement_pct $model $transistor {0 1}] [expr {0.3 / 0.975}] 1e-9] ""
 expect_error "agreement with a pixel missing" {model::agreement_pct $model [dict create vout0_v 2.1] {0 1}} \
     "missing figure for vout1"
+
+# agreement either side of the project's 0.25 %FS: 2.4 and 2.6 mV apart
+set inside [model::agreement_pct $model [dict create vout0_v 2.100 vout1_v 1.8024] {0 1}]
+set outside [model::agreement_pct $model [dict create vout0_v 2.100 vout1_v 1.8026] {0 1}]
+check "agreement of 2.4 mV" [near $inside [expr {0.24 / 0.975}] 1e-9] $inside
+check "agreement of 2.4 mV meets the project's row" [expr {$inside <= [row_max model_agreement_tight]}] $inside
+check "agreement of 2.6 mV fails the project's row" [expr {$outside > [row_max model_agreement_tight]}] $outside
 
 # The model in Icarus with a flat efficiency, then with the efficiency bent
 # between the calibration points at 1.05 and 1.55 V: 1.02 at 1.55 V. Pixel 2
@@ -203,6 +294,37 @@ set expected [expr {0.002 * (1.30 - 1.05) / (1.55 - 1.05) * $gain / (0.5 * 1.95)
 check "turn-off step between two points moves agreement" \
     [near [model::agreement_pct $stepped $flat {0 1 2}] $expected 1e-5] \
     "[model::agreement_pct $stepped $flat {0 1 2}] %FS, expected $expected"
+
+# The model's integration node at the check currents, against the pixel
+# case, which holds VRST + I Tint/Cint there. A bend of the efficiency at
+# 0.90 V moves the checks on either side by half of it, most at 0.97 V.
+set bench [figures::read_log $cases/model/pixel/run.log]
+set flat_checks [run_test_model check_flat $model_parameters [linsert $checks 0 0.0]]
+check "dark pixel at the reset level" [near [figures::need $flat_checks vint0_v] 0.2 1e-9] $flat_checks
+check "flat efficiency at the check currents" [expr {[model::check_node_mv $flat_checks $bench 4] < 0.005}] \
+    [model::check_node_mv $flat_checks $bench 4]
+set differences {}
+foreach {name bend expected} {large 0.02 9.7211 inside 0.0008 0.3888 outside 0.0012 0.5833} {
+    set bent [run_test_model check_$name [dict replace $model_parameters \
+        CALIBRATION_ETA [list 1 1 [expr {1.0 + $bend}] 1 1 1 1 1]] [linsert $checks 0 0.0]]
+    dict set differences $name [model::check_node_mv $bent $bench 4]
+    check "efficiency bent by $bend at 0.90 V, at the check currents" \
+        [near [dict get $differences $name] $expected 0.005] "[dict get $differences $name] mV, expected $expected"
+}
+check "bend of 0.08% meets the project's row" \
+    [expr {[dict get $differences inside] <= [row_max model_midsegment]}] $differences
+check "bend of 0.12% fails the project's row" \
+    [expr {[dict get $differences outside] > [row_max model_midsegment]}] $differences
+set nodes [dict create vint1_v 1.0 vint2_v 1.2]
+check "check node, worse pixel first" \
+    [near [model::check_node_mv $nodes [dict create check1_v 1.0006 check2_v 1.1996] 2] 0.6 1e-9] ""
+check "check node, worse pixel second" \
+    [near [model::check_node_mv $nodes [dict create check1_v 0.9996 check2_v 1.2006] 2] 0.6 1e-9] ""
+expect_error "bench without a check pixel" {model::check_node_mv $flat_checks [dict remove $bench check3_v] 4} \
+    "missing figure for check3"
+expect_error "model without a check pixel" {model::check_node_mv [dict remove $flat_checks vint2_v] $bench 4} \
+    "missing figure vint2_v"
+expect_error "no check pixels" {model::check_node_mv $flat_checks $bench 0} "must be a positive integer"
 
 expect_error "model with a garbled current" {run_test_model garbled $model_parameters {0.0 2e-10 0.4n}} \
     "expected floating-point number"

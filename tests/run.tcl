@@ -64,6 +64,11 @@ expect_figure "last row, 3% short of I*Tint/Cint" frame_error.tcl [list -lit 1 $
 expect_failure "last row read as a whole frame" frame_error.tcl $cases/lastrow_known "missing figure for vout2"
 expect_failure "a frame read as a last row" frame_error.tcl [list -lit 1 $cases/frame_exact] "unexpected figure for vout2"
 expect_failure "the reference named as lit" frame_error.tcl [list -lit {0 1} $cases/lastrow_known] "pixel 0 is the reference"
+expect_figure "dark pixel 38.5 mV above its own 36 mV" frame_error.tcl $cases/frame_dark_known dark_error_pct 1.974359 1e-5
+expect_figure "dark pixel on its own current" frame_error.tcl $cases/frame_exact dark_error_pct 0.0 1e-6
+expect_figure "P0 within 1 mV over Tint" frame_error.tcl $cases/frame_p0_within signal_error_pct 0.0 1e-6
+expect_failure "P0 moved by 1.2 mV over Tint" frame_error.tcl $cases/frame_p0_moved "P0 changed by 1.2 mV"
+expect_failure "P0's change missing" frame_error.tcl $cases/frame_p0_missing "missing figure p0_change_mv"
 
 puts "readback.tcl"
 expect_figure "exact readback" readback.tcl $cases/readback_exact readback_error_pct 0.0 1e-6
@@ -74,6 +79,17 @@ expect_failure "missing log" readback.tcl $scratch/nothing "cannot read"
 expect_failure "lost pixel" readback.tcl $cases/readback_lost_pixel "missing figure for test3"
 expect_failure "pixel the bench does not read" readback.tcl $cases/readback_extra_pixel "unexpected figure for test4"
 
+puts "pixel_readback.tcl"
+expect_figure "2% short of Cinj/Cint times the step" pixel_readback.tcl $cases/pixel_readback_low readback_error_pct 2.0 1e-6
+expect_figure "integration node's change" pixel_readback.tcl $cases/pixel_readback_low change_mv 980.0 1e-3
+expect_figure "3% over Cinj/Cint times the step" pixel_readback.tcl $cases/pixel_readback_high readback_error_pct 3.0 1e-6
+expect_figure "step of the other sign" pixel_readback.tcl $cases/pixel_readback_reversed readback_error_pct 198.0 1e-6
+expect_failure "zero step" pixel_readback.tcl $cases/pixel_readback_zero_step "step is zero"
+expect_failure "missing reference frame" pixel_readback.tcl $cases/pixel_readback_missing "missing figure intg_ref_v"
+expect_failure "garbled integration node" pixel_readback.tcl $cases/pixel_readback_garbled "not a number"
+expect_failure "integration node NaN" pixel_readback.tcl $cases/pixel_readback_nan "Not a Number"
+expect_failure "missing log" pixel_readback.tcl $scratch/nothing "cannot read"
+
 puts "noise_total.tcl"
 expect_figure "read noise of known terms" noise_total.tcl $cases/noise_known read_noise_uv 165.58 0.05
 expect_figure "sampling kTC" noise_total.tcl $cases/noise_known ktc_uv 86.12 0.05
@@ -82,6 +98,13 @@ expect_failure "operating point off VCLAMP" noise_total.tcl $cases/noise_off_poi
 # 300 uV at the amplifier output is 212.1 uV at OUT over two samples, 1.37 times the estimate
 expect_figure "amplifier share" noise_total.tcl $cases/noise_known amplifier_noise_uv 212.13 0.05
 expect_failure "amplifier share far above the estimate" noise_total.tcl $cases/noise_amplifier_high "factor of 2"
+# capacitors 10% large: every kTC term falls by sqrt(1.1), the amplifier's share stays
+expect_figure "sampling kTC, capacitors 1.1 times" noise_total.tcl $cases/noise_cap_scale ktc_uv 82.12 0.05
+expect_figure "pixel reset kTC, capacitors 1.1 times" noise_total.tcl $cases/noise_cap_scale pixel_ktc_uv 47.41 0.05
+expect_figure "read noise, capacitors 1.1 times" noise_total.tcl $cases/noise_cap_scale read_noise_uv 163.53 0.05
+expect_figure "amplifier share, capacitors 1.1 times" noise_total.tcl $cases/noise_cap_scale amplifier_noise_uv 212.13 0.05
+expect_failure "missing capacitor scale" noise_total.tcl $cases/noise_cap_scale_missing "missing figure cap_scale"
+expect_failure "zero capacitor scale" noise_total.tcl $cases/noise_cap_scale_zero "must be positive"
 
 puts "settle.tcl"
 # tau ln(step/band): 0.1 us rising over 0.6 V, 0.2 us falling over 0.975 V
@@ -123,12 +146,26 @@ expect_figure "60 degrees, voltage injection dominant" loop_gain.tcl $scratch/lo
 expect_figure "10 MHz crossing" loop_gain.tcl $scratch/loop_a ugf_one_mhz 10.0 0.2
 write_loop_case $scratch/loop_b/loop_one.dat 60.0 10.0
 expect_figure "60 degrees, current injection dominant" loop_gain.tcl $scratch/loop_b pm_one_deg 60.0 0.5
-write_loop_case $scratch/loop_c/loop_a.dat 45.0 0.1
-write_loop_case $scratch/loop_c/loop_b.dat 70.0 0.1
-expect_figure "worst of 45 and 70" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_deg 45.0 0.5
-write_loop_case $scratch/loop_d/loop_a.dat 70.0 0.1
-write_loop_case $scratch/loop_d/loop_b.dat 45.0 0.1
-expect_figure "worst of 70 and 45" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
+# one sweep for each buffer level at the given margins, none where the margin is "-"
+proc write_level_case {folder margins} {
+    foreach level {1v00 1v25 1v50 1v75 2v09} margin $margins {
+        if {$margin ne "-"} {
+            write_loop_case $folder/loop_$level.dat $margin 0.1
+        }
+    }
+}
+write_level_case $scratch/loop_c {45.0 60.0 70.0 65.0 75.0}
+expect_figure "worst of five levels, lowest at 1.0 V" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_deg 45.0 0.5
+expect_figure "1.0 V level named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_1v00_deg 45.0 0.5
+write_level_case $scratch/loop_d {75.0 65.0 70.0 60.0 45.0}
+expect_figure "worst of five levels, lowest at 2.09 V" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
+expect_figure "2.09 V level named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_2v09_deg 45.0 0.5
+write_level_case $scratch/loop_lost_level {70.0 70.0 - 70.0 70.0}
+expect_failure "level the bench did not write" loop_gain.tcl "-worst pm_deg $scratch/loop_lost_level" "missing loop_1v50.dat"
+write_level_case $scratch/loop_extra_level {70.0 70.0 70.0 70.0 70.0}
+write_loop_case $scratch/loop_extra_level/loop_3v00.dat 45.0 0.1
+expect_failure "level the bench does not sweep" loop_gain.tcl "-worst pm_deg $scratch/loop_extra_level" "unexpected loop_3v00.dat"
+expect_failure "worst without a name" loop_gain.tcl "-worst" "needs a figure name"
 write_loop_case $scratch/loop_e/loop_one.dat 60.0 0.1 -1.0
 expect_failure "positive feedback" loop_gain.tcl $scratch/loop_e "positive feedback"
 file mkdir $scratch/loop_f
@@ -140,6 +177,13 @@ close $channel
 expect_failure "short row" loop_gain.tcl $scratch/loop_g "expected 6 columns"
 
 puts "merge_fingers.tcl"
+# expect a body to fail with the given reason
+proc expect_error {label body reason} {
+    set status [catch {uplevel 1 $body} message]
+    check $label [expr {$status != 0 && [string first $reason $message] >= 0}] \
+        "expected an error saying '$reason', got status $status: $message"
+}
+
 set merged $scratch/merged.spice
 lassign [run_script merge_fingers.tcl [list $cases/merge_fingers/extracted.spice $merged]] status output
 set text ""
@@ -169,4 +213,10 @@ foreach suite [lsort [glob -nocomplain -directory [file join $root tests] *.test
 }
 
 puts "$passed passed, $failed failed"
+
+# fail a run in which no test passed
+if {$passed == 0} {
+    puts "FAIL  no test passed"
+    exit 1
+}
 exit [expr {$failed > 0}]

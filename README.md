@@ -5,19 +5,24 @@ comread is a snapshot infrared readout column IP in IHP SG13G2, built on the
 charge amplifier on the column bus, correlated double sampling, a
 rail-to-rail output buffer, and a SystemVerilog sequencer that runs the frame
 from a 10 MHz clock and the INT pin. The detector bias is set by a replica of
-the injection transistor referenced to VDETREF, so it needs no trim. The
-datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+the injection transistor referenced to VDETREF, so it needs no trim. While
+the rows wait for readout, a second replica holds the gate line about 0.5 V
+above the first one's gate, which cuts the injection transistor's leakage
+into the stored signals. The datasheet is
+[doc/datasheet.rst](doc/datasheet.rst).
 
 ```
- DETCOM --detector-- DET --+-- MDI (common-gate PMOS) --> intg (Cint 0.5 pF) --MSEL--+
-          Cinj 0.25 pF |   |       ^                       | MRST to VRST            |
-   VTEST --[test]------+   +-MPRE  gate line <-- dibias (replica of MDI, VDETREF)      |
-                             to VDETREF                                               |
-   column bus 2 pF <------------------------------------------------------------------+
+ DETCOM --detector-- DET --+-- MDI (2 x 0.3/10 um PMOS) --> intg (Cint 0.5 pF) --MSEL--+
+          Cinj 0.25 pF |   |       ^                         | MRST to VRST            |
+   VTEST --[test]------+   +-MPRE  gate line <-- dibias: replica of MDI (VDETREF, IBDI)  |
+                             to VDETREF          in reset and integration; VDETREF;     |
+                                                 hold level (replica + offset, IBHOLD)   |
+                                                 while the rows wait                     |
+   column bus 2 pF <--------------------------------------------------------------------+
       |
       +--> colamp (folded cascode, Ca 0.5 pF, reset) --> cds (Cc 1 pF, Cs 1 pF) --> outbuf --> OUT (5 pF)
 
-   CLK, INT, RST_N --> comread_seq (SystemVerilog) --> level shifters --> MRST, gate line,
+   CLK, INT, RST_N --> comread_seq (SystemVerilog) --> level shifters --> MRST, gate line, hold,
                        preset, amplifier reset, clamp, sample, row selects
 ```
 
