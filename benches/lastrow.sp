@@ -109,7 +109,8 @@ RCINT cint_probe 0 1Meg
 VWAIT wait_probe 0 {readout}
 RWAIT wait_probe 0 1Meg
 
-.tran 1u {t_lit + 10u} 0 10u
+* A first step of 1 us stopped the run at power-up (ff, wcs, 3.6 V, -40 C)
+.tran 0.1u {t_lit + 10u} 0 10u
 
 .control
 save v(out) v(pix_rst) v(gate_on) v(row_first) v(row_lit) v(vgl)

@@ -340,6 +340,58 @@ of at most 2 pF, each with the other at the bench value (``make detector``,
 preset (about C n UT/I, so 0.2 nA on 3 pF needs more than the 300 us the
 reset phase leaves), and the 0.2 nA pixel carries the largest error.
 
+Below the specified 0.2 nA the detector node settles more slowly after the
+preset opens (its time constant is about C n UT/I), and the charge it gives
+up during integration counts as signal. ``make lowlight`` sweeps P1's
+photocurrent down to 10 pA, with the bench detector's 12 pA of dark, Rd and
+diode current added, and the frame's dark pixel (the bench detector with no
+light) shows the dark signal itself.
+
+.. list-table:: Signal error against the pixel's own current at low light, %FS (``make lowlight`` and ``frame`` at COMMIT, ``signoff/comread.toml``, extracted pixel and amplifier)
+   :header-rows: 1
+
+   * - Photocurrent
+     - tt
+     - slow_cold
+     - fast_hot
+   * - none (dark pixel, 12 pA)
+     - 2.49
+     - 1.79
+     - 3.24
+   * - 10 pA
+     - 2.15
+     - 1.52
+     - 2.81
+   * - 20 pA
+     - 1.82
+     - 1.27
+     - 2.40
+   * - 30 pA
+     - 1.57
+     - 1.08
+     - 2.08
+   * - 50 pA
+     - 1.20
+     - 0.84
+     - 1.60
+   * - 75 pA
+     - 0.92
+     - 0.66
+     - 1.20
+   * - 100 pA
+     - 0.73
+     - 0.55
+     - 0.93
+   * - 150 pA
+     - 0.50
+     - 0.42
+     - 0.58
+
+A dark pixel integrates about 48 mV more than its 12 pA predict at tt
+(36 mV) and 63 mV more at fast_hot (40 mV on the smaller Cint). The function limits (2 %FS at tt,
+3 %FS at every corner) hold from 20 pA of photocurrent (32 pA with the
+dark current) at the three corners swept, and a dark pixel misses both.
+
 During readout the preset holds each detector node at VDETREF, and the
 detector's current flows through the preset switch into VDETREF, so the
 VDETREF source must sink the whole array's photocurrent then (0.21 mA for
@@ -665,16 +717,22 @@ block simulations at the corner, with the extracted pixel and amplifier:
 * ``benches/model_cint.sp``: Cint, from the AC current into the integration
   node through the closed reset switch. It runs first, because Cint scales
   the calibration currents.
-* ``benches/model_pixel.sp``: eight lit pixels at the calibration currents
-  and one without a detector, through a whole frame's reset, 1.5 ms
-  integration and the preset's return, with the bias block and the rest of
-  the array on the global lines. It gives VRST', eta and dV_off at each
-  calibration current, and the detector bias.
-* ``benches/model_chain.sp``: four pixels preset across the span and read
-  through the amplifier, CDS and buffer at the sequencer's row timing. Line
+* ``benches/model_pixel.sp``: eight lit pixels at the calibration currents,
+  four check pixels and one without a detector, through a whole frame's
+  reset, 1.5 ms integration, the preset's return and the hand-over to the
+  hold level, with the bias block and the rest of the array on the global
+  lines. It gives VRST', eta and dV_off at each calibration current, and the
+  detector bias. The dark pixel's dV_off is taken from VRST', so it keeps
+  that pixel's drift over Tint.
+* ``benches/model_chain.sp``: seven pixel levels from 0.2 to 2.45 V, beyond
+  the largest frame node of every corner (2.36 V at fast_hot), read through
+  the amplifier, CDS and buffer at the sequencer's row timing in two passes.
+  Each lit pixel's reset gate is driven 2 V above its level while the level
+  is set, because a gate at VDD passes only about 2.0 V at slow_cold. Line
   fits at each block's own nodes give the amplifier's gain and V_sel, Gcds
   and V_inj, and Gbuf and V_os. The largest residual of the three fits is
-  printed as ``chain_fit_residual_mv``.
+  printed as ``chain_fit_residual_mv`` and held to 0.25 mV by the project's
+  own row ``model_chain_fit``, which is 0.5 mV at the integration node.
 * ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz.
 
 Ca is not measured. It is derived from the transfer gain Gt of the chain
@@ -686,10 +744,24 @@ and 2.25 V on the measured Cint in 1.5 ms (I = V Cint / Tint), so they
 follow Cint from corner to corner. They span the 0.60 to 1.95 V sweep with a
 point beyond each end, and 2.25 V covers P3 at fast_hot, which integrates
 2.16 V there. No calibration current is a current of the frame, so the
-frame's pixels lie between calibration points, and the agreement tests the
-pixel's equation rather than repeating its calibration. The bench fails if
-it is given fewer than six points, or a point within 3 % of a frame pixel's
-current at the corner. At the four corners the nearest point is 4.1 % from
+frame's pixels lie between calibration points. Agreement is the largest
+difference between the model's output and the transistor frame's at the
+frame's five pixels, on the same currents and INT window, so it checks the
+model at those five signals only, none of them a calibration current. The
+bench fails if it is given fewer than six points, a point within 3 % of a
+frame pixel's current at the corner, calibration currents that do not
+bracket every frame pixel and every current of the INL sweep, or a Cint more
+than 1 % from the one that the frame measures on its probe pixels, because
+Cint cancels out of the model once the efficiency is computed on it.
+
+Four segments between calibration points hold no frame pixel (0.75 to 0.90,
+0.90 to 1.05, 1.55 to 1.65 and 2.05 to 2.25 V), so the frame cannot see a
+bend of the efficiency there. ``benches/model_pixel.sp`` carries a check
+pixel at the middle of each (in ln I), the model runs at the same currents,
+and the largest difference of the integration node is printed as
+``midsegment_node_mv`` and held to 0.5 mV by the project's own row
+``model_midsegment``. The bench fails if any other segment holds neither a
+frame pixel nor a check. At the four corners the nearest point is 4.1 % from
 a frame pixel (2.25 V against P3 at fast_hot).
 
 The bench writes these into the package ``comread_parameters`` for the
@@ -867,10 +939,12 @@ deviation from that line in % of the 1.95 V full scale. The transistor
 figures come from the four lit pixels of the model bench's frame, the model
 figures from its 56 points over the span.
 
-In the model the amplifier, the CDS and the buffer are straight lines, and
-on the transistors their fits leave at most 0.025 mV. The model's INL is
-therefore the curvature of the measured efficiency, eta(I) I over the span,
-with its piecewise-linear interpolation between the calibration points. The
+The INL row judges the model alone. In the model the amplifier, the CDS and
+the buffer are straight lines, so its INL covers the pixel's efficiency
+alone: the curvature of eta(I) I over the span, measured at the calibration
+currents and interpolated between them. The bend of the other blocks is
+bounded apart, by the chain fit residual (row ``model_chain_fit``,
+0.25 mV), which on the transistors is CHAIN_RESIDUAL. The
 efficiency falls steeply at the low end (1.022 at 0.50 V and 1.008 at
 0.90 V at tt), which bows the transfer there. The transistor INL has only
 the four lit pixels, with P3 and P4 both near 1.95 V at tt.
