@@ -89,8 +89,10 @@ VGUARD2 guard2 0 pulse(0 1 210u 8n 8n 8n 32n 25)
 RGUARD2 guard2 0 1Meg
 VGUARD3 guard3 0 pulse(0 1 260u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
-VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 800)
+VGUARD4 guard4 0 pulse(0 1 299.9u 8n 8n 8n 32n 80)
 RGUARD4 guard4 0 1Meg
+VGUARD5 guard5 0 pulse(0 1 349.9u 8n 8n 8n 32n 820)
+RGUARD5 guard5 0 1Meg
 
 * sequencer in co-simulation, 250 us reset phase
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
@@ -169,7 +171,7 @@ save v(pix_rst) v(gate_on) v(row4)
 + v(vdetref_source) v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vddpix) i(vddamp) i(vddcds) i(vddbuf) i(vddls) i(vdddls) i(vdddrow) i(vrows)
 + i(vdetref) i(vcon) i(vclamp) i(vrst)
-tran 1u 330u
+tran 1u 380u
 
 * phase edges from the sequencer
 meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u

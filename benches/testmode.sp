@@ -18,21 +18,19 @@
 .include benches/supplies.spice
 
 * test ramps returned between frames: a short Tint = 0 frame with a fast
-* ramp, then the judged frame with 1.333 V/ms, 2.0 V over its 1.5 ms
-* integration
+* ramp, then the judged frame with 2.0 V over its 1.5 ms integration
 VTEST vtest_source 0 pwl(0 0 10u 0 60u 2.5333 70u 2.5333 80u 0
-+ 250u 0 1900u 2.2 1985u 2.2 1995u 0)
++ 250u 0 2150u 2.5333 2235u 2.5333 2245u 0)
 RTEST vtest_source vtest 100
 
-* logic inputs with real edges for the short reset build: the ramp frames,
-* then a Tint = 0 reference
+* logic inputs with real edges: the ramp frames, then a Tint = 0 reference
 * RST_N ends the first frame 2 us after its INT falls, before its rows are
 * read. No figure comes from them, and their guarded readout took a third of
 * the run. The reset leaves the sequencer as a finished readout does, in
 * idle with the preset closed, which is where VTEST then returns.
 VINT int_source 0 pwl(0 0 10u 0 10.005u {vddd} 60u {vddd} 60.005u 0
-+ 150u 0 150.005u {vddd} 1900u {vddd} 1900.005u 0
-+ 2010u 0 2010.005u {vddd} 2250u {vddd} 2250.005u 0)
++ 150u 0 150.005u {vddd} 2150u {vddd} 2150.005u 0
++ 2260u 0 2260.005u {vddd} 2510u {vddd} 2510.005u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd} 62u {vddd} 62.005u 0 64u 0 64.005u {vddd})
@@ -54,24 +52,24 @@ VGUARD3 guard3 0 pulse(0 1 149.9u 8n 8n 8n 32n 25)
 RGUARD3 guard3 0 1Meg
 VGUARD4 guard4 0 pulse(0 1 350u 8n 8n 8n 32n 25)
 RGUARD4 guard4 0 1Meg
-VGUARD5 guard5 0 pulse(0 1 400u 8n 8n 8n 32n 25)
+VGUARD5 guard5 0 pulse(0 1 650u 8n 8n 8n 32n 25)
 RGUARD5 guard5 0 1Meg
-VGUARD6 guard6 0 pulse(0 1 1899.9u 8n 8n 8n 32n 80)
+VGUARD6 guard6 0 pulse(0 1 2149.9u 8n 8n 8n 32n 80)
 RGUARD6 guard6 0 1Meg
-VGUARD7 guard7 0 pulse(0 1 1949.9u 8n 8n 8n 32n 820)
+VGUARD7 guard7 0 pulse(0 1 2199.9u 8n 8n 8n 32n 820)
 RGUARD7 guard7 0 1Meg
-VGUARD8 guard8 0 pulse(0 1 2009.9u 8n 8n 8n 32n 25)
+VGUARD8 guard8 0 pulse(0 1 2259.9u 8n 8n 8n 32n 25)
 RGUARD8 guard8 0 1Meg
-VGUARD9 guard9 0 pulse(0 1 2210u 8n 8n 8n 32n 25)
+VGUARD9 guard9 0 pulse(0 1 2460u 8n 8n 8n 32n 25)
 RGUARD9 guard9 0 1Meg
-VGUARD10 guard10 0 pulse(0 1 2249.9u 8n 8n 8n 32n 80)
+VGUARD10 guard10 0 pulse(0 1 2509.9u 8n 8n 8n 32n 80)
 RGUARD10 guard10 0 1Meg
-VGUARD11 guard11 0 pulse(0 1 2299.9u 8n 8n 8n 32n 820)
+VGUARD11 guard11 0 pulse(0 1 2559.9u 8n 8n 8n 32n 820)
 RGUARD11 guard11 0 1Meg
 
-* sequencer in co-simulation, 250 us reset phase with the 200 us preset
+* sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
++ row0 row1 row2 row3 row4 overrun vddd 0 sequencer
 
 * row drivers, each with the rest of its 640-pixel row; row 4 holds no
 * bench pixel
@@ -101,10 +99,14 @@ Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=508
 * pad and board load
 CLOAD out 0 5p
 
+* Start from the all-zero state, which is the operating point because every
+* source is at zero at t = 0. At slow_cold the operating-point search fails
+* on the test pixels' floating nodes, and its fallback leaves a shunt that
+* drew tens of picoamperes from every detector node through the run.
 .control
 save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
-tran 1u 2330u
+tran 1u 2590u uic
 
 * second test frame and the reference frame
 meas tran t_start when v(pix_rst)=0.5 fall=1 td=100u
@@ -114,14 +116,14 @@ meas tran ramp_end find v(vtest) at=$&t_end
 let step_v = ramp_end - ramp_start
 echo "step_v = $&step_v"
 
-meas tran t_test0 when v(row0)=0.5 fall=1 td=1900u
-meas tran t_test1 when v(row1)=0.5 fall=1 td=1900u
-meas tran t_test2 when v(row2)=0.5 fall=1 td=1900u
-meas tran t_test3 when v(row3)=0.5 fall=1 td=1900u
-meas tran t_ref0 when v(row0)=0.5 fall=1 td=2200u
-meas tran t_ref1 when v(row1)=0.5 fall=1 td=2200u
-meas tran t_ref2 when v(row2)=0.5 fall=1 td=2200u
-meas tran t_ref3 when v(row3)=0.5 fall=1 td=2200u
+meas tran t_test0 when v(row0)=0.5 fall=1 td=2150u
+meas tran t_test1 when v(row1)=0.5 fall=1 td=2150u
+meas tran t_test2 when v(row2)=0.5 fall=1 td=2150u
+meas tran t_test3 when v(row3)=0.5 fall=1 td=2150u
+meas tran t_ref0 when v(row0)=0.5 fall=1 td=2500u
+meas tran t_ref1 when v(row1)=0.5 fall=1 td=2500u
+meas tran t_ref2 when v(row2)=0.5 fall=1 td=2500u
+meas tran t_ref3 when v(row3)=0.5 fall=1 td=2500u
 
 * output in the valid window of each row
 let t_read_test0 = t_test0 + 0.8u

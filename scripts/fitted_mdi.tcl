@@ -126,15 +126,7 @@ figures::main {
 
     # run it, refuse a failed run, and pass its figures on
     puts "simulating $source"
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
-    set channel [open [file join $folder run.log] r]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $source: $message"
-    }
-    model::check_log $source $log
-    dict for {name value} [figures::parse $log] {
+    dict for {name value} [figures::parse [model::simulate_deck $folder $source]] {
         puts "$name = $value"
     }
 

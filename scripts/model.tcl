@@ -43,15 +43,7 @@ proc simulate {name source {parameters {}}} {
         [need_env SIGNOFF_NETLIST] $parameters]
     close $channel
     puts "simulating $name ($source)"
-    set status [catch {exec sh -c "cd '$run' && ngspice -b run.sp > run.log 2>&1"} message]
-    set channel [open [file join $run run.log] r]
-    set log [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice failed on $source: $message"
-    }
-    model::check_log $source $log
-    return [figures::read_log [file join $run run.log]]
+    return [figures::parse [model::simulate_deck $run $source]]
 }
 
 # the model for a list of pixel currents, with the corner's package

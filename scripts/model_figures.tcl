@@ -61,6 +61,19 @@ proc model::check_log {source log} {
     }
 }
 
+# run run.sp in a folder with ngspice, refuse a failed run, and return the log
+proc model::simulate_deck {folder source} {
+    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+    set channel [open [file join $folder run.log] r]
+    set log [read $channel]
+    close $channel
+    if {$status} {
+        error "ngspice failed on $source: $message"
+    }
+    check_log $source $log
+    return $log
+}
+
 # least-squares straight line through x and y, as {slope intercept}
 proc model::line_fit {xs ys} {
     set count [llength $xs]
