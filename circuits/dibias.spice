@@ -12,13 +12,14 @@ XMREPD IBDI IBDI rep_mid VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=250
 
 * hold level, a second replica lifted by a resistor from its gate to its drain
 * The level sits at the replica gate plus IBHOLD times the resistor, less the
-* density step of 10 nA a pair against MDI's 0.4 nA, about 0.47 V above the
-* gate at 85 C. The well is VDD, so the level follows MDI's threshold with
-* the supply. With the gate line there, MDI's channel stays shut while its
-* gate-induced drain leakage into a dark node falls with the gate-to-drain
-* voltage. Below an offset of about 0.35 V the channel opens at ff, 85 C.
-* The offset follows IBHOLD times the rppd corner (10%), so IBHOLD should
-* come from a reference of a voltage over rppd.
+* density step of 10 nA a pair against MDI's 0.4 nA, 0.47 to 0.63 V above
+* the gate at 85 C over the rppd corners. The well is VDD, so the level
+* follows MDI's threshold with the supply. With the gate line there, MDI's
+* channel stays shut while its gate-induced drain leakage into a dark node
+* falls with the gate-to-drain voltage. Below an offset of about 0.4 V the
+* channel opens at ff, 85 C. The offset follows IBHOLD times the rppd
+* corner (10%), so IBHOLD should come from a reference of a voltage over
+* rppd.
 XMHOLDS hold_mid IBHOLD VDETREF VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=100
 + as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMHOLDD hold_level IBHOLD hold_mid VDD sg13_hv_pmos w=0.3u l=10u ng=1 m=100

@@ -49,11 +49,14 @@ temperatures of a crossing differ only in the other benches.
 Results
 -------
 
-Every row holds at every crossing, the project's last_row row included.
-The figures were printed by ``make crossings`` (2026-12-21), which runs
-``signoff sim benches/crossings.toml frame lastrow colamp_pm buffer_pm noise
-settle biasspread lvlshift --corner`` with the five corners above. No
-crossing failed.
+Every row holds at every crossing. The figures were printed by ``make
+crossings`` at 2a6168d, which runs ``signoff sim benches/crossings.toml frame
+colamp_pm buffer_pm noise settle biasspread lvlshift --corner`` with the five
+corners above. No crossing failed. The last row's crossings, with the
+injection transistor at the fitted leakage and as extracted, are part of
+``make droop`` and listed in the datasheet ("Readout of a whole column"):
+``last_row`` reads 0.30, 0.50, 0.53, 0.30 and 0.30 %FS at the five crossings
+in the order of the table below.
 
 .. list-table::
    :header-rows: 1
@@ -65,17 +68,17 @@ crossing failed.
      - x_fast_wcs_cold
      - x_fast_wcs_hot
    * - Signal error, %FS (3)
-     - 0.38
+     - 0.37
      - 0.59
-     - 0.41
-     - 0.38
+     - 0.42
+     - 0.36
      - 0.50
-   * - Signal error of the last row after 34.9 ms, %FS (3)
-     - 0.28
-     - 1.50
-     - 0.48
-     - 0.22
-     - 0.74
+   * - Dark pixel against its own current, %FS (recorded)
+     - 1.82
+     - 3.21
+     - 2.01
+     - 1.81
+     - 2.88
    * - Amplifier output, lowest, V
      - 0.58
      - 0.35
@@ -100,18 +103,24 @@ crossing failed.
      - 2.15
      - 2.15
      - 2.15
+   * - P0's change over Tint, mV (1)
+     - 0.00
+     - 0.52
+     - 0.01
+     - 0.02
+     - 0.48
    * - Power, uW
-     - 202
-     - 164
+     - 204
      - 166
-     - 203
-     - 199
+     - 168
+     - 206
+     - 201
    * - Gate line before the preset's release, mV from its final level
-     - 15.78
+     - 20.75
      - 0.00
      - 0.00
-     - 1.19
-     - 0.78
+     - 1.57
+     - 0.94
    * - Amplifier phase margin, reset, deg (60)
      - 67.8
      - 66.9
@@ -143,11 +152,11 @@ crossing failed.
      - 246
      - 246
    * - Detector bias spread, sigma of 30, mV (5)
-     - 1.43
-     - 1.40
-     - 1.36
-     - 1.44
-     - 1.49
+     - 1.10
+     - 1.09
+     - 1.03
+     - 1.11
+     - 1.18
    * - Settling, us (2)
      - 0.57
      - 0.56
@@ -165,8 +174,9 @@ The lowest reset-loop margin is at x_slow_bcs_cold (63.1 degrees): slow
 devices with the smaller capacitors leave the amplifier's unity-gain
 frequency highest against its non-dominant pole. The fast, hot, 3.0 V
 crossing leaves the amplifier output 0.35 V from ground at full scale and
-MDI 0.26 V across it, and gives 0.59 %FS, and 1.50 %FS for the last row.
-At ss, 3.6 V, -40 C the gate line is still 15.8 mV above its level when the
-preset opens, because the bench starts its frame 9 us after power-up, when
-the bias node IBDI has not yet come down from VDD (datasheet, "Frame
-timing"). It settles before the integration starts.
+MDI 0.26 V across it, and gives 0.59 %FS. At ss, 3.6 V, -40 C the gate line
+is still 20.7 mV above its level when the preset opens, because the bench
+starts its frame 9 us after power-up, when the bias node IBDI has not yet
+come down from VDD (datasheet, "Frame timing"). It settles before the
+integration starts. The headroom, gate-line and dark-pixel figures are
+recorded, and no row bounds them.

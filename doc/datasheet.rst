@@ -15,7 +15,11 @@ whose source sits at VDETREF, so each detector is biased at VDETREF for
 the replica's current per unit, over process, supply and temperature and
 with no trim. A preset switch in every pixel returns the detector node to
 VDETREF at the start of each frame, and holds it there while the rows wait
-for readout.
+for readout. During that wait a second replica holds the gate line about
+0.5 V above the first one's gate, which shuts the injection transistor and
+lowers its gate-induced drain leakage into the stored signals. The injection
+transistor is two 0.3/10 um hv PMOS in series, inside the range in which
+the PDK's model is fitted, and every replica unit is built the same way.
 
 Signal path
 -----------
@@ -132,16 +136,19 @@ transistor, and with it the gate-induced drain leakage into the stored
 nodes, while the offset keeps the channel shut. Its well is VDD, so the
 level follows the injection transistor's threshold with the supply. The
 hold source can only pull the line down, which is why the line first goes to
-VDETREF. It brings the line from VDETREF to the hold level in under 10 us,
-and the settle phase keeps that move away from every row's transfer, where
-the line's 65 fF to the column bus would put its charge on the amplifier.
+VDETREF. It slews the line at about 1 uA into the column's 6.6 pF share and
+brings it within 14 mV of the hold level 8 us after the hand-over
+(slow_cold, ``testmode`` bench), and the 50 us settle phase keeps that move
+away from every row's transfer, where the line's 65 fF to the column bus
+would put its charge on the amplifier.
 
 The gate line carries the gates of every injection transistor in the column
 and their wiring, and only the replica's IBDI current pulls it down from its
 off level when the reset phase starts. For 512 rows it comes within 1 mV of
-its level 121 to 183 us after the switch closes (``make gateline``,
-2026-12-21, schematic bias block with the extracted pixel's wiring per row,
-every corner and crossing, the switch closing 70 us after power-up). Keep PRESET_CYCLES at least that long, and keep 300 us from the
+its level 122 to 185 us after the switch closes (``make gateline`` at
+2a6168d, ``benches/crossings.toml`` bench ``gateline``, schematic bias block
+with the extracted pixel's wiring per row, every corner and crossing, the
+switch closing 70 us after power-up). Keep PRESET_CYCLES at least that long, and keep 300 us from the
 preset's release to the end of the reset phase, which the detector node
 needs to settle at 0.2 nA. Between frames the line sits at VDETREF, and with
 the detector nodes preset to the same level every injection transistor is
@@ -150,11 +157,11 @@ off.
 At power-up the replica's gate, the IBDI node, is pulled up with VDD
 through the replica's 250 gates and comes down on IBDI alone. Start the
 first frame at least 70 us after the supplies and IBDI are up. A frame that
-starts 9 us after them, as in the column benches, needs up to 225 us for
-its gate line (ss, 3.6 V, -40 C; 202 to 206 us with fast devices and wcs
+starts 9 us after them, as in the column benches, needs up to 227 us for
+its gate line (ss, 3.6 V, -40 C; 204 and 208 us with fast devices and wcs
 passives at 3.6 V, ``make gateline``), and at ss, 3.6 V, -40 C the
-``frame`` bench finds the line 16 mV above its level when the preset opens
-(``doc/corners.rst``). The line still settles long before the integration
+``frame`` bench finds the line 20.7 mV above its level when the preset
+opens (``doc/corners.rst``). The line still settles long before the integration
 starts.
 
 .. list-table:: Events within one row, in clocks from the row start
@@ -199,8 +206,8 @@ Test mode
 With TEST high the VTEST pin drives the Cinj line of the column. Ramp VTEST
 linearly through the reset phase and the integration, so that each pixel
 receives a constant test current Cinj dV/dt, and return it between frames.
-The preset holds every detector node at VDETREF from early in the readout
-to the next frame's integration, so the return leaves no charge behind. The expected
+The preset holds every detector node at VDETREF from the settle phase to
+the next frame's integration, so the return leaves no charge behind. The expected
 output step is Gcds (Cinj/Ca) dV, with dV the ramp's change over Tint and a
 nominal Cinj/Ca of 0.5. Take the zero reference from a Tint = 0 frame of the
 same pixels (INT falling inside the reset phase) with VTEST held still,
@@ -261,7 +268,7 @@ OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, slang front end)
 to a routed block at 10 MHz, with the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners and a 5 % derate.
 
-.. list-table:: Sequencer results (``signoff run``, 2026-12-21)
+.. list-table:: Sequencer results (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, benches ``sequencer`` and ``flow``)
    :header-rows: 1
 
    * - Figure
@@ -278,16 +285,16 @@ to a routed block at 10 MHz, with the slow (1.08 V, 125 C) and fast
      - 0
    * - Worst setup slack, slow and fast, 5 % derate (ns)
      - 0
-     - 75.25
+     - 76.09
    * - Worst hold slack, slow and fast, 5 % derate (ns)
      - 0
-     - 0.098
+     - 0.093
    * - Standard-cell area (um2)
      -
-     - 52052
+     - 52541
    * - Core area (um2)
      -
-     - 135694
+     - 137981
 
 Detector requirements
 ---------------------
@@ -300,43 +307,43 @@ the whole column was swept against Rd and Cd with the rest of the bench
 detector unchanged (``make detector``, extracted pixel and amplifier, the
 error taken against the detector current at the nominal 20 mV bias).
 
-.. list-table:: Signal error, %FS (limits 2 at tt, 3 at every corner)
+.. list-table:: Signal error, %FS (limits 2 at tt, 3 at every corner; ``make detector`` at 2a6168d, ``signoff/comread.toml`` bench ``frame``)
    :header-rows: 1
 
    * - Detector
      - tt
      - fast_hot
    * - Rd 10 GOhm, Cd 0.3 pF (the bench detector)
-     - 0.38
+     - 0.37
      - 0.57
    * - Rd 3 GOhm
-     - 1.00
-     - 1.35
+     - 0.99
+     - 1.34
    * - Rd 2 GOhm
-     - 1.41
-     - 1.90
+     - 1.40
+     - 1.89
    * - Rd 1 GOhm
      - 2.41
-     - 3.56
+     - 3.54
    * - Rd 300 MOhm
-     - 8.56
-     - 11.33
+     - 8.51
+     - 11.26
    * - Cd 1 pF
-     - 0.71
+     - 0.70
      - 0.89
    * - Cd 2 pF
-     - 1.77
-     - 2.40
+     - 1.75
+     - 2.39
    * - Cd 3 pF
-     - 3.11
-     - 4.19
+     - 3.09
+     - 4.18
    * - Cd 10 pF
-     - 11.14
-     - 13.84
+     - 11.10
+     - 13.79
 
 The function limits hold for a detector with Rd of at least 2 GOhm and Cd
-of at most 2 pF, each with the other at the bench value (``make detector``,
-2026-12-21). A larger Cd slows the detector node's settling after the
+of at most 2 pF, each with the other at the bench value (``make detector``
+at 2a6168d). A larger Cd slows the detector node's settling after the
 preset (about C n UT/I, so 0.2 nA on 3 pF needs more than the 300 us the
 reset phase leaves), and the 0.2 nA pixel carries the largest error.
 
@@ -347,7 +354,7 @@ photocurrent down to 10 pA, with the bench detector's 12 pA of dark, Rd and
 diode current added, and the frame's dark pixel (the bench detector with no
 light) shows the dark signal itself.
 
-.. list-table:: Signal error against the pixel's own current at low light, %FS (``make lowlight`` and ``frame`` at COMMIT, ``signoff/comread.toml``, extracted pixel and amplifier)
+.. list-table:: Signal error against the pixel's own current at low light, %FS (``make lowlight`` and ``frame`` at 2a6168d, ``signoff/comread.toml``, extracted pixel and amplifier)
    :header-rows: 1
 
    * - Photocurrent
@@ -404,7 +411,7 @@ Performance
 
 The figures below were printed by ``signoff run`` on
 ``signoff/comread.toml``, ``signoff/pixel.toml`` and ``signoff/colamp.toml``
-(the run that ``make test`` makes) on 2026-12-21, at the four corners (tt
+(the run that ``make test`` makes) at commit 2a6168d, at the four corners (tt
 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff
 3.6 V 85 C, with capacitors and resistors at their matching corners). The
 pixel and the column amplifier are their extracted layouts in every bench.
@@ -423,38 +430,38 @@ with estimated wire loads and junction areas.
      - Netlist
    * - Signal error against I Tint/Cint, whole column (%FS)
      - 2 at tt, 3
-     - 0.38
      - 0.37
+     - 0.36
      - 0.49
      - 0.57
      - extracted pixel and amplifier
    * - Signal error of the last row after a 34.9 ms readout (%FS, the project's own row)
      - 3
-     - 0.12
-     - 0.19
-     - 0.10
-     - 1.66
-     - extracted pixel and amplifier
+     - 0.13
+     - 0.22
+     - 0.20
+     - 0.34
+     - extracted pixel and amplifier, MDI at the fitted leakage
    * - Power per column, VDD, bias inputs and references (uW)
      - 250 at tt
-     - 182
+     - 184
      -
      -
      -
      - extracted pixel and amplifier
    * - Test-mode readback error, untrimmed, whole column (%)
      - 3
-     - 0.66
-     - 0.57
-     - 0.50
-     - 0.72
+     - 0.56
+     - 0.47
+     - 0.43
+     - 0.59
      - extracted pixel and amplifier
    * - Test-mode readback error of the pixel alone (%)
      - 3
-     - 1.89
-     - 1.73
-     - 1.71
-     - 2.02
+     - 1.91
+     - 1.74
+     - 1.72
+     - 2.00
      - extracted pixel
    * - Read noise at the output at 85 C, estimate from .noise plus CDS kTC (uV rms)
      - 400
@@ -472,10 +479,10 @@ with estimated wire loads and junction areas.
      - computed, nominal Cint at the corner
    * - Detector bias spread, sigma of 30 mismatch samples (mV)
      - 5
-     - 1.41
-     - 1.36
-     - 1.37
-     - 1.49
+     - 1.09
+     - 1.03
+     - 1.07
+     - 1.17
      - extracted pixel, schematic bias block, mismatch
    * - Column amplifier phase margin, reset, 2 pF bus (degrees)
      - 60
@@ -506,18 +513,32 @@ with estimated wire loads and junction areas.
      - 0.55
      - extracted pixel and amplifier
    * - Model against the transistor frame, largest output difference (%FS)
-     - 2
-     - 0.025
+     - 2, and 0.25 (the project's own row)
+     - 0.023
      - 0.011
-     - 0.032
-     - 0.029
+     - 0.030
+     - 0.022
      - model and extracted transistors
-   * - INL of the model, 0.60 to 1.95 V, stretch row (%FS)
+   * - Model against the check pixels in the calibration segments without a frame pixel (mV at the integration node, the project's own row)
      - 0.5
-     - 0.086
-     - 0.053
-     - 0.101
-     - 0.131
+     - 0.094
+     - 0.055
+     - 0.116
+     - 0.133
+     - model and extracted pixel
+   * - Largest residual of the chain's straight fits, 0.2 to 2.45 V (mV, the project's own row)
+     - 0.25
+     - 0.055
+     - 0.046
+     - 0.049
+     - 0.093
+     - extracted amplifier, schematic CDS and buffer
+   * - INL of the model, 0.60 to 1.95 V, stretch row (%FS; the pixel's efficiency alone)
+     - 0.5
+     - 0.085
+     - 0.054
+     - 0.100
+     - 0.132
      - model
 
 The read noise rows run every corner at 85 C, so slow_cold and slow_hot give
@@ -530,21 +551,27 @@ judged on each block alone (``signoff/pixel.toml`` and
 The frame reads five pixels: P0 without charge (the reference), P1 to P3 at
 0.2, 0.425 and 0.65 nA, and P4, whose photocurrent integrates 1.95 V on the
 Cint that the same run measures on two probe pixels before the frame starts
-(0.459 to 0.557 pF, 1.2 to 1.7 % above the nominal scaled to the corner).
+(0.460 to 0.557 pF, 1.2 to 1.7 % above the nominal scaled to the corner).
 P4 carries the headroom figures. At slow_cold and 3.0 V its integration node
-reaches 2.150 V with 0.466 V left across MDI, the amplifier output falls to
+reaches 2.150 V with 0.465 V left across MDI, the amplifier output falls to
 0.635 V, and the buffer input sits at 1.117 V, and P4's signal error there
-is 0.26 %FS. The largest signal is P3's at fast_hot (2.16 V on 0.45 pF),
-where the amplifier output comes within 0.35 V of ground and MDI keeps
-0.26 V. The zero-charge pixel's integration node moves by at most 0.47 mV
-over Tint. The crossings of
+is 0.25 %FS. The largest signal is P3's at fast_hot (2.16 V on 0.45 pF),
+where the integration node reaches 2.36 V, the amplifier output comes within
+0.35 V of ground and MDI keeps 0.26 V. These headroom figures are recorded,
+and no row bounds them. The zero-charge pixel's integration node moves by
+at most 0.57 mV over Tint in the frame and 0.70 mV in ``lastrow`` (both at
+fast_hot), and ``scripts/frame_error.tcl`` fails either bench above 1 mV.
+The frame's dark pixel reads 2.49, 1.79, 2.85 and 3.24 %FS above its own
+12 pA at tt, slow_cold, slow_hot and fast_hot (see "Detector
+requirements"). The crossings of
 process, supply, temperature and passives are in ``doc/corners.rst``, and
 every row holds there too.
 
 .. figure:: plots/frame_readout.png
 
-   Readout of five pixels at tt (extracted pixel and amplifier): P0 with no
-   detector is the zero-charge reference, P1 to P3 carry 0.2, 0.425 and
+   Readout of five pixels at tt (extracted pixel and amplifier), from row 0
+   at the end of the 50 us settle phase: P0 with no detector is the
+   zero-charge reference, P1 to P3 carry 0.2, 0.425 and
    0.65 nA, and P4 integrates the full 1.95 V. The amplifier output steps by 2 VCON - Vint on each row select
    and OUT follows at half that step.
 
@@ -581,8 +608,9 @@ and adds the clamp's and the sample's kTC with Cc and Cs at their nominal
 Doubling the power overstates the buffer's share, which follows the hold
 capacitor and reaches a sample of OUT once, so the figures err high.
 ``make noise-spectrum`` records the parts (``benches/noise_spectrum.sp``,
-2026-12-21, extracted pixel and amplifier, schematic CDS and buffer, at
-85 C).
+at 2a6168d with ``benches/records.toml``, benches ``noise`` and
+``noise_spectrum``, extracted pixel and amplifier, schematic CDS and
+buffer, at 85 C).
 
 .. list-table:: Read noise at OUT, uV rms, 85 C (estimates from .noise)
    :header-rows: 1
@@ -613,8 +641,9 @@ The ``noise`` bench also runs .noise to the amplifier's own output and
 prints the amplifier's share at OUT (``amplifier_noise_uv``): that noise
 times the nominal CDS gain of 0.5, with its power doubled for the two
 samples. At 85 C it is 258.5 uV at tt, 249.4 uV at slow_cold and slow_hot
-and 270.2 uV at fast_hot (``signoff run`` of ``signoff/comread.toml``,
-2026-12-21, extracted pixel and amplifier, schematic CDS and buffer).
+and 270.2 uV at fast_hot (``signoff run`` of ``signoff/comread.toml`` at
+2a6168d, bench ``noise``, extracted pixel and amplifier, schematic CDS and
+buffer).
 That is 1.61 to 1.74 times the hand estimate of 155 uV, inside the factor
 of 2 that the script requires. It has no roll-off of the CDS and buffer
 above about 5 MHz, so it lies 12 to 15 % above the filtered share in the
@@ -637,15 +666,16 @@ Power by block
 
 ``make power`` runs ``benches/power.sp``, the column with each block on a
 supply of its own, through one frame of the short sequencer build at tt
-(250 us reset, 40 us integration, 25 us readout of five rows). The figures
-below are from that run (2026-12-21), with the pixel and the amplifier
-extracted and the other blocks as schematics. The blocks add up to the
-bench's ``power_uw`` of 181.47 uW, which counts VDD, VDDD, the bias inputs
-and the references as the ``frame`` bench does. The row drivers' high side
-on VROWS (0.64 uW, which charges the five 640-pixel select lines, so each
-column's share is 1/640 of it) is left out of both.
+(250 us reset, 40 us integration, 75 us readout of five rows after the
+settle phase). The figures below are from that run (at 2a6168d,
+``benches/records.toml``), with the pixel and the amplifier extracted and
+the other blocks as schematics. The blocks add up to the bench's
+``power_uw`` of 184.02 uW, which counts VDD, VDDD, the bias inputs and the
+references as the ``frame`` bench does. The row drivers' high side on VROWS
+(0.55 uW, which charges the five 640-pixel select lines, so each column's
+share is 1/640 of it) is left out of both.
 
-.. list-table:: Power at tt, average over the short frame (``make power``, 2026-12-21)
+.. list-table:: Power at tt, average over the short frame (``make power`` at 2a6168d)
    :header-rows: 1
 
    * - Block
@@ -653,25 +683,26 @@ column's share is 1/640 of it) is left out of both.
    * - Output buffer, with IBBUF
      - 115.91
    * - Column amplifier, with IBCOL
-     - 64.90
-   * - VDETREF (gate-line replica, the array's injection transistors and the preset)
-     - 0.48
+     - 64.89
+   * - VDETREF (the two replicas, the array's injection transistors and the preset)
+     - 3.02
    * - Level shifters, VDD and VDDD
-     - 0.18
+     - 0.15
    * - Pixels (VDD, wells only)
-     - 0.03
+     - 0.06
    * - Row drivers (VDDD side), CDS, VCON and VCLAMP
      - 0.00 (under 0.001 each)
    * - VRST (sinks current)
      - -0.02
    * - Sum, the bench's ``power_uw``
-     - 181.47
+     - 184.02
 
-The reset phase draws 181.4 uW, integration 181.7 uW and readout
-182.2 uW. Weighted to the full frame of the ``frame`` bench (500 us reset,
-1500 us integration, 25 us readout) the same run gives 181.61 uW
-(``full_frame_uw``). The ``frame`` bench itself prints 181.54 uW at tt, the
-182 uW of the performance table.
+The hold replica's 1 uA from VDETREF is 2.6 uW of the VDETREF share. The
+reset phase draws 183.96 uW, integration 184.28 uW and readout 184.07 uW.
+Weighted to the full frame of the ``frame`` bench (500 us reset, 1500 us
+integration, 75 us readout) the same run gives 184.20 uW
+(``full_frame_uw``). The ``frame`` bench itself prints 184.12 uW at tt,
+the figure of the performance table.
 
 Column model
 ------------
@@ -761,7 +792,7 @@ pixel at the middle of each (in ln I), the model runs at the same currents,
 and the largest difference of the integration node is printed as
 ``midsegment_node_mv`` and held to 0.5 mV by the project's own row
 ``model_midsegment``. The bench fails if any other segment holds neither a
-frame pixel nor a check. At the four corners the nearest point is 4.1 % from
+frame pixel nor a check. At the four corners the nearest point is 4.3 % from
 a frame pixel (2.25 V against P3 at fast_hot).
 
 The bench writes these into the package ``comread_parameters`` for the
@@ -772,7 +803,7 @@ spanning 0.60 to 1.95 V of integrated signal on the corner's nominal Cint,
 for the INL against the best straight line. ``model/nominal_parameters.sv``
 holds the design values, which the sequencer's testbench uses.
 
-.. list-table:: Model parameters from the block simulations (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; extracted pixel and amplifier, schematic bias, CDS, buffer and level shifters)
+.. list-table:: Model parameters from the block simulations (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; extracted pixel and amplifier, schematic bias, CDS, buffer and level shifters)
    :header-rows: 1
 
    * - Parameter
@@ -781,100 +812,100 @@ holds the design values, which the sequencer's testbench uses.
      - slow_hot
      - fast_hot
    * - VRST' (V)
-     - 0.1951
-     - 0.1962
-     - 0.1962
-     - 0.1937
+     - 0.1953
+     - 0.1964
+     - 0.1963
+     - 0.1939
    * - Cint (pF)
-     - 0.5086
-     - 0.5570
+     - 0.5087
+     - 0.5571
      - 0.5573
-     - 0.4601
+     - 0.4602
    * - calibration currents, 0.50 to 2.25 V (nA)
-     - 0.1695 to 0.7629
-     - 0.1857 to 0.8355
-     - 0.1858 to 0.8359
-     - 0.1534 to 0.6902
+     - 0.1696 to 0.7630
+     - 0.1857 to 0.8356
+     - 0.1858 to 0.8360
+     - 0.1534 to 0.6903
    * - eta at 0.50 V
-     - 1.0220
-     - 1.0150
+     - 1.0217
+     - 1.0147
      - 1.0221
-     - 1.0331
+     - 1.0333
    * - eta at 0.75 V
-     - 1.0109
-     - 1.0078
+     - 1.0107
+     - 1.0077
      - 1.0100
-     - 1.0161
+     - 1.0163
    * - eta at 0.90 V
-     - 1.0080
-     - 1.0059
-     - 1.0069
-     - 1.0118
+     - 1.0079
+     - 1.0058
+     - 1.0070
+     - 1.0119
    * - eta at 1.05 V
-     - 1.0062
-     - 1.0047
+     - 1.0061
+     - 1.0046
      - 1.0051
-     - 1.0091
+     - 1.0092
    * - eta at 1.55 V
-     - 1.0035
-     - 1.0029
+     - 1.0034
+     - 1.0028
      - 1.0023
      - 1.0050
    * - eta at 1.65 V
-     - 1.0032
-     - 1.0027
+     - 1.0031
+     - 1.0026
      - 1.0020
-     - 1.0045
+     - 1.0046
    * - eta at 2.05 V
-     - 1.0025
+     - 1.0024
      - 1.0022
-     - 1.0013
-     - 1.0034
+     - 1.0014
+     - 1.0035
    * - eta at 2.25 V
-     - 1.0023
+     - 1.0022
      - 1.0021
-     - 1.0011
+     - 1.0012
      - 1.0031
    * - dV_off without current (mV)
-     - 0.33
-     - 0.30
-     - 0.25
-     - 0.37
+     - 0.20
+     - 0.23
+     - 0.45
+     - 0.76
    * - dV_off at 0.50 V (mV)
-     - 0.64
-     - 0.58
-     - 0.56
-     - 0.71
+     - 0.45
+     - 0.45
+     - 0.46
+     - 0.48
    * - dV_off at 2.25 V (mV)
-     - 1.33
-     - 1.28
-     - 1.25
-     - 1.40
+     - 1.13
+     - 1.09
+     - 1.16
+     - 1.18
    * - detector bias at 0.50 V (mV)
      - 45.5
      - 38.4
      - 46.7
-     - 53.0
+     - 53.1
    * - detector bias at 2.25 V (mV)
-     - -1.5
-     - -0.1
-     - -8.6
-     - -1.1
+     - -1.4
+     - 0.1
+     - -8.4
+     - -0.9
    * - Ca, derived (pF)
-     - 0.5017
+     - 0.5018
      - 0.5501
      - 0.5504
-     - 0.4533
+     - 0.4534
    * - A beta, transfer, 100 Hz
-     - 1812
+     - 1811
      - 1943
      - 1845
      - 1658
    * - V_sel (mV)
-     - -7.41
-     - -5.17
-     - -5.20
-     - -10.24
+     - -7.40
+     - -5.15
+     - -5.19
+     - -10.21
    * - Gcds
      - 0.5001
      - 0.5003
@@ -882,8 +913,8 @@ holds the design values, which the sequencer's testbench uses.
      - 0.4998
    * - V_inj (mV)
      - -0.28
-     - -0.08
-     - -0.00
+     - -0.09
+     - 0.00
      - -0.54
    * - Gbuf
      - 1.00000
@@ -891,17 +922,17 @@ holds the design values, which the sequencer's testbench uses.
      - 1.00000
      - 1.00000
    * - V_os (mV)
-     - -0.039
-     - -0.022
-     - -0.060
-     - -0.076
+     - -0.041
+     - -0.020
+     - -0.063
+     - -0.081
    * - largest residual of the chain fits (mV)
-     - 0.018
-     - 0.016
-     - 0.025
-     - 0.019
+     - 0.055
+     - 0.046
+     - 0.049
+     - 0.093
 
-.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; model against the frame with the extracted pixel and amplifier)
+.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; model against the frame with the extracted pixel and amplifier)
    :header-rows: 1
 
    * - Figure
@@ -912,19 +943,19 @@ holds the design values, which the sequencer's testbench uses.
      - fast_hot
    * - Agreement, largest output difference over P0 to P4
      - 2 %FS
-     - 0.025
+     - 0.023
      - 0.011
-     - 0.032
-     - 0.029
+     - 0.030
+     - 0.022
    * - INL of the model, 0.60 to 1.95 V, 56 points (stretch row)
      - 0.5 %FS
-     - 0.086
-     - 0.053
-     - 0.101
-     - 0.131
+     - 0.085
+     - 0.054
+     - 0.100
+     - 0.132
 
-Every pixel agrees within 0.32 mV at OUT at every corner. The largest
-difference is P1's (0.2 nA) at slow_hot, where the model reads 0.32 mV low;
+Every pixel agrees within 0.29 mV at OUT at every corner. The largest
+difference is P1's (0.2 nA) at slow_hot, where the model reads 0.29 mV low;
 P1 lies between the calibration points at 0.50 and 0.75 V, where the
 efficiency bends most.
 
@@ -944,12 +975,12 @@ the buffer are straight lines, so its INL covers the pixel's efficiency
 alone: the curvature of eta(I) I over the span, measured at the calibration
 currents and interpolated between them. The bend of the other blocks is
 bounded apart, by the chain fit residual (row ``model_chain_fit``,
-0.25 mV), which on the transistors is CHAIN_RESIDUAL. The
+0.25 mV), which on the transistors is 0.046 to 0.093 mV. The
 efficiency falls steeply at the low end (1.022 at 0.50 V and 1.008 at
 0.90 V at tt), which bows the transfer there. The transistor INL has only
 the four lit pixels, with P3 and P4 both near 1.95 V at tt.
 
-.. list-table:: Transfer figures (``signoff run`` of ``signoff/comread.toml``, 2026-12-21; the transistor frame has the extracted pixel and amplifier)
+.. list-table:: Transfer figures (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; the transistor frame has the extracted pixel and amplifier)
    :header-rows: 1
 
    * - Figure
@@ -967,46 +998,46 @@ the four lit pixels, with P3 and P4 both near 1.95 V at tt.
    * - Gain error (%)
      - model
      - -0.67
-     - -0.12
+     - -0.13
      - -0.48
-     - -1.32
+     - -1.33
    * - Offset at the integration node (mV)
      - transistors
-     - 11.0
-     - 7.6
-     - 11.9
-     - 15.1
+     - 10.8
+     - 7.3
+     - 11.8
+     - 15.0
    * - Offset at the integration node (mV)
      - model
+     - 10.6
+     - 7.0
      - 10.8
-     - 7.1
-     - 11.1
-     - 16.5
+     - 15.9
    * - INL (%FS)
      - transistors, four points
-     - 0.052
+     - 0.051
      - 0.037
      - 0.066
-     - 0.065
+     - 0.062
    * - INL (%FS)
      - model, 56 points
-     - 0.086
-     - 0.053
-     - 0.101
-     - 0.131
+     - 0.085
+     - 0.054
+     - 0.100
+     - 0.132
 
-The gain is 0.65 % low at tt (0.12 to 1.32 % over the corners). The
+The gain is 0.65 % low at tt (0.13 to 1.33 % over the corners). The
 extracted Cint of 0.509 pF is 1.7 % above its nominal 0.5 pF, and the
-amplifier returns 1.3 % of that (Cint/Ca of 1.013), because Ca is built from
-the same unit. The rest comes from the efficiency, whose excess falls as the
-current rises. The offset is charge that the lit pixels collect and P0 does
+amplifier returns 1.3 % of that (a transfer gain of 1.013, with Cint/Ca of
+1.014), because Ca is built from the same unit. The rest comes from the
+efficiency, whose excess falls as the current rises. The offset is charge that the lit pixels collect and P0 does
 not. An efficiency above 1 means that a pixel integrates more than the
 detector current at its nominal bias, 3.7 pA more at 0.17 nA and 1.7 pA more
 at 0.76 nA at tt, and over 1.5 ms a nearly constant excess reads as an
 offset. Part of it is Rd's current at the real detector bias, which is
-45 mV at 0.17 nA and -1.5 mV at 0.76 nA rather than 20 mV (the replica sets
+46 mV at 0.17 nA and -1.4 mV at 0.76 nA rather than 20 mV (the replica sets
 the bias for 0.4 nA). The gate line's turn-off step differs between lit and
-dark pixels by at most 1.1 mV.
+dark pixels by at most 0.9 mV.
 
 .. figure:: plots/transfer.png
 
@@ -1042,7 +1073,7 @@ in %FS. It runs at every corner and crossing, with the offset resistor's
 segments at 165, 195 (the design value) and 225 um, at the fitted and at the
 extracted leakage. The readout time is the deck's parameter ``readout``.
 
-.. list-table:: Integration-node change over a 34.9 ms readout at the hold level (``make droop`` at COMMIT, ``benches/crossings.toml`` bench ``droop``, extracted pixel with MDI at the fitted model)
+.. list-table:: Integration-node change over a 34.9 ms readout at the hold level (``make droop`` at 2a6168d, ``benches/crossings.toml`` bench ``droop``, extracted pixel with MDI at the fitted model)
    :header-rows: 1
 
    * - Corner
@@ -1106,7 +1137,7 @@ extracted leakage. The readout time is the deck's parameter ``readout``.
      - 1.14
      - 0.63
 
-.. list-table:: Larger droop over 34.9 ms against the offset resistor, %FS, with the hold offset in mV (``make droop`` at COMMIT, fitted MDI)
+.. list-table:: Larger droop over 34.9 ms against the offset resistor, %FS, with the hold offset in mV (``make droop`` at 2a6168d, fitted MDI)
    :header-rows: 1
 
    * - Corner
@@ -1149,7 +1180,86 @@ project's own row ``last_row``, held to the function limit of 3 %FS at
 every corner. The bench also prints the droop of the full-scale pixel and
 of a dark pixel over the readout, each on its own node.
 
-LASTROW_TABLE
+.. list-table:: The last row after a 34.9 ms readout: each node's change over the readout and the signal error (``make droop`` at 2a6168d, ``benches/crossings.toml`` benches ``lastrow`` and ``lastrow_extracted``, extracted pixel and amplifier)
+   :header-rows: 1
+
+   * - Corner
+     - Full-scale node, mV
+     - Dark node, mV
+     - last_row, %FS (limit 3)
+     - Full-scale node as extracted, mV
+     - Dark node as extracted, mV
+     - Error as extracted, %FS
+   * - tt
+     - -0.76
+     - 0.32
+     - 0.13
+     - -1.12
+     - 0.29
+     - 0.15
+   * - slow_cold
+     - -0.58
+     - 0.32
+     - 0.22
+     - 0.33
+     - 0.33
+     - 0.27
+   * - slow_hot
+     - 1.35
+     - 5.33
+     - 0.20
+     - 0.83
+     - 5.40
+     - 0.17
+   * - fast_hot
+     - 4.58
+     - 21.52
+     - 0.34
+     - 2.98
+     - 13.93
+     - 0.42
+   * - ss, 3.6 V, -40 C (x_slow_cold_3v6)
+     - 0.80
+     - 0.12
+     - 0.30
+     - 0.20
+     - 0.07
+     - 0.27
+   * - ff, 3.0 V, 85 C (x_fast_hot_3v0)
+     - 1.83
+     - 23.65
+     - 0.50
+     - 0.79
+     - 13.30
+     - 0.55
+   * - ss, bcs passives, 3.0 V, -40 C (x_slow_bcs_cold)
+     - -2.32
+     - 0.45
+     - 0.53
+     - -1.68
+     - 0.31
+     - 0.50
+   * - ff, wcs passives, 3.6 V, -40 C (x_fast_wcs_cold)
+     - 0.92
+     - 0.73
+     - 0.30
+     - -0.08
+     - 0.32
+     - 0.25
+   * - ff, wcs passives, 3.6 V, 85 C (x_fast_wcs_hot)
+     - 3.47
+     - 22.43
+     - 0.30
+     - 3.43
+     - 12.52
+     - 0.31
+
+The row ``last_row`` is met at every corner and crossing with MDI at the
+fitted leakage, 0.53 %FS at worst (ss, bcs passives, 3.0 V, -40 C). The
+dark node is read in no row; at the fitted leakage it rises by up to 24 mV
+(1.2 %FS) at ff, 85 C, about 1.7 times its extracted rise, while the
+full-scale node, whose detector the preset holds at VDETREF, moves by at
+most 4.6 mV.
 
 Drawn cells
 -----------
@@ -1171,9 +1281,10 @@ junction areas.
    * - pixel
      - 30 x 30 um, tiles the array
      - Cint and Cinj as a 2 x 3 array of one 8.4 x 9.64 um MIM unit over the
-       transistors, Cinj in the middle column. MDI (0.3/20 um) lies along the
-       row under the VG line, with MRST and MSEL mirrored about it. Every
-       shared line runs edge to edge.
+       transistors, Cinj in the middle column. MDI, two 0.3/10 um devices in
+       series, lies along the row under the VG line, its drain half on the
+       left and its source half on the right, with MRST and MSEL mirrored
+       about the middle. Every shared line runs edge to edge.
    * - colamp
      - 60 x 208.6 um
      - The column pitch is 30 um, and the column circuits alternate above and
@@ -1216,9 +1327,22 @@ The chain's offset of about 11 mV at the integration node (tt) and its
 gain error of about -0.7 % are not trimmed. They are systematic, so a
 two-point calibration of the camera removes them. The leakage of a waiting
 row is not: it grows with the row's place in the readout and with
-temperature, up to 21 mV on a dark node of the last row at fast_hot.
+temperature, up to 24 mV on a dark node of the last row (ff, 3.0 V, 85 C)
+with the injection transistor at the fitted leakage.
+
+The hold level's offset is IBHOLD times about 0.8 Mohm of rppd, less the
+replicas' density step. With a fixed IBHOLD it follows the rppd corner
+(10 %), which puts it between 0.47 and 0.63 V at the corners that leak, so
+IBHOLD should come from a voltage over rppd. Below about 0.4 V MDI's channel
+opens at ff, 85 C, and the last row's dark node collects more than the
+table above shows. The level brings the droop to 1.2 %FS at worst, not to
+0.5 %FS.
+
+Below the specified 0.2 nA the detector node's slow settling adds signal. A
+dark pixel reads up to 3.2 %FS above its own current (fast_hot), and the
+function limits hold from 20 pA of photocurrent.
 
 The detector bias follows the pixel's current through the injection
-transistor's weak-inversion slope, from 45 mV at 0.17 nA to -1.5 mV at
+transistor's weak-inversion slope, from 46 mV at 0.17 nA to -1.4 mV at
 0.76 nA with DETCOM 20 mV above VDETREF at tt. A detector that needs a
 fixed bias across the range needs a larger DETCOM offset.

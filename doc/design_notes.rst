@@ -262,12 +262,43 @@ Hold node joined to its own control
    the level sat on the control line at VDD and the gate line with it. The
    node is now ``hold_level``.
 
+Last-row bench stopped at power-up
+   With MDI at the fitted model, the ``lastrow`` bench stopped 1.8 us into
+   the run at ff, wcs, 3.6 V, -40 C, just after the supply ramp, while the
+   same deck with the extracted MDI ran. A first time step of 0.1 us (the
+   ``.tran`` step) lets it through, with the same 10 us largest step, and
+   the other corners moved by at most 0.1 %FS.
+
 Test-mode readout timed before the settle phase
    With the settle phase between integration and row 0, the test-mode
    bench's rows moved 50 us later, outside the guard windows, and the
    co-simulation printed "time reversal" at each row event. Every column
    bench now has its guards around the settle phase's three events and the
    rows after it, and reads its rows from the new times.
+
+Test-mode bench paced by a readout nobody reads
+   The test-mode bench took 13.5 minutes a corner, twice the frame's, and
+   its time went to three guarded readouts of 5 rows, each about 22,000
+   time points, against 1,500 for the whole 1.5 ms integration. The first
+   frame's rows give no figure. RST_N now ends that frame 2 us after its
+   INT falls, which leaves the sequencer in idle with the preset closed, as
+   a finished readout does. The judged frames keep the full sequencer build,
+   whose reset phase leaves the detector node 300 us after the preset. The
+   bench takes about 7 minutes a corner, where it took 13.5.
+
+Test-mode readback low at slow_cold
+   After the injection transistor became a series pair, the test-mode
+   readback read 4.24 % at slow_cold against the limit of 3 %, with the
+   short and with the full sequencer build, while the pixel alone read
+   1.74 %. Probes on one pixel's ports showed 38 pA into its well and 6 pA
+   into its preset gate at -40 C, where the devices leak nothing, and its
+   detector node 0.7 mV low, so 3.5 % of the test current went astray. At
+   slow_cold the operating-point search fails on the test pixels' floating
+   integration and middle nodes (every source is at zero at t = 0), and the
+   fallback that ngspice then uses leaves a shunt in place through the
+   transient. The test-mode bench now starts its transient from the
+   all-zero state (``uic``), which is its operating point, and the probe
+   currents fall to 0.2 to 1.3 pA.
 
 Layout
 ------
@@ -332,6 +363,17 @@ A chain bench that ran for two minutes
    is given. It now runs ``tran 0.1u 52u`` and reads the same figures to
    40 uV in about a minute. Its remaining cost is the readout itself, about
    6,000 time points at 10 ms each with the extracted amplifier.
+
+Chain bench short of the span
+   The chain bench set its pixel levels through the pixels' reset switches,
+   and a reset gate at VDD passes no more than about 2.0 V at slow_cold and
+   2.1 V at slow_hot, short of the largest frame node (2.36 V at fast_hot).
+   The top of the amplifier's range, where it starts to compress, was
+   therefore never calibrated. Each lit pixel's reset gate is now driven
+   2 V above its level while the level is set, so the switch passes up to
+   2.45 V with no more than 2 V across its gate oxide, and the chain runs
+   seven levels in two passes. Its largest fit residual rose from 0.025 to
+   0.093 mV, at the top point at fast_hot.
 
 Loops over row names in ngspice
    ``meas`` and ``echo`` lines inside a ``foreach`` did not expand

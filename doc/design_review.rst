@@ -39,7 +39,8 @@ reviewers' own where they gave one.
        first 2000 clocks of every reset phase and off 300 us before MRST
        opens.
      - ``testmode`` runs two ramp frames with VTEST returned between them and
-       judges the second (row ``readback``).
+       judges the second (row ``readback``). RST_N ends the first frame
+       before its rows are read, because no figure comes from them.
    * - R2
      - At fast_hot (Cint 0.45 pF) the full-scale pixel integrates 2.21 V, so
        with the first reference levels the colamp output left saturation at
@@ -64,10 +65,12 @@ reviewers' own where they gave one.
      - ``frame`` and ``lastrow`` print ``p0_change_mv``, the change of P0's
        integration node over Tint, and ``scripts/frame_error.tcl`` fails
        both benches when it exceeds 1 mV. With the pixel and the
-       amplifier extracted it is 0.007 mV at tt, 0.002 mV at slow_cold,
-       0.20 mV at slow_hot and 0.47 mV at fast_hot (``signoff run``,
-       2026-12-21). The hot corners show the leakage of MDI's drain to its
-       well, about 0.14 pA at fast_hot (0.47 mV on 0.46 pF over 1.5 ms).
+       amplifier extracted it is 0.02 mV at tt, 0.01 mV at slow_cold,
+       0.25 mV at slow_hot and 0.57 mV at fast_hot in ``frame``, and
+       0.70 mV at fast_hot in ``lastrow`` with MDI at the fitted leakage
+       (``signoff run`` of ``signoff/comread.toml`` at 2a6168d). The hot
+       corners show the leakage of MDI's drain to its well, about 0.18 pA
+       at fast_hot (0.57 mV on 0.46 pF over 1.5 ms).
    * - R4
      - In the transfer configuration the summing node and the CDS nodes have
        no DC path, so an operating point leaves the amplifier at a rail and
@@ -150,7 +153,7 @@ reviewers' own where they gave one.
        fast_hot it was still about 0.2 V high when the preset opened.
      - (none given)
      - The column benches load the line with the other gates of the column
-       and the extracted wiring (16.8 fF a pixel with 0.3/20 um MDI, split
+       and the extracted wiring (17.1 fF a pixel with the series MDI, split
        into its couplings), the line swings from VDETREF rather than VDD,
        and the preset holds for 2000 of the 5000 reset clocks. The first
        frame must start 70 us or more after power-up (datasheet, "Frame
@@ -306,19 +309,20 @@ reviewers' own where they gave one.
        rose by 131 mV: its detector keeps charging DET under light and
        drives current through MDI while MDI's gate is off.
      - serious
-     - MDI is narrowed to W 0.3 um (L 20 um, the same gate area), and the
-       preset switch closes again five clocks into the readout and holds the
-       detector node at VDETREF, so that a lit detector cannot lift its node
-       above VDETREF and drive current through MDI while its gate is off.
-       The sweep showed that a readout level above VDETREF only adds
-       gate-induced leakage, so the gate line stays at VDETREF. The CDS gain,
+     - MDI is narrowed to W 0.3 um (L 20 um, the same gate area, later two
+       0.3/10 um halves, H2), and the preset switch closes again five clocks
+       after the gate line turns off and holds the detector node at VDETREF,
+       so that a lit detector cannot lift its node above VDETREF and drive
+       current through MDI while its gate is off. The sweep showed that a
+       readout level above VDETREF only adds gate-induced leakage (the line
+       now waits below it, H4). The CDS gain,
        1.1 % short through its parasitics, is returned by a ninth Cc unit,
        which the last row's budget needed (design notes, "The last row of a
        multiplexed readout").
      - ``make droop`` records the droop over a 34.9 ms readout at every
-       corner and crossing, with the gate line's readout level swept from
-       VDETREF to VDETREF + 0.4 V. The project's own row ``last_row``
-       (bench ``lastrow``) judges the last row at every corner.
+       corner and crossing, now with the hold level's offset swept (H4). The
+       project's own row ``last_row`` (bench ``lastrow``) judges the last row
+       at every corner.
    * - H1
      - The extracted pixel carries pre_layout=0, which shortens the hv PMOS
        gate overlap from 34.7 to 10.7 nm so that the extracted overlap

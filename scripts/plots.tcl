@@ -37,14 +37,15 @@ proc gnuplot {script} {
     exec gnuplot $path
 }
 
-# frame readout at tt
+# frame readout at tt, from row 0 after the settle phase
 puts "plotting the frame readout"
 set frame [file join $runs comread.sim.frame spec frame tt]
 set int_end [figures::need [figures::read_log [file join $frame run.log]] t_int_end]
+set settle 50e-6
 set readout {}
 foreach row [figures::read_columns [file join $frame frame_out.dat] 4] {
     lassign $row time out time2 amp
-    if {$time >= $int_end && $time <= $int_end + 25.5e-6} {
+    if {$time >= $int_end + $settle - 1e-6 && $time <= $int_end + $settle + 25.5e-6} {
         lappend readout [list [expr {($time - $int_end) * 1e6}] $out $amp]
     }
 }

@@ -33,40 +33,48 @@ and every bench simulates their extracted netlists. The bias block, the CDS,
 the buffer and the level shifters are still schematics with estimated wire
 loads and junction areas. Each figure was printed by `signoff run` on
 `signoff/comread.toml`, `signoff/pixel.toml` or `signoff/colamp.toml`, the
-runs that `make test` makes, on 2026-12-21. They cover the four corners of
-the specification (tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss
+runs that `make test` makes, at commit 2a6168d. They cover the four corners
+of the specification (tt 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss
 3.0 V 85 C; fast_hot ff 3.6 V 85 C, with capacitors and resistors at their
 matching corners), and the worst corner is named.
 
 | Row | Limit | tt | Worst corner | Bench | Drawn blocks in it |
 |---|---|---|---|---|---|
-| function_tt: signal error against I*Tint/Cint, whole column | 2.0 %FS | 0.38 | (tt only) | frame | pixel, amplifier |
-| function: the same at every corner | 3.0 %FS | 0.38 | 0.57 (fast_hot) | frame | pixel, amplifier |
-| last_row (the project's own): the same after a 34.9 ms readout | 3.0 %FS | 0.12 | 1.66 (fast_hot) | lastrow | pixel, amplifier |
-| power per column | 250 uW | 182 | (tt only) | frame | pixel, amplifier |
-| readback in test mode, untrimmed | 3.0 % | 0.66 | 0.72 (fast_hot) | testmode | pixel, amplifier |
-| pixel_readback: the pixel alone in test mode | 3.0 % | 1.89 | 2.02 (fast_hot) | pixel_testmode | pixel |
+| function_tt: signal error against I*Tint/Cint, whole column | 2.0 %FS | 0.37 | (tt only) | frame | pixel, amplifier |
+| function: the same at every corner | 3.0 %FS | 0.37 | 0.57 (fast_hot) | frame | pixel, amplifier |
+| last_row (the project's own): the same after a 34.9 ms readout, MDI at the fitted leakage | 3.0 %FS | 0.13 | 0.34 (fast_hot) | lastrow | pixel, amplifier |
+| power per column | 250 uW | 184 | (tt only) | frame | pixel, amplifier |
+| readback in test mode, untrimmed | 3.0 % | 0.56 | 0.59 (fast_hot) | testmode | pixel, amplifier |
+| pixel_readback: the pixel alone in test mode | 3.0 % | 1.91 | 2.00 (fast_hot) | pixel_testmode | pixel |
 | read noise at 85 C, .noise estimate plus CDS kTC | 400 uV | 278 | 293 (fast_hot) | noise | pixel, amplifier |
 | pixel reset kTC at the output, 85 C, computed from kT/Cint (reported apart) | none | 49.7 | 52.4 (fast_hot) | noise | (computed) |
-| detector bias spread, sigma of 30 mismatch samples | 5.0 mV | 1.41 | 1.49 (fast_hot) | biasspread | pixel |
+| detector bias spread, sigma of 30 mismatch samples | 5.0 mV | 1.09 | 1.17 (fast_hot) | biasspread | pixel |
 | column amplifier phase margin, reset | 60 deg | 67.8 | 67.0 (fast_hot) | colamp_pm | pixel, amplifier |
 | column amplifier phase margin, transfer | 60 deg | 80.5 | 79.7 (fast_hot) | colamp_pm | pixel, amplifier |
 | buffer phase margin, lowest over 1.00 to 2.09 V | 60 deg | 79.1 | 69.5 (fast_hot) | buffer_pm | none |
 | settling to 0.1% after row select | 2.0 us | 0.57 | 0.63 (slow_hot) | settle | pixel, amplifier |
-| model_agreement: real-number model against the transistor frame | 2.0 %FS | 0.025 | 0.032 (slow_hot) | model | pixel, amplifier |
-| inl: the model over 0.60 to 1.95 V, 56 points (stretch) | 0.5 %FS | 0.086 | 0.131 (fast_hot) | model | (model) |
+| model_agreement: real-number model against the transistor frame | 2.0 %FS | 0.023 | 0.030 (slow_hot) | model | pixel, amplifier |
+| model_agreement_tight (the project's own): the same figure | 0.25 %FS | 0.023 | 0.030 (slow_hot) | model | pixel, amplifier |
+| model_midsegment (the project's own): model against check pixels between calibration points | 0.5 mV | 0.094 | 0.133 (fast_hot) | model | pixel |
+| model_chain_fit (the project's own): chain fit residual, 0.2 to 2.45 V | 0.25 mV | 0.055 | 0.093 (fast_hot) | model | amplifier |
+| inl: the model over 0.60 to 1.95 V, 56 points (stretch); the pixel's efficiency alone, the other blocks straight | 0.5 %FS | 0.085 | 0.132 (fast_hot) | model | (model) |
 | sequencer_bench: failed checks of the testbench around the model | 0 | 0 | (one run) | sequencer | (logic) |
 | sequencer_reset: outputs unknown after reset, Icarus | 0 | 0 | (one run) | sequencer | (logic) |
 | flow_violations: routing and antenna, stock OpenROAD flow, 512 rows | 0 | 0 | (one run) | flow | (logic) |
-| flow_setup_slack, slow and fast Liberty, 5% derate | 0 ns | 75.3 | (one run) | flow | (logic) |
-| flow_hold_slack, slow and fast Liberty, 5% derate | 0 ns | 0.098 | (one run) | flow | (logic) |
+| flow_setup_slack, slow and fast Liberty, 5% derate | 0 ns | 76.1 | (one run) | flow | (logic) |
+| flow_hold_slack, slow and fast Liberty, 5% derate | 0 ns | 0.093 | (one run) | flow | (logic) |
 
 The frame reads five pixels: P0 without charge (the reference), P1 to P3 at
 0.2, 0.425 and 0.65 nA, and P4, whose photocurrent integrates 1.95 V on the
 Cint measured in the same run, so the full span reaches the pixel, the
-amplifier and the buffer input at every corner. The last_row row is the
-project's own: a zero-charge and a full-scale pixel read through the column
-after the 34.9 ms that the last of 512 rows waits with four outputs.
+amplifier and the buffer input at every corner. It also carries a dark
+pixel, the bench detector with no light, whose error against its own 12 pA
+is recorded (2.5 %FS at tt, 3.2 at fast_hot; the function limits hold from
+20 pA of photocurrent, `make lowlight`). The last_row row is the project's
+own: the zero-charge pixel read in row 0 and a full-scale pixel read through
+the column after the 34.9 ms that the last of 512 rows waits with four
+outputs, with the injection transistor at the kit's fitted leakage, which
+the extraction halves.
 
 `signoff/comread.toml` is a configuration of kind models, and signoff's
 tables (`spec/table.md` and `spec/values.csv` of a run) mark each of its rows
@@ -96,11 +104,16 @@ Crossings of process, supply, temperature and passives are in
 [doc/corners.rst](doc/corners.rst); every row holds there as well.
 
 The model rows compare the real-number model (`model/`, run in Icarus) with
-a transistor frame at each corner; its parameters come from block
+a transistor frame at each corner. Its parameters come from block
 simulations at the same corner, and the datasheet gives them with the
-chain's gain error, offset and INL. The sequencer rows come from its
+chain's gain error, offset and INL. The project's own model rows hold the
+agreement to 0.25 %FS, compare the model with check pixels in the
+calibration segments that hold no frame pixel, and bound the chain's fit
+residual up to 2.45 V, and the model bench fails when its Cint is more
+than 1 % from the frame's or its calibration does not bracket the frame and
+the INL sweep. The sequencer rows come from its
 testbench and reset test in Icarus and from the stock OpenROAD flow at 512
-rows (52,052 um2 of standard cells). Four planted faults are caught: a
+rows (52,541 um2 of standard cells). Four planted faults are caught: a
 shorted nulling resistor in the buffer (`buffer_pm`), a missing CDS hold
 unit (`function_tt`), Ca's units off the summing node in the amplifier's
 layout (LVS of `signoff/colamp.toml`) and the sample opening after the row
@@ -130,12 +143,12 @@ signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 `make test` is what CI runs (`.ci/run`). On a clean clone with eight cores and
 an empty HOME, on a machine that had no gnuplot before the run, `.ci/run`
-installed it and passed in 25 minutes (1507 s). `make model`, `make sequencer` and `make flow` run
+installed it and passed in CI_TIME. `make model`, `make sequencer` and `make flow` run
 the model bench at tt, the sequencer's testbench and the flow on their own.
 `make plots` redraws the datasheet plots and also needs KLayout.
 `make crossings`, `make detector`, `make droop`, `make gateline`,
-`make noise-spectrum` and `make power` rerun the records kept in `doc/`,
-outside CI.
+`make lowlight`, `make noise-spectrum` and `make power` rerun the records
+kept in `doc/`, outside CI.
 
 ## Layout of the project
 
