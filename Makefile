@@ -10,20 +10,30 @@ BUILD := build
 COMMA := ,
 LAYOUTS := $(patsubst layout/%.tcl,$(BUILD)/layout/%.gds,$(wildcard layout/*.tcl))
 
-.PHONY: all rtl layout netlists sim smoke test model sequencer flow crossings droop lowlight gateline detector noise-spectrum power pending plots clean
+.PHONY: all rtl layout netlists sim smoke test model sequencer flow crossings droop lowlight gateline detector noise-spectrum power columns pending plots clean
 
 all: rtl layout netlists
 
-# sequencer for co-simulation, five rows, full and short reset phase
-rtl: $(BUILD)/rtl/comread_seq.vvp $(BUILD)/rtl/comread_seq_short.vvp
+# readout for co-simulation, five rows and two groups, with the full and
+# short reset phase, and with the shortest phases for the multiplexer bench
+# Clocks a group of four columns holds its lines. benches/lastrow.sp holds
+# the same number for the array's readout time.
+COLUMN_CYCLES := 4
+READOUT_SOURCES := rtl/comread_readout.sv rtl/comread_seq.sv rtl/comread_colscan.sv
+READOUT = mkdir -p $(BUILD)/rtl && $(IVERILOG) -g2012 -s comread_readout \
+	-Pcomread_readout.ROWS=5 -Pcomread_readout.GROUPS=2 -Pcomread_readout.COLUMN_CYCLES=$(COLUMN_CYCLES) \
+	$(1) -o $@ $(READOUT_SOURCES)
 
-$(BUILD)/rtl/comread_seq.vvp: rtl/comread_seq.sv Makefile
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -o $@ $<
+rtl: $(BUILD)/rtl/comread_seq.vvp $(BUILD)/rtl/comread_seq_short.vvp $(BUILD)/rtl/comread_seq_mux.vvp
 
-$(BUILD)/rtl/comread_seq_short.vvp: rtl/comread_seq.sv Makefile
-	mkdir -p $(BUILD)/rtl
-	$(IVERILOG) -g2012 -Pcomread_seq.ROWS=5 -Pcomread_seq.RESET_CYCLES=2500 -Pcomread_seq.PRESET_CYCLES=2000 -o $@ $<
+$(BUILD)/rtl/comread_seq.vvp: $(READOUT_SOURCES) Makefile
+	$(call READOUT,)
+
+$(BUILD)/rtl/comread_seq_short.vvp: $(READOUT_SOURCES) Makefile
+	$(call READOUT,-Pcomread_readout.RESET_CYCLES=2500 -Pcomread_readout.PRESET_CYCLES=2000)
+
+$(BUILD)/rtl/comread_seq_mux.vvp: $(READOUT_SOURCES) Makefile
+	$(call READOUT,-Pcomread_readout.RESET_CYCLES=20 -Pcomread_readout.PRESET_CYCLES=10 -Pcomread_readout.SETTLE_CYCLES=11)
 
 # drawn cells, one Magic script each, run in build/layout
 layout: $(LAYOUTS)
@@ -130,6 +140,23 @@ noise-spectrum: layout netlists
 
 power: rtl layout netlists
 	$(call RECORD,benches/records.toml power --corner tt,power)
+
+# the lines' settling with two and three clocks a group, beside the four
+# of the sign-off, for the choice of COLUMN_CYCLES. A slot that misses the
+# row is a result here, so make goes on.
+columns: rtl
+	mkdir -p $(BUILD)/cycles
+	for cycles in 2 3; do \
+	  $(IVERILOG) -g2012 -s comread_readout -Pcomread_readout.ROWS=5 -Pcomread_readout.GROUPS=2 \
+	    -Pcomread_readout.COLUMN_CYCLES=$$cycles -Pcomread_readout.RESET_CYCLES=20 \
+	    -Pcomread_readout.PRESET_CYCLES=10 -Pcomread_readout.SETTLE_CYCLES=11 \
+	    -o $(BUILD)/cycles/comread_seq_mux_cycles$$cycles.vvp $(READOUT_SOURCES) || exit 1; \
+	  sed "s#build/rtl/comread_seq_mux.vvp#$(BUILD)/cycles/comread_seq_mux_cycles$$cycles.vvp#" \
+	    benches/sequencer.spice > $(BUILD)/cycles/sequencer_cycles$$cycles.spice || exit 1; \
+	  sed "s#^\.include benches/sequencer\.spice#.include $(BUILD)/cycles/sequencer_cycles$$cycles.spice#" \
+	    benches/mux.sp > $(BUILD)/cycles/mux_cycles$$cycles.sp || exit 1; \
+	done
+	-$(call RECORD,benches/records.toml mux_cycles2 mux_cycles3 --corner $(CORNERS),columns)
 
 # datasheet plots from typical-corner runs
 plots: rtl layout netlists

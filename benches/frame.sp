@@ -7,9 +7,11 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
 .include benches/array.spice
+.include benches/line.spice
 
 * solve with KLU, because the default sparse solver spent most of a slow_cold
 * run refactoring the matrix
@@ -49,7 +51,7 @@ RGUARD5 guard5 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd 0 sequencer
++ row0 row1 row2 row3 row4 overrun selt0 selt1 selb0 selb1 vddd 0 sequencer
 
 * row drivers, each with the rest of its 640-pixel row
 XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
@@ -63,7 +65,7 @@ XRL2 sel2 vrst buses vdd 0 row_load
 XRL3 sel3 vrst buses vdd 0 row_load
 XRL4 sel4 vrst buses vdd 0 row_load
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test selt0
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels: P0 zero-charge reference, P1 to P3 lit, P4 at full scale
@@ -109,8 +111,9 @@ RDETA probe_deta vrst 1Meg
 Xcint_b probe_detb probe_gate probe_low probe_off probe_low vdd probe_rstb vdetref vcon vdd 0 pixel
 RDETB probe_detb vrst 1Meg
 
-* pad and board load
-CLOAD out 0 5p
+* output line from the column, in group 0 at the far end, to the next stage
+* Group 1's select is one of the line's open selects.
+Xline line_in out neighbour others vdd 0 line
 
 * detector shunt resistance and capacitance, swept by the detector target,
 * and P1's photocurrent, swept by the low-light target
@@ -126,9 +129,9 @@ VCINT cint_probe 0 {0.5*cap_carea/1.5e-15}
 RCINT cint_probe 0 1Meg
 
 .control
-save v(out) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3) v(row4)
+save v(out) v(selt0) v(int) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3) v(row4)
 + v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(xp4.intg) v(xpd.intg) v(det1) v(det2) v(det3) v(det4)
-+ v(xcol.amp_out) v(xcol.hold) v(vgl) v(det_preset) v(cint_probe) v(rd_probe) v(p1_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
++ v(xcol.amp_out) v(xcol.xoutput.hold) v(vgl) v(det_preset) v(cint_probe) v(rd_probe) v(p1_probe) v(vdd_source) v(vddd_source) v(vdetref_source)
 + v(vcon_source) v(vclamp_source) v(vrst_source)
 + i(vdd) i(vddd) i(vdetref) i(vcon) i(vclamp) i(vrst) i(vtest) i(vprobea) i(vprobeb)
 
@@ -163,12 +166,18 @@ let tint = t_int_end - t_int_start
 let tint_us = tint * 1e6
 echo "tint_us = $&tint_us"
 
-* output in the valid window of each row
-let t_read0 = t_row0 + 0.8u
-let t_read1 = t_row1 + 0.8u
-let t_read2 = t_row2 + 0.8u
-let t_read3 = t_row3 + 0.8u
-let t_read4 = t_row4 + 0.8u
+* output line at the end of the column's slot in each row, just before its
+* select opens
+meas tran t_slot0 when v(selt0)=0.5 fall=1 td=$&t_row0
+meas tran t_slot1 when v(selt0)=0.5 fall=1 td=$&t_row1
+meas tran t_slot2 when v(selt0)=0.5 fall=1 td=$&t_row2
+meas tran t_slot3 when v(selt0)=0.5 fall=1 td=$&t_row3
+meas tran t_slot4 when v(selt0)=0.5 fall=1 td=$&t_row4
+let t_read0 = t_slot0 - 2n
+let t_read1 = t_slot1 - 2n
+let t_read2 = t_slot2 - 2n
+let t_read3 = t_slot3 - 2n
+let t_read4 = t_slot4 - 2n
 meas tran vout0 find v(out) at=$&t_read0
 meas tran vout1 find v(out) at=$&t_read1
 meas tran vout2 find v(out) at=$&t_read2
@@ -196,7 +205,7 @@ echo "vout3_v = $&vout3"
 echo "vout4_v = $&vout4"
 
 * headroom and zero-charge reference
-let t_readout_end = t_row4 + 1u
+let t_readout_end = t_slot4 + 1u
 let t_early = t_int_start + 2u
 let t_late = t_int_end - 1u
 meas tran colamp_min_v min v(xcol.amp_out) from=$&t_int_end to=$&t_readout_end
@@ -219,7 +228,7 @@ let mdi_vsd_min_v = min(min(vsd1, vsd2), min(vsd3, vsd4))
 * sample opens, and the held level in the valid window
 let t_sample4 = t_row4 - 0.2u
 meas tran p4_colamp_v find v(xcol.amp_out) at=$&t_sample4
-meas tran p4_hold_v find v(xcol.hold) at=$&t_read4
+meas tran p4_hold_v find v(xcol.xoutput.hold) at=$&t_read4
 meas tran p0_early find v(xp0.intg) at=$&t_early
 meas tran p0_late find v(xp0.intg) at=$&t_late
 meas tran dark_early find v(xpd.intg) at=$&t_early

@@ -7,8 +7,10 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/array.spice
+.include benches/line.spice
 
 * MDI's two halves in every bench pixel must carry pre_layout=1, the fitted
 * model's gate overlap and so its gate-induced drain leakage, because the
@@ -20,8 +22,9 @@
 .include benches/supplies.spice
 
 * Time from the gate line's turn-off to the start of the last row: the
-* 50 us settle phase and 511 rows of 68.2 us with four clocks a group.
-.param readout=34.9m
+* 50 us settle phase and 511 rows of 42 clocks and 160 groups.
+.param column_cycles=4
+.param readout={50u + 511*(42 + 160*column_cycles)*0.1u}
 
 * frame events in the sequencer's order: gate line on at 10 us, preset off
 * at 210 us, reset off at 510 us, gate line off at 2010 us, the preset back
@@ -33,7 +36,9 @@
 
 * row events of row 0 and the last row, in 100 ns clocks from each row's
 * start: col_rst off 10, clamp off 13, select on 14, sample off 39, select
-* off 40, col_rst on 41, and clamp and sample on again at the next row's start
+* off 40, col_rst on 41, group 0's column select from clock 41.5 to half a
+* clock before its slot ends, and clamp and sample on again at the next
+* row's start
 .param edge=2n
 
 VTEST vtest_source 0 0
@@ -68,6 +73,11 @@ RROWFIRST rowfirst_source row_first 1k
 VROWLIT rowlit_source 0 pwl(0 0 {t_lit+1.4u} 0 {t_lit+1.4u+edge} {vddd}
 + {t_lit+4.0u} {vddd} {t_lit+4.0u+edge} 0)
 RROWLIT rowlit_source row_lit 1k
+VCOLSEL colsel_source 0 pwl(0 0 {t_first+4.15u} 0 {t_first+4.15u+edge} {vddd}
++ {t_first+4.05u+column_cycles*0.1u} {vddd} {t_first+4.05u+column_cycles*0.1u+edge} 0
++ {t_lit+4.15u} 0 {t_lit+4.15u+edge} {vddd}
++ {t_lit+4.05u+column_cycles*0.1u} {vddd} {t_lit+4.05u+column_cycles*0.1u+edge} 0)
+RCOLSEL colsel_source column_select 1k
 VLOW low_source 0 0
 RROWDARK low_source row_dark 1k
 
@@ -79,7 +89,7 @@ XRLFIRST sel_first vrst buses vdd 0 row_load
 XRLLIT sel_lit vrst buses vdd 0 row_load
 XRLDARK sel_dark vrst buses vdd 0 row_load
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test column_select
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels: the zero-charge reference read in row 0, a pixel at the largest
@@ -97,8 +107,8 @@ Xdd detd detcom detector iph=0
 * rest of the array on the global lines
 Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=509
 
-* pad and board load
-CLOAD out 0 5p
+* output line from the column, at the far end, to the next stage
+Xline line_in out neighbour others vdd 0 line
 
 * bench-only probe nodes: the current in Rd at the nominal 20 mV bias in nA,
 * the corner's Cint in pF, and the readout wait in s
@@ -113,7 +123,7 @@ RWAIT wait_probe 0 1Meg
 .tran 0.1u {t_lit + 10u} 0 10u
 
 .control
-save v(out) v(pix_rst) v(gate_on) v(row_first) v(row_lit) v(vgl)
+save v(out) v(column_select) v(pix_rst) v(gate_on) v(row_first) v(row_lit) v(vgl)
 + v(xp0.intg) v(xp1.intg) v(xpd.intg) v(det1) v(detd)
 + v(cint_probe) v(rd_probe) v(wait_probe)
 run
@@ -126,11 +136,13 @@ let wait_ms = v(wait_probe)[0] * 1e3
 echo "tint_us = $&tint_us"
 echo "wait_ms = $&wait_ms"
 
-* output in the valid window of row 0 and of the last row
+* output line at the end of the column's slot in row 0 and in the last row
 meas tran t_row_first when v(row_first)=0.5 fall=1
 meas tran t_row_lit when v(row_lit)=0.5 fall=1
-let t_read_first = t_row_first + 0.8u
-let t_read_lit = t_row_lit + 0.8u
+meas tran t_slot_first when v(column_select)=0.5 fall=1
+meas tran t_slot_lit when v(column_select)=0.5 fall=2
+let t_read_first = t_slot_first - 2n
+let t_read_lit = t_slot_lit - 2n
 meas tran vout0 find v(out) at=$&t_read_first
 meas tran vout1 find v(out) at=$&t_read_lit
 echo "vout0_v = $&vout0"

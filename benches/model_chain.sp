@@ -7,6 +7,8 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
+.include benches/line.spice
 
 .options method=gear reltol=1e-4 klu
 
@@ -63,6 +65,7 @@ RGATE low_source gate_on 1k
 RHOLD low_source gate_hold 1k
 RPRESET low_source det_preset 1k
 RTESTEN low_source test 1k
+RCOLSEL low_source column_select 1k
 VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
 
@@ -72,7 +75,7 @@ XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
 XROW2 row2 sel2 sel2_b vddd vrows 0 lvlshift
 XROW3 row3 sel3 sel3_b vddd vrows 0 lvlshift
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test column_select
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels with no detector, gate line off
@@ -85,10 +88,12 @@ RP2 det2 vrst2 1Meg
 Xp3 det3 vgl injl rst_high3 sel3 prel vrst3 vdetref col vdd 0 pixel
 RP3 det3 vrst3 1Meg
 
-CLOAD out 0 5p
+* The chain ends at the buffer's output, with its select open. The line
+* is the multiplexer's own model, from its own bench.
+Xline line_in out neighbour others vdd 0 line
 
 .control
-save v(out) v(xcol.amp_out) v(xcol.hold) v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(vcon) v(vclamp)
+save v(xcol.xoutput.buf_out) v(xcol.amp_out) v(xcol.xoutput.hold) v(xp0.intg) v(xp1.intg) v(xp2.intg) v(xp3.intg) v(vcon) v(vclamp)
 tran 0.1u 52u
 
 * references
@@ -101,26 +106,26 @@ meas tran vclamp_v find v(vclamp) at=25u
 meas tran pix0_v find v(xp0.intg) at=31.35u
 meas tran amp_reset0_v find v(xcol.amp_out) at=31.35u
 meas tran amp0_v find v(xcol.amp_out) at=33.85u
-meas tran hold0_v find v(xcol.hold) at=34.6u
-meas tran out0_v find v(out) at=34.9u
+meas tran hold0_v find v(xcol.xoutput.hold) at=34.6u
+meas tran out0_v find v(xcol.xoutput.buf_out) at=34.9u
 
 meas tran pix1_v find v(xp1.intg) at=36.35u
 meas tran amp_reset1_v find v(xcol.amp_out) at=36.35u
 meas tran amp1_v find v(xcol.amp_out) at=38.85u
-meas tran hold1_v find v(xcol.hold) at=39.6u
-meas tran out1_v find v(out) at=39.9u
+meas tran hold1_v find v(xcol.xoutput.hold) at=39.6u
+meas tran out1_v find v(xcol.xoutput.buf_out) at=39.9u
 
 meas tran pix2_v find v(xp2.intg) at=41.35u
 meas tran amp_reset2_v find v(xcol.amp_out) at=41.35u
 meas tran amp2_v find v(xcol.amp_out) at=43.85u
-meas tran hold2_v find v(xcol.hold) at=44.6u
-meas tran out2_v find v(out) at=44.9u
+meas tran hold2_v find v(xcol.xoutput.hold) at=44.6u
+meas tran out2_v find v(xcol.xoutput.buf_out) at=44.9u
 
 meas tran pix3_v find v(xp3.intg) at=46.35u
 meas tran amp_reset3_v find v(xcol.amp_out) at=46.35u
 meas tran amp3_v find v(xcol.amp_out) at=48.85u
-meas tran hold3_v find v(xcol.hold) at=49.6u
-meas tran out3_v find v(out) at=49.9u
+meas tran hold3_v find v(xcol.xoutput.hold) at=49.6u
+meas tran out3_v find v(xcol.xoutput.buf_out) at=49.9u
 
 * second pass, read as rows 4 to 6
 alter @vrst1[pwl] = [ 0 0 1u 0.95 ]
@@ -134,19 +139,19 @@ tran 0.1u 52u
 meas tran pix4_v find v(xp1.intg) at=36.35u
 meas tran amp_reset4_v find v(xcol.amp_out) at=36.35u
 meas tran amp4_v find v(xcol.amp_out) at=38.85u
-meas tran hold4_v find v(xcol.hold) at=39.6u
-meas tran out4_v find v(out) at=39.9u
+meas tran hold4_v find v(xcol.xoutput.hold) at=39.6u
+meas tran out4_v find v(xcol.xoutput.buf_out) at=39.9u
 
 meas tran pix5_v find v(xp2.intg) at=41.35u
 meas tran amp_reset5_v find v(xcol.amp_out) at=41.35u
 meas tran amp5_v find v(xcol.amp_out) at=43.85u
-meas tran hold5_v find v(xcol.hold) at=44.6u
-meas tran out5_v find v(out) at=44.9u
+meas tran hold5_v find v(xcol.xoutput.hold) at=44.6u
+meas tran out5_v find v(xcol.xoutput.buf_out) at=44.9u
 
 meas tran pix6_v find v(xp3.intg) at=46.35u
 meas tran amp_reset6_v find v(xcol.amp_out) at=46.35u
 meas tran amp6_v find v(xcol.amp_out) at=48.85u
-meas tran hold6_v find v(xcol.hold) at=49.6u
-meas tran out6_v find v(out) at=49.9u
+meas tran hold6_v find v(xcol.xoutput.hold) at=49.6u
+meas tran out6_v find v(xcol.xoutput.buf_out) at=49.9u
 .endc
 .end

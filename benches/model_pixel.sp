@@ -7,8 +7,10 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/array.spice
+.include benches/line.spice
 
 .options method=gear reltol=1e-4 klu
 
@@ -42,6 +44,7 @@ RCLAMPON high_source clamp 1k
 RSAMPLE high_source sample 1k
 VLOW low_source 0 0
 RTESTEN low_source test 1k
+RCOLSEL low_source column_select 1k
 RROW low_source row 1k
 VTEST vtest_source 0 0
 RTEST vtest_source vtest 100
@@ -49,7 +52,7 @@ RTEST vtest_source vtest 100
 * row select low for every pixel
 XROW row sel sel_b vddd vrows 0 lvlshift
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test column_select
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels: P0 with no detector, P1 to P8 lit at the calibration currents
@@ -86,7 +89,7 @@ Xd12 det12 detcom detector iph={check4 - detector_extra}
 
 * rest of the array on the global lines
 Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=499
-CLOAD out 0 5p
+Xline line_in out neighbour others vdd 0 line
 
 .control
 save v(pix_rst) v(gate_on) v(detcom) v(xp0.intg)

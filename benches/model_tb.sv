@@ -6,12 +6,14 @@ module model_tb;
     parameter int ROWS = 4;
 
     localparam int SETTLE_CYCLES = 500;
+    localparam int GROUPS        = 2;
 
     logic            clk = 1'b0;
     logic            rst_n = 1'b0;
     logic            int_in = 1'b0;
     real             current [ROWS];
     real             v_out;
+    real             v_line;
     logic            pix_rst;
     logic            gate_on;
     logic            gate_hold;
@@ -21,12 +23,14 @@ module model_tb;
     logic            sample;
     logic [ROWS-1:0] row_sel;
     logic            overrun;
+    logic [GROUPS-1:0] select_top;
+    logic [GROUPS-1:0] select_bottom;
 
     realtime t_int_start;
     realtime t_int_end;
     int      rows_read = 0;
 
-    comread_column #(.ROWS(ROWS), .SETTLE_CYCLES(SETTLE_CYCLES)) column (.*);
+    comread_column #(.ROWS(ROWS), .GROUPS(GROUPS), .SETTLE_CYCLES(SETTLE_CYCLES)) column (.*);
 
     // 10 MHz clock
     always #50 clk = ~clk;
@@ -55,12 +59,14 @@ module model_tb;
     always @(negedge pix_rst) t_int_start = $realtime;
     always @(negedge gate_on) t_int_end = $realtime;
 
-    // read each row 0.8 us after its select falls
+    // read the line as the column's select opens, the row's first after its
+    // pixel select falls
     for (genvar row = 0; row < ROWS; row++) begin : reads
         always @(negedge row_sel[row]) begin
             if (rst_n && t_int_end > 0) begin
-                #800;
-                $display("vout%0d_v = %.9f", row, v_out);
+                @(negedge select_top[0]);
+                #1;
+                $display("vout%0d_v = %.9f", row, v_line);
                 rows_read++;
                 if (rows_read == ROWS) begin
                     $display("tint_us = %.6f", (t_int_end - t_int_start) / 1000.0);

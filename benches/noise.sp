@@ -4,6 +4,8 @@
 .include circuits/colamp.spice
 .include circuits/cds.spice
 .include circuits/outbuf.spice
+.include circuits/colsel.spice
+.include benches/line.spice
 
 * supplies and references through their source resistance
 VDD vdd_source 0 {vdd}
@@ -41,8 +43,18 @@ RDET det vdetref 1Meg
 XWCOL col 0 cparasitic c=2p
 Xamp col col amp_out vcon colrst colrst_b ibcol vdd 0 colamp
 Xcds amp_out hold vclamp clamp clamp_b sample sample_b vdd 0 cds
-Xbuf hold out out ibbuf vdd 0 outbuf
-CLOAD out 0 5p
+Xbuf hold buf_out buf_out ibbuf vdd 0 outbuf
+
+* column select closed onto the output line, read at the next stage
+VDDD vddd_source 0 {vddd}
+RVDDD vddd_source vddd 1
+RSELECTON vddd select_on 1k
+Xsel select_on buf_out line_in vddd vdd 0 colsel
+Xline line_in out neighbour others vdd 0 line
+VOTHERS others_source 0 1.5
+ROTHERS others_source others 1k
+VNEIGHBOUR neighbour_source 0 1.5
+RNEIGHBOUR neighbour_source neighbour 1k
 
 * analysis aids, open across the band: DC paths for the floating nodes
 LAIDCA col amp_out 1G

@@ -4,6 +4,8 @@
 .include circuits/colamp.spice
 .include circuits/cds.spice
 .include circuits/outbuf.spice
+.include circuits/colsel.spice
+.include benches/line.spice
 
 * Transfer configuration, as in benches/noise.sp
 
@@ -43,14 +45,24 @@ RDET det vdetref 1Meg
 XWCOL col 0 cparasitic c=2p
 Xamp col col amp_out vcon colrst colrst_b ibcol vdd 0 colamp
 Xcds amp_out hold vclamp clamp clamp_b sample sample_b vdd 0 cds
-Xbuf hold out out ibbuf vdd 0 outbuf
-CLOAD out 0 5p
+Xbuf hold buf_out buf_out ibbuf vdd 0 outbuf
+
+* column select closed onto the output line, read at the next stage
+VDDD vddd_source 0 {vddd}
+RVDDD vddd_source vddd 1
+RSELECTON vddd select_on 1k
+Xsel select_on buf_out line_in vddd vdd 0 colsel
+Xline line_in out neighbour others vdd 0 line
+VOTHERS others_source 0 1.5
+ROTHERS others_source others 1k
+VNEIGHBOUR neighbour_source 0 1.5
+RNEIGHBOUR neighbour_source neighbour 1k
 
 * analysis aids, open across the band: DC paths for the floating nodes
 LAIDCA col amp_out 1G
 LAIDX hold vclamp 1G
 
-* Output buffer alone, unity gain into the pad load
+* Output buffer alone, unity gain onto its line
 * Its input is held by the CDS capacitors, Cc and Cs in parallel, as the
 * sample phase leaves it with the amplifier output at AC ground. It has its
 * own supply, so it adds nothing to the noise of the chain above.
@@ -62,8 +74,9 @@ VHOLDB holdb_source 0 1.50
 LAIDB holdb_source holdb 1G
 XCHOLDB holdb 0 cap_cmim w=9.075u l=9.075u m=16
 XWHOLDB holdb 0 cparasitic c=12f
-Xbufb holdb outb outb ibbufb vddb 0 outbuf
-CLOADB outb 0 5p
+Xbufb holdb buf_outb buf_outb ibbufb vddb 0 outbuf
+Xselb select_on buf_outb line_inb vddd vddb 0 colsel
+Xlineb line_inb outb neighbour others vddb 0 line
 
 * bench-only probes: corner's Cs and Cint in pF, temperature from a tc1 resistor
 VCAP cap_probe 0 {cap_carea/1.5e-15}

@@ -10,9 +10,11 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
 .include benches/array.spice
+.include benches/line.spice
 
 * solve with KLU, as the frame bench does
 .options method=gear reltol=1e-4 klu
@@ -96,7 +98,7 @@ RGUARD5 guard5 0 1Meg
 
 * sequencer in co-simulation, 250 us reset phase
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd_rows 0 sequencer_short
++ row0 row1 row2 row3 row4 overrun selt0 selt1 selb0 selb1 vddd_rows 0 sequencer_short
 
 * row drivers, each with the rest of its 640-pixel row
 XROW0 row0 sel0 sel0_b vddd_rows vrows 0 lvlshift
@@ -130,7 +132,10 @@ Xamp col col amp_out vcon col_rst_hv col_rst_hv_b ibcol vdd_amp 0 colamp
 Xcds amp_out hold vclamp clamp_hv clamp_hv_b sample_hv sample_hv_b vdd_cds 0 cds
 
 * output buffer, unity gain
-Xbuf hold out out ibbuf vdd_buffer 0 outbuf
+Xbuf hold buf_out buf_out ibbuf vdd_buffer 0 outbuf
+
+* column select onto the output line, on the level shifters' supplies
+Xsel selt0 buf_out line_in vddd_shifters vdd_shifters 0 colsel
 
 * Test injection switch onto the Cinj line
 * Its wells go on the level shifters' supply, which drives its gates.
@@ -161,11 +166,15 @@ Xd3 det3 detcom detector iph=0.65n
 * rest of the array on the global lines
 Xarray vgl rstl prel injl col vdetref vrst vdd_pixels 0 array_load
 
-* pad and board load
-CLOAD out 0 5p
+* output line from the column, at the far end, to the next stage
+Xline line_in out neighbour others vdd_buffer 0 line
+VOTHERS others_source 0 pwl(0 0 1u 1.5)
+ROTHERS others_source others 1k
+VNEIGHBOUR neighbour_source 0 pwl(0 0 1u 1.5)
+RNEIGHBOUR neighbour_source neighbour 1k
 
 .control
-save v(pix_rst) v(gate_on) v(row4)
+save v(pix_rst) v(gate_on) v(row4) v(selt0)
 + v(vdd_pixels_source) v(vdd_amp_source) v(vdd_cds_source) v(vdd_buffer_source)
 + v(vdd_shifters_source) v(vddd_shifters_source) v(vddd_rows_source) v(vrows_source)
 + v(vdetref_source) v(vcon_source) v(vclamp_source) v(vrst_source)
@@ -177,7 +186,8 @@ tran 1u 380u
 meas tran t_int_start when v(pix_rst)=0.5 fall=1 td=5u
 meas tran t_int_end when v(gate_on)=0.5 fall=1 td=5u
 meas tran t_row4 when v(row4)=0.5 fall=1 td=5u
-let t_readout_end = t_row4 + 1u
+meas tran t_slot4 when v(selt0)=0.5 fall=1 td=$&t_row4
+let t_readout_end = t_slot4 + 1u
 let reset_us = (t_int_start - 10u) * 1e6
 let integration_us = (t_int_end - t_int_start) * 1e6
 let readout_us = (t_readout_end - t_int_end) * 1e6

@@ -7,7 +7,9 @@ module sequencer_tb
     parameter int RESET_CYCLES  = 5000,
     parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
-    parameter int ROW_CYCLES    = 50,
+    parameter int GROUPS        = 2,
+    parameter int COLUMN_CYCLES = 4,
+    parameter int ROW_CYCLES    = 42 + GROUPS * COLUMN_CYCLES,
     parameter int SETTLE_CYCLES = 500,
     parameter bit ONE_FRAME     = 0
 );
@@ -25,6 +27,11 @@ module sequencer_tb
     localparam int SAMPLE_OFF  = 39;
     localparam int SELECT_OFF  = 40;
     localparam int COL_RST_ON  = 41;
+
+    // clock of the scan within a row
+    localparam int TOKEN_ON   = 40;
+    localparam int SCAN_START = 41;
+    localparam int GUARD      = ROW_CYCLES - 1;
 
     // clock of each event after gate_on falls
     localparam int PRESET_HOLD = 5;
@@ -47,28 +54,42 @@ module sequencer_tb
     logic [ROWS-1:0] row_sel;
     logic            overrun;
 
+    logic [GROUPS-1:0] select_top;
+    logic [GROUPS-1:0] select_bottom;
+
     comread_column #(
         .RESET_CYCLES (RESET_CYCLES),
         .PRESET_CYCLES(PRESET_CYCLES),
         .ROWS         (ROWS),
+        .GROUPS       (GROUPS),
+        .COLUMN_CYCLES(COLUMN_CYCLES),
         .ROW_CYCLES   (ROW_CYCLES),
         .SETTLE_CYCLES(SETTLE_CYCLES)
     ) column (
-        .clk       (clk),
-        .rst_n     (rst_n),
-        .int_in    (int_in),
-        .current   (current),
-        .v_out     (v_out),
-        .pix_rst   (pix_rst),
-        .gate_on   (gate_on),
-        .gate_hold (gate_hold),
-        .det_preset(det_preset),
-        .col_rst   (col_rst),
-        .clamp     (clamp),
-        .sample    (sample),
-        .row_sel   (row_sel),
-        .overrun   (overrun)
+        .clk          (clk),
+        .rst_n        (rst_n),
+        .int_in       (int_in),
+        .current      (current),
+        .v_out        (v_out),
+        .pix_rst      (pix_rst),
+        .gate_on      (gate_on),
+        .gate_hold    (gate_hold),
+        .det_preset   (det_preset),
+        .col_rst      (col_rst),
+        .clamp        (clamp),
+        .sample       (sample),
+        .row_sel      (row_sel),
+        .overrun      (overrun),
+        .select_top   (select_top),
+        .select_bottom(select_bottom)
     );
+
+    // the scan's own signals and the chains, which the column keeps inside
+    wire              scan_clock    = column.readout.scan_clock;
+    wire              scan_token    = column.readout.scan_token;
+    wire              scan_enable   = column.readout.scan_enable;
+    wire [GROUPS-1:0] top_stages    = column.readout.top_chain.stage;
+    wire [GROUPS-1:0] bottom_stages = column.readout.bottom_chain.stage;
 
     always #(PERIOD / 2) clk = ~clk;
 
@@ -166,27 +187,39 @@ module sequencer_tb
     int last_settle;
     int rows_read;
 
+    // closings of col_rst, clamp and sample in the readout, and the time of the last
+    int  closes [3];
+    time last_close [3];
+
+    function automatic string closing_name(int index);
+        case (index)
+            0:       return "col_rst";
+            1:       return "clamp";
+            default: return "sample";
+        endcase
+    endfunction
+
     // monitor state
     // reading runs from the fall of gate_on, through the settle phase and
     // the rows, to the rise of pix_rst.
-    bit       in_frame     = 1'b0;
-    bit       reading      = 1'b0;
-    bit       reset_pulsed = 1'b0;
-    bit [7:0] off_pattern  = '0;
-    int       frame_start;
-    int       preset_fall;
-    int       reset_fall;
-    int       gate_fall;
-    int       preset_back;
-    int       hold_rise;
-    int       row_start;
-    int       overrun_rise;
-    logic     was_pix_rst;
-    logic     was_gate_on;
-    logic     was_gate_hold;
-    logic     was_det_preset;
-    logic     was_col_rst;
-    logic     was_overrun;
+    bit        in_frame     = 1'b0;
+    bit        reading      = 1'b0;
+    bit        reset_pulsed = 1'b0;
+    bit [15:0] off_pattern  = '0;
+    int        frame_start;
+    int        preset_fall;
+    int        reset_fall;
+    int        gate_fall;
+    int        preset_back;
+    int        hold_rise;
+    int        row_start;
+    int        overrun_rise;
+    logic      was_pix_rst;
+    logic      was_gate_on;
+    logic      was_gate_hold;
+    logic      was_det_preset;
+    logic      was_col_rst;
+    logic      was_overrun;
 
     always @(negedge rst_n)
         reset_pulsed = 1'b1;
@@ -267,6 +300,8 @@ module sequencer_tb
                 hold_rise   = -1;
                 row_start   = -1;
                 rows_read   = 0;
+                for (int index = 0; index < 3; index++)
+                    closes[index] = 0;
             end
         end
 
@@ -297,6 +332,9 @@ module sequencer_tb
             last_preset_back = since_gate_fall(preset_back);
             last_hold        = since_gate_fall(hold_rise);
             last_settle      = since_gate_fall(row_start);
+            for (int index = 0; index < 3; index++)
+                expect_count($sformatf("clock %0d: %s closings in the readout", cycle, closing_name(index)),
+                             closes[index], ROWS);
             reading = 1'b0;
             readouts++;
         end
@@ -393,6 +431,216 @@ module sequencer_tb
             fail($sformatf("clock %0d: overrun still high, expected a pulse of 1 clock", cycle));
     endtask
 
+    // Column scan
+    // The token and the enable change on the falling edge, so the scan is
+    // sampled 25 ns after each clock edge, and each select is also checked
+    // whenever it changes, against the time since its row's clock 0.
+
+    localparam int SLOT_TIME = COLUMN_CYCLES * PERIOD;
+    localparam int OPEN_TIME = SCAN_START * PERIOD + PERIOD / 2;
+
+    bit                scan_row        = 1'b0;
+    time               row_time;
+    int                scan_mismatches = 0;
+    int                select_rises    = 0;
+    int                edge_reports    = 0;
+    time               last_open       = 0;
+    logic [GROUPS-1:0] was_top         = '0;
+    logic [GROUPS-1:0] was_bottom      = '0;
+
+    // selects due at a time in ns after the row's clock 0
+    // Group g is selected from 50 ns after its boundary, clock 41 + g *
+    // COLUMN_CYCLES, to 50 ns before the next one.
+    function automatic logic [GROUPS-1:0] want_select(time offset);
+        time group;
+        if (offset < OPEN_TIME)
+            return '0;
+        group = (offset - OPEN_TIME) / SLOT_TIME;
+        if (group >= GROUPS || (offset - OPEN_TIME) % SLOT_TIME >= SLOT_TIME - PERIOD)
+            return '0;
+        return GROUPS'(1) << group;
+    endfunction
+
+    // boundaries from clock 41 to the guard clock
+    function automatic bit is_boundary(int clock);
+        return clock >= SCAN_START && clock <= GUARD && (clock - SCAN_START) % COLUMN_CYCLES == 0;
+    endfunction
+
+    // selected groups as text, short enough for 160 groups
+    function automatic string groups_text(logic [GROUPS-1:0] value);
+        string text;
+        if ($isunknown(value))
+            return "unknown";
+        if (value == '0)
+            return "none";
+        text = "";
+        for (int group = 0; group < GROUPS; group++)
+            if (value[group])
+                text = {text, (text == "") ? "" : " ", $sformatf("%0d", group)};
+        return {"group ", text};
+    endfunction
+
+    // where in the row a select was found closed out of turn
+    function automatic string scan_place(int clock, time offset);
+        if (clock == GUARD)
+            return " in the guard clock";
+        if (clock == 0)
+            return " at clock 0, with clamp and sample closed";
+        for (int boundary = 0; boundary <= GROUPS; boundary++)
+            if (offset >= (SCAN_START + boundary * COLUMN_CYCLES) * PERIOD - PERIOD / 2
+                    && offset < (SCAN_START + boundary * COLUMN_CYCLES) * PERIOD + PERIOD / 2)
+                return $sformatf(" within 50 ns of boundary %0d", boundary);
+        return "";
+    endfunction
+
+    task automatic watch_scan();
+        int                position;
+        int                row;
+        int                clock;
+        bit                in_rows;
+        time               offset;
+        string             where;
+        string             place;
+        logic [GROUPS-1:0] want;
+        logic              want_clock;
+        logic              want_token;
+        logic              want_enable;
+
+        position = cycle - gate_fall - SETTLE_CYCLES;
+        row      = position / ROW_CYCLES;
+        clock    = position % ROW_CYCLES;
+        in_rows  = reading && position >= 0 && position < READOUT_CYCLES;
+        offset   = clock * PERIOD + PERIOD / 4 + (clk ? 0 : PERIOD / 2);
+
+        // take the row's start from its clock 0
+        if (in_rows && clock == 0 && clk) begin
+            scan_row = 1'b1;
+            row_time = $time - PERIOD / 4;
+        end else if (!in_rows) begin
+            scan_row = 1'b0;
+        end
+
+        if (in_rows) begin
+            want        = want_select(offset);
+            want_clock  = is_boundary(clock);
+            want_token  = offset >= TOKEN_ON * PERIOD + PERIOD / 2 && offset < OPEN_TIME;
+            want_enable = want != '0;
+        end else begin
+            want        = '0;
+            want_clock  = 1'b0;
+            want_token  = 1'b0;
+            want_enable = 1'b0;
+        end
+
+        if (select_top !== want || select_bottom !== want || scan_clock !== want_clock
+                || scan_token !== want_token || scan_enable !== want_enable
+                || !$onehot0(select_top) || !$onehot0(select_bottom)) begin
+            scan_mismatches++;
+            if (in_rows && clk)
+                where = $sformatf("row %0d clock %0d, 25 ns after the rising edge", row, clock);
+            else if (in_rows)
+                where = $sformatf("row %0d clock %0d, 25 ns after the falling edge", row, clock);
+            else
+                where = $sformatf("clock %0d outside the rows", cycle);
+            place = "";
+            if (want == '0)
+                place = scan_place(clock, offset);
+            if (select_top !== want)
+                report_level(8, $sformatf("%s: select_top %s, expected %s%s", where, groups_text(select_top),
+                                          groups_text(want), place));
+            if (select_bottom !== want)
+                report_level(9, $sformatf("%s: select_bottom %s, expected %s%s", where, groups_text(select_bottom),
+                                          groups_text(want), place));
+            if (!$onehot0(select_top))
+                report_level(10, $sformatf("%s: %s selected at once on the top edge", where, groups_text(select_top)));
+            if (!$onehot0(select_bottom))
+                report_level(11, $sformatf("%s: %s selected at once on the bottom edge", where, groups_text(select_bottom)));
+            if (scan_clock !== want_clock)
+                report_level(12, $sformatf("%s: scan_clock %b, expected %b", where, scan_clock, want_clock));
+            if (scan_token !== want_token)
+                report_level(13, $sformatf("%s: scan_token %b, expected %b", where, scan_token, want_token));
+            if (scan_enable !== want_enable)
+                report_level(14, $sformatf("%s: scan_enable %b, expected %b", where, scan_enable, want_enable));
+        end
+        if (select_top === want)           off_pattern[8]  = 1'b0;
+        if (select_bottom === want)        off_pattern[9]  = 1'b0;
+        if ($onehot0(select_top))          off_pattern[10] = 1'b0;
+        if ($onehot0(select_bottom))       off_pattern[11] = 1'b0;
+        if (scan_clock === want_clock)     off_pattern[12] = 1'b0;
+        if (scan_token === want_token)     off_pattern[13] = 1'b0;
+        if (scan_enable === want_enable)   off_pattern[14] = 1'b0;
+    endtask
+
+    // a select's change against the time since its row's clock 0
+    // rst_n clears the chains at any time, which pulse_reset checks.
+    task automatic watch_select(string edge_name, logic [GROUPS-1:0] value, logic [GROUPS-1:0] previous);
+        logic [GROUPS-1:0] want;
+        if ((value & ~previous) != '0)
+            select_rises++;
+        if (previous != '0 && value == '0)
+            last_open = $time;
+        if (rst_n !== 1'b1)
+            return;
+        want = scan_row ? want_select($time - row_time) : '0;
+        if (value !== want) begin
+            scan_mismatches++;
+            edge_reports++;
+            if (edge_reports <= 20)
+                fail($sformatf("%0d ns, %0d ns after %s: select_%s became %s, expected %s", $time,
+                               scan_row ? $time - row_time : 0, scan_row ? "clock 0 of the row" : "no row start",
+                               edge_name, groups_text(value), groups_text(want)));
+            else
+                failures++;     // counted, no longer printed
+        end
+    endtask
+
+    always @(select_top) begin
+        watch_select("top", select_top, was_top);
+        was_top = select_top;
+    end
+
+    always @(select_bottom) begin
+        watch_select("bottom", select_bottom, was_bottom);
+        was_bottom = select_bottom;
+    end
+
+    // guard clock: the last select opened a clock or more before clamp and sample close
+    always @(posedge clamp or posedge sample) begin
+        #1;
+        if (rst_n && reading) begin
+            if (select_top !== '0 || select_bottom !== '0)
+                fail($sformatf("%0d ns: clamp and sample closed with select_top %s and select_bottom %s",
+                               $time - 1, groups_text(select_top), groups_text(select_bottom)));
+            else if ($time - 1 - last_open < PERIOD)
+                fail($sformatf("%0d ns: clamp and sample closed %0d ns after a select opened, expected a guard clock",
+                               $time - 1, $time - 1 - last_open));
+        end
+    end
+
+    // row length: ROW_CYCLES clocks from each closing to the next
+    task automatic watch_closing(int index);
+        if (rst_n !== 1'b1 || !reading)
+            return;
+        if (closes[index] > 0 && $time - last_close[index] != ROW_CYCLES * PERIOD)
+            fail($sformatf("%0d ns: %s closed %0d ns after its last closing, expected %0d clocks",
+                           $time, closing_name(index), $time - last_close[index], ROW_CYCLES));
+        closes[index]++;
+        last_close[index] = $time;
+    endtask
+
+    always @(posedge col_rst) watch_closing(0);
+    always @(posedge clamp)   watch_closing(1);
+    always @(posedge sample)  watch_closing(2);
+
+    // sample the scan 25 ns after every clock edge
+    always @(clk) begin
+        #(PERIOD / 4);
+        if (!rst_n || reset_pulsed)
+            scan_row = 1'b0;
+        else
+            watch_scan();
+    end
+
     always @(negedge clk) begin
         // drop the frame in progress on any reset
         if (!rst_n || reset_pulsed) begin
@@ -431,6 +679,15 @@ module sequencer_tb
         if (sample !== 1'b1)     fail($sformatf("%s: sample %b, expected 1", label, sample));
         if (row_sel !== '0)      fail($sformatf("%s: row_sel %s, expected none", label, rows_text(row_sel)));
         if (overrun !== 1'b0)    fail($sformatf("%s: overrun %b, expected 0", label, overrun));
+
+        // the scan and both chains
+        if (select_top !== '0)    fail($sformatf("%s: select_top %s, expected none", label, groups_text(select_top)));
+        if (select_bottom !== '0) fail($sformatf("%s: select_bottom %s, expected none", label, groups_text(select_bottom)));
+        if (top_stages !== '0)    fail($sformatf("%s: top chain holds %s, expected none", label, groups_text(top_stages)));
+        if (bottom_stages !== '0) fail($sformatf("%s: bottom chain holds %s, expected none", label, groups_text(bottom_stages)));
+        if (scan_clock !== 1'b0)  fail($sformatf("%s: scan_clock %b, expected 0", label, scan_clock));
+        if (scan_token !== 1'b0)  fail($sformatf("%s: scan_token %b, expected 0", label, scan_token));
+        if (scan_enable !== 1'b0) fail($sformatf("%s: scan_enable %b, expected 0", label, scan_enable));
     endtask
 
     // assert rst_n between clock edges, hold it, then release it
@@ -503,12 +760,17 @@ module sequencer_tb
 
     // Raise INT again some clocks after its fall and hold it past the end
     // of the readout. The rise must be flagged and dropped, not kept for
-    // later, and must leave the gate line and the row selects alone.
-    task automatic overrun_frame(string label, int window, int clocks, bit in_settle);
+    // later, and must leave the gate line, the row selects and the scan
+    // alone.
+    typedef enum {IN_SETTLE, IN_ROW, IN_SCAN} place_t;
+
+    task automatic overrun_frame(string label, int window, int clocks, place_t place);
         int              starts;
         int              done;
         int              pulses;
         int              settle_pulses;
+        int              mismatches;
+        int              clock;
         logic [ROWS-1:0] selected;
         starts        = frame_starts;
         done          = readouts;
@@ -516,11 +778,13 @@ module sequencer_tb
         settle_pulses = settle_overruns;
         drive_window(label, window);
         pause(clocks);
-        if (in_settle)
-            $display("%s: INT rises in the settle phase", label);
-        else
-            $display("%s: INT rises in row 1", label);
-        int_in = 1'b1;
+        case (place)
+            IN_SETTLE: $display("%s: INT rises in the settle phase", label);
+            IN_SCAN:   $display("%s: INT rises in the scan of row 1", label);
+            default:   $display("%s: INT rises in row 1", label);
+        endcase
+        int_in     = 1'b1;
+        mismatches = scan_mismatches;
 
         // wait out the overrun pulse, 3 clocks after the rise
         selected = row_sel;
@@ -529,14 +793,20 @@ module sequencer_tb
             fail($sformatf("%s: gate_on %b after the overrun, expected 0", label, gate_on));
         if (row_sel !== selected)
             fail($sformatf("%s: row_sel %s after the overrun, expected %s", label, rows_text(row_sel), rows_text(selected)));
+        if (place == IN_SCAN) begin
+            clock = (overrun_rise - gate_fall - SETTLE_CYCLES) % ROW_CYCLES;
+            if (overruns == pulses || clock < SCAN_START || clock > GUARD)
+                fail($sformatf("%s: overrun pulsed at row clock %0d, outside the scan", label, clock));
+        end
 
         await_readout(label, done);
         check_frame(label, window, starts);
+        expect_count({label, ": scan mismatches after INT rose"}, scan_mismatches - mismatches, 0);
         expect_no_frame({label, ", INT held high after the readout"}, 100);
         int_in = 1'b0;
         expect_no_frame({label, ", INT low again"}, 20);
         expect_count({label, ": overrun pulses"}, overruns - pulses, 1);
-        expect_count({label, ": overrun pulses in the settle phase"}, settle_overruns - settle_pulses, in_settle);
+        expect_count({label, ": overrun pulses in the settle phase"}, settle_overruns - settle_pulses, place == IN_SETTLE);
     endtask
 
     task automatic reset_in_integration(string label);
@@ -570,6 +840,28 @@ module sequencer_tb
         expect_count({label, ": readouts ended"}, readouts - done, 0);
     endtask
 
+    // assert rst_n halfway along a row's scan, with a group selected
+    task automatic reset_in_scan(string label, int window);
+        int done;
+        int row;
+        int group;
+        int rises;
+        done  = readouts;
+        row   = ROWS / 2;
+        group = GROUPS / 2;
+        drive_window(label, window);
+        pause(3 + SETTLE_CYCLES + row * ROW_CYCLES + SCAN_START + group * COLUMN_CYCLES + 1);
+        $display("%s: rst_n falls in the scan of row %0d, group %0d selected", label, row, group);
+        if (select_top !== GROUPS'(1) << group || select_bottom !== GROUPS'(1) << group)
+            fail($sformatf("%s: select_top %s and select_bottom %s when rst_n fell, expected group %0d", label,
+                           groups_text(select_top), groups_text(select_bottom), group));
+        rises = select_rises;
+        pulse_reset(label, 10);
+        expect_no_frame({label, ", after the release"}, SETTLE_CYCLES + READOUT_CYCLES);
+        expect_count({label, ": readouts ended"}, readouts - done, 0);
+        expect_count({label, ": selects after the release"}, select_rises - rises, 0);
+    endtask
+
     // assert rst_n in the settle phase, with the gate line already held
     task automatic reset_in_settle(string label, int window);
         int done;
@@ -590,8 +882,8 @@ module sequencer_tb
         for (int row = 0; row < ROWS; row++)
             current[row] = FULL_CURRENT * ((row * 7) % ROWS) / ((ROWS > 1) ? ROWS - 1 : 1);
 
-        $display("sequencer bench: %0d rows, reset %0d, preset %0d, settle %0d clocks",
-                 ROWS, RESET_CYCLES, PRESET_CYCLES, SETTLE_CYCLES);
+        $display("sequencer bench: %0d rows, %0d groups of %0d clocks, reset %0d, preset %0d, settle %0d clocks",
+                 ROWS, GROUPS, COLUMN_CYCLES, RESET_CYCLES, PRESET_CYCLES, SETTLE_CYCLES);
 
         // power-up with INT already high
         rst_n  = 1'b0;
@@ -604,7 +896,7 @@ module sequencer_tb
         int_in = 1'b0;
         expect_no_frame("power-up, INT low again", 20);
 
-        overrun_frame("full frame", RESET_CYCLES + FULL_TINT, 3 + SETTLE_CYCLES + ROW_CYCLES + 20, 1'b0);
+        overrun_frame("full frame", RESET_CYCLES + FULL_TINT, 3 + SETTLE_CYCLES + ROW_CYCLES + 20, IN_ROW);
 
         if (!ONE_FRAME) begin
             run_frame("INT falls in the preset", (PRESET_CYCLES > 1) ? PRESET_CYCLES / 2 : 1);
@@ -623,9 +915,14 @@ module sequencer_tb
             reset_in_readout("reset in readout", RESET_CYCLES + 2000);
             run_frame("frame after a reset in readout", RESET_CYCLES + FULL_TINT);
             pause(20);
-            overrun_frame("INT again in the settle phase", RESET_CYCLES + 1000, 3 + SETTLE_CYCLES / 2, 1'b1);
+            overrun_frame("INT again in the settle phase", RESET_CYCLES + 1000, 3 + SETTLE_CYCLES / 2, IN_SETTLE);
             reset_in_settle("reset in the settle phase", RESET_CYCLES + 1000);
             run_frame("frame after a reset in the settle phase", RESET_CYCLES + FULL_TINT);
+            pause(20);
+            overrun_frame("INT again in the scan", RESET_CYCLES + 1000,
+                          3 + SETTLE_CYCLES + ROW_CYCLES + SCAN_START + (GROUPS * COLUMN_CYCLES - 3) / 2, IN_SCAN);
+            reset_in_scan("reset in the scan", RESET_CYCLES + 1000);
+            run_frame("frame after a reset in the scan", RESET_CYCLES + FULL_TINT);
         end
 
         pause(20);

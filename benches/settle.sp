@@ -7,9 +7,11 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
 .include benches/array.spice
+.include benches/line.spice
 
 * solve with KLU, because the default sparse solver spent most of a slow_cold
 * run refactoring the matrix
@@ -50,7 +52,7 @@ RGUARD5 guard5 0 1Meg
 * sequencer in co-simulation, 250 us reset phase with the 200 us preset, so
 * that the gate line settles before the preset opens
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd 0 sequencer_short
++ row0 row1 row2 row3 row4 overrun selt0 selt1 selb0 selb1 vddd 0 sequencer_short
 
 * row drivers, each with the rest of its 640-pixel row
 XROW0 row0 sel0 sel0_b vddd vrows 0 lvlshift
@@ -58,7 +60,11 @@ XROW1 row1 sel1 sel1_b vddd vrows 0 lvlshift
 XRL0 sel0 vrst buses vdd 0 row_load
 XRL1 sel1 vrst buses vdd 0 row_load
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+* The column's select is held closed, so that the buffer drives the whole
+* line through the transfer and the settling is read at the line's end.
+VSELECT select_source 0 pwl(0 0 1u {vddd})
+RSELECT select_source column_select 1k
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test column_select
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * zero-charge pixel and a pixel lit to full scale in the 40 us integration
@@ -70,8 +76,8 @@ Xd1 det1 detcom detector iph=24.4n
 * rest of the array on the global lines
 Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=510
 
-* pad and board load
-CLOAD out 0 5p
+* output line from the column, at the far end, to the next stage
+Xline line_in out neighbour others vdd 0 line
 
 .control
 save v(out) v(sel0) v(sel1) v(xp1.intg)

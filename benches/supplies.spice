@@ -35,3 +35,10 @@ IBCOL vdd ibcol pwl(0 0 1u 2u)
 RBCOL vdd ibcol 10G
 IBBUF vdd ibbuf pwl(0 0 1u 2u)
 RBBUF vdd ibbuf 10G
+
+* the other columns' buffer outputs behind their open selects, and the
+* neighbouring output line, held at mid span by their own buffers
+VOTHERS others_source 0 pwl(0 0 1u 1.5)
+ROTHERS others_source others 1k
+VNEIGHBOUR neighbour_source 0 pwl(0 0 1u 1.5)
+RNEIGHBOUR neighbour_source neighbour 1k

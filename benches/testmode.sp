@@ -7,9 +7,11 @@
 .include circuits/cds.spice
 .include circuits/outbuf.spice
 .include circuits/lvlshift.spice
+.include circuits/colsel.spice
 .include benches/detector.spice
 .include benches/sequencer.spice
 .include benches/array.spice
+.include benches/line.spice
 
 * solve with KLU, because the default sparse solver spent most of a slow_cold
 * run refactoring the matrix
@@ -69,7 +71,7 @@ RGUARD11 guard11 0 1Meg
 
 * sequencer in co-simulation
 Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
-+ row0 row1 row2 row3 row4 overrun vddd 0 sequencer
++ row0 row1 row2 row3 row4 overrun selt0 selt1 selb0 selb1 vddd 0 sequencer
 
 * row drivers, each with the rest of its 640-pixel row; row 4 holds no
 * bench pixel
@@ -84,7 +86,7 @@ XRL2 sel2 vrst buses vdd 0 row_load
 XRL3 sel3 vrst buses vdd 0 row_load
 XRL4 sel4 vrst buses vdd 0 row_load pixels=640
 
-Xcol vgl rstl prel injl col out pix_rst gate_on gate_hold det_preset col_rst clamp sample test
+Xcol vgl rstl prel injl col line_in pix_rst gate_on gate_hold det_preset col_rst clamp sample test selt0
 + vdetref vcon vclamp vtest ibdi ibhold ibcol ibbuf vdd vddd 0 column
 
 * pixels with no detector, all on the one Cinj line
@@ -96,15 +98,15 @@ Xp3 det3 vgl injl rstl sel3 prel vrst vdetref col vdd 0 pixel
 * rest of the array on the global lines
 Xarray vgl rstl prel injl col vdetref vrst vdd 0 array_load pixels=508
 
-* pad and board load
-CLOAD out 0 5p
+* output line from the column, in group 0 at the far end, to the next stage
+Xline line_in out neighbour others vdd 0 line
 
 * Start from the all-zero state, which is the operating point because every
 * source is at zero at t = 0. At slow_cold the operating-point search fails
 * on the test pixels' floating nodes, and its fallback leaves a shunt that
 * drew tens of picoamperes from every detector node through the run.
 .control
-save v(out) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
+save v(out) v(selt0) v(vtest) v(pix_rst) v(gate_on) v(row0) v(row1) v(row2) v(row3)
 + v(det1) v(xp1.intg)
 tran 1u 2590u uic
 
@@ -125,15 +127,23 @@ meas tran t_ref1 when v(row1)=0.5 fall=1 td=2500u
 meas tran t_ref2 when v(row2)=0.5 fall=1 td=2500u
 meas tran t_ref3 when v(row3)=0.5 fall=1 td=2500u
 
-* output in the valid window of each row
-let t_read_test0 = t_test0 + 0.8u
-let t_read_test1 = t_test1 + 0.8u
-let t_read_test2 = t_test2 + 0.8u
-let t_read_test3 = t_test3 + 0.8u
-let t_read_ref0 = t_ref0 + 0.8u
-let t_read_ref1 = t_ref1 + 0.8u
-let t_read_ref2 = t_ref2 + 0.8u
-let t_read_ref3 = t_ref3 + 0.8u
+* output line at the end of the column's slot in each row
+meas tran t_slot_test0 when v(selt0)=0.5 fall=1 td=$&t_test0
+meas tran t_slot_test1 when v(selt0)=0.5 fall=1 td=$&t_test1
+meas tran t_slot_test2 when v(selt0)=0.5 fall=1 td=$&t_test2
+meas tran t_slot_test3 when v(selt0)=0.5 fall=1 td=$&t_test3
+meas tran t_slot_ref0 when v(selt0)=0.5 fall=1 td=$&t_ref0
+meas tran t_slot_ref1 when v(selt0)=0.5 fall=1 td=$&t_ref1
+meas tran t_slot_ref2 when v(selt0)=0.5 fall=1 td=$&t_ref2
+meas tran t_slot_ref3 when v(selt0)=0.5 fall=1 td=$&t_ref3
+let t_read_test0 = t_slot_test0 - 2n
+let t_read_test1 = t_slot_test1 - 2n
+let t_read_test2 = t_slot_test2 - 2n
+let t_read_test3 = t_slot_test3 - 2n
+let t_read_ref0 = t_slot_ref0 - 2n
+let t_read_ref1 = t_slot_ref1 - 2n
+let t_read_ref2 = t_slot_ref2 - 2n
+let t_read_ref3 = t_slot_ref3 - 2n
 meas tran test0 find v(out) at=$&t_read_test0
 meas tran test1 find v(out) at=$&t_read_test1
 meas tran test2 find v(out) at=$&t_read_test2

@@ -1,7 +1,7 @@
 * comread readout column
 
 .subckt column VGL RSTL PREL INJL COL OUT
-+ PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE TEST
++ PIX_RST GATE_ON GATE_HOLD DET_PRESET COL_RST CLAMP SAMPLE TEST SEL
 + VDETREF VCON VCLAMP VTEST IBDI IBHOLD IBCOL IBBUF VDD VDDD VSS
 
 * control level shifters
@@ -11,8 +11,6 @@ XLSGATE GATE_ON gate_hv gate_hv_b VDDD VDD VSS lvlshift
 XLSHOLD GATE_HOLD hold_hv hold_hv_b VDDD VDD VSS lvlshift
 XLSPRE DET_PRESET preset_hv PREL VDDD VDD VSS lvlshift
 XLSCOL COL_RST col_rst_hv col_rst_hv_b VDDD VDD VSS lvlshift
-XLSCLAMP CLAMP clamp_hv clamp_hv_b VDDD VDD VSS lvlshift
-XLSSAMPLE SAMPLE sample_hv sample_hv_b VDDD VDD VSS lvlshift
 XLSTEST TEST test_hv test_hv_b VDDD VDD VSS lvlshift
 
 * replica bias, hold level and gate line
@@ -21,11 +19,8 @@ Xbias VDETREF VDETREF IBDI IBHOLD gate_hv gate_hv_b hold_hv hold_hv_b VGL VDD VS
 * charge amplifier on the column bus
 Xamp COL COL amp_out VCON col_rst_hv col_rst_hv_b IBCOL VDD VSS colamp
 
-* correlated double sampling
-Xcds amp_out hold VCLAMP clamp_hv clamp_hv_b sample_hv sample_hv_b VDD VSS cds
-
-* output buffer, unity gain
-Xbuf hold OUT OUT IBBUF VDD VSS outbuf
+* CDS, buffer and column select onto the output line
+Xoutput amp_out OUT CLAMP SAMPLE SEL VCLAMP IBBUF VDD VDDD VSS column_output
 
 * test injection switch onto the Cinj line
 XMTESTN INJL test_hv VTEST VSS sg13_hv_nmos w=2u l=0.45u ng=1
@@ -49,3 +44,18 @@ XWINJ INJL VSS cparasitic c=2p
 XWAMP amp_out VSS cparasitic c=20f
 
 .ends column
+
+* correlated double sampling, output buffer and column select
+.subckt column_output IN LINE CLAMP SAMPLE SEL VCLAMP IBBUF VDD VDDD VSS
+
+XLSCLAMP CLAMP clamp_hv clamp_hv_b VDDD VDD VSS lvlshift
+XLSSAMPLE SAMPLE sample_hv sample_hv_b VDDD VDD VSS lvlshift
+
+Xcds IN hold VCLAMP clamp_hv clamp_hv_b sample_hv sample_hv_b VDD VSS cds
+
+* unity gain
+Xbuf hold buf_out buf_out IBBUF VDD VSS outbuf
+
+Xsel SEL buf_out LINE VDDD VDD VSS colsel
+
+.ends column_output

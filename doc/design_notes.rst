@@ -461,3 +461,141 @@ Phase margin against output headroom
 Supply current
    A 20.8 uA output stage put the buffer at 35.6 uA. The output stage now
    runs at 18 uA and the bias branches at 0.5 uA (33.4 uA at most).
+
+The notes above are from the class-A buffer. Those below were met when it
+was given a class-AB output stage to drive the output line.
+
+Class-A output on the line
+   On the multiplexer bench the class-A buffer missed the line by 22.8 %FS
+   at the end of a 300 ns slot at tt. When the select closed, the 4.8 pF
+   line pulled the buffer's output towards its own level, the 18 uA output
+   stage slewed it back, and the Miller loop overshot a rising step by
+   0.24 V. The output stage is now class AB, with about 20 uA quiescent and
+   0.6 mA on a line step.
+
+Folding node collapse
+   With 6 uA folding sources under 8 uA tails a line step threw the pair
+   fully to one side and pulled the NMOS folding node from 2.65 to 1.15 V.
+   While it recovered the line overshot by 50 mV and was still 1.1 mV off
+   at 300 ns at slow_hot. Each folding source now carries the whole tail
+   current (6 uA), and the error at 300 ns fell to 0.14 mV.
+
+Cascode in triode at fast_hot
+   A 64/0.5 um output PMOS sits deep in weak inversion at ff, 85 C (0.53 V
+   from gate to source), which left the PMOS cascode above it with 20 to
+   40 mV across it. The output PMOS is now 48/0.8 um, the bias drop device
+   is shorter and the cascodes wider. Every device meant to be saturated
+   has at least 39 mV above its saturation voltage at every corner and
+   input level, but the PMOS tail at 2.09 V and 3.0 V, where the pairs hand
+   over as intended.
+
+Mirror pole on the line
+   Sinks of 12/4 um put about 0.27 pF on the mirror node, a doublet near
+   30 MHz, and the phase margin on the line fell to 44 to 50 degrees. The
+   sinks are now 6/2 um.
+
+Nulling resistors
+   At about 2 kOhm the phase margin on the line was 54 degrees at fast_hot.
+   Each output gate's Miller capacitor now has about 4 kOhm (rppd 0.5/8 um),
+   near 1/gm of the output devices. A larger one raises the margin on the
+   line further but flattens the loop gain with the select open and slows
+   the line.
+
+Quiescent check lost between analyses
+   A vector made after the buffer bench's first analysis is not visible from
+   the later plots, and ngspice stopped with "vector ends is not
+   available". The bench writes the quiescent output check out for each
+   input level.
+
+Column multiplexer
+------------------
+
+Open selects as copies of the column select
+   The line's 159 open selects were first copies (``m``) of ``colsel``, and
+   ngspice refused them ("0 formal but 1 actual params"), because ``m`` is
+   refused on a subcircuit that holds another subcircuit's instance (the
+   level shifter). A transmission-gate cell of its own was then refused as a
+   duplicate, because signoff keeps every subcircuit of a cell's file beside
+   its own copy of the cell. The line now draws the open selects as ``m``
+   copies of the two devices, sized as in ``colsel``.
+
+Select taps that did not scale
+   With the taps inside the copied cell the line came to 4.34 pF instead of
+   4.79 pF. The kit's ``cparasitic`` does not follow ``m``. Each section now
+   counts its selects' taps in one capacitor of its own.
+
+Held levels from a parameter expression
+   The multiplexer bench first held every column at 0.8 or 1.5 V instead of
+   1.00, 1.50 and 2.09 V. Its amplifier sources were written with
+   ``{dark-mid}``, which ngspice pastes into the expression without
+   parentheses, so the product took only ``mid``. The levels are now
+   written as ``({dark}-{mid})``.
+
+A slot opened by the select's first value
+   In the model the line moved before its first slot, because a select that
+   leaves X after reset is a falling edge to Icarus. The line model now
+   opens a slot only on a select that was closed, and a test runs the line
+   through known settling and slew cases. The function had also used
+   ``final``, a SystemVerilog keyword, as an argument name, which Icarus
+   refused.
+
+The same chain twice
+   Synthesis merged the two identical scan chains into one, which drove both
+   edges' selects from one set of flip-flops. ``comread_colscan`` now keeps
+   its hierarchy.
+
+Scan clock after its port buffer
+   With a buffer on the scan clock's output port the clock tree skipped that
+   net, and one register drove all 320 chain clocks with a 6 ns slew. The
+   flow now buffers the outputs after the clock tree, and the scan clock's
+   port gets a delay cell, because its hold check had come down to 10 ps.
+
+Unknown selects in the first row
+   Icarus misses a reset that is already low at time zero, and the chains
+   get no clock in reset, so every deck drove 0.6 V (unknown) on the second
+   group's selects in the first row. The co-simulation wrapper lets the
+   logic see RST_N high for the first 20 ns, so that its fall is an event.
+
+Select level shifters in the smoke deck
+   With the selects' level shifters in the co-simulation smoke deck and a
+   100 ns maximum step, ngspice stopped with "timestep too small" at a
+   select edge, and with 8 ns guards at a clamp edge. It passed with a
+   10 ns maximum step in 7 minutes. The smoke deck checks the selects at
+   logic level on 1 pF, and the column benches, which carry the level
+   shifters, run with their own step limits.
+
+Chain timing along the edge
+   The stock flow places the chains in a small core, so it cannot see the
+   19.2 mm along an edge. Their timing was computed by hand, with Metal3
+   1 um wide and 2 um from its neighbours (from the kit's Magic extraction
+   file, variants hrhc for slow and lrlc for fast), sg13g2_dfrbpq_1 stages
+   and a sg13g2_buf_8 repeater every 20 groups (2.4 mm) on the clock trunk
+   and along the chain (from the kit's slow 1.08 V, 125 C and fast 1.32 V,
+   -40 C Liberty files), by Elmore delay. Without repeaters the clock's
+   slew at the far stages is about 3.9 ns, beyond the Liberty tables.
+
+   ======================================================  ==========  ==========
+   Figure                                                  Slow        Fast
+   ======================================================  ==========  ==========
+   Wire R and C per 120 um group pitch                     12.4 Ohm,   8.8 Ohm,
+                                                           14.9 fF     12.2 fF
+   Flip-flop clock-to-Q, setup, hold (ns)                  0.435,      0.164,
+                                                           0.173,      0.071,
+                                                           -0.007      -0.012
+   Clock skew, group 159 to group 0 (ns)                   3.29        1.30
+   Clock at group 0 after the launching edge (ns)          7.24        2.84
+   Hold margin inside the chain (ns)                       0.43        0.17
+   Same, with the clock run along the data (ns)            0.01        0.02
+   Token setup and hold at group 0, falling-edge launch    56.6, 43.2  52.6, 47.3
+   Token hold with a rising-edge launch (ns)               -6.8        -2.7
+   Enable low before and after a stage change, worst (ns)  56.9, 43.1  52.7, 47.3
+   ======================================================  ==========  ==========
+
+   Hold inside the chain never depends on the skew, because a stage is
+   clocked before the stage that feeds it. A token launched on the rising
+   edge would reach group 0 before its clock and be taken one slot early,
+   which is why the token and the enable leave on the falling edge. With the
+   slow corner's metal resistance raised by 40 % for 125 C, group 0 gets the
+   clock at 7.6 ns and every margin above stays above 42 ns. The skew is
+   larger than the 4 to 5 ns over 38 mm that the plan estimated, because the
+   clock runs out along the trunk and back along the chain.

@@ -1,16 +1,17 @@
-# comread sequencer in the stock flow
+# comread readout logic in the stock flow
 
 FLOW_FOLDER := $(patsubst %/,%,$(dir $(DESIGN_CONFIG)))
 PROJECT_FOLDER := $(patsubst %/,%,$(dir $(FLOW_FOLDER)))
 
-export DESIGN_NAME = comread_seq
-export DESIGN_NICKNAME = comread_seq
+export DESIGN_NAME = comread_readout
+export DESIGN_NICKNAME = comread_readout
 export PLATFORM = ihp-sg13g2
 
 # sources and constraints
-export VERILOG_FILES = $(PROJECT_FOLDER)/rtl/comread_seq.sv
+export VERILOG_FILES = $(PROJECT_FOLDER)/rtl/comread_readout.sv \
+	$(PROJECT_FOLDER)/rtl/comread_seq.sv $(PROJECT_FOLDER)/rtl/comread_colscan.sv
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_TOP_PARAMS = ROWS 512
+export VERILOG_TOP_PARAMS = ROWS 512 GROUPS 160 COLUMN_CYCLES 4
 export SDC_FILE = $(FLOW_FOLDER)/constraint.sdc
 
 # The flow erases SDC_FILE before the CTS hooks run, so the post-tree
@@ -33,6 +34,11 @@ export MAKE_TRACKS = $(FLOW_FOLDER)/make_tracks.tcl
 export PLACE_DENSITY = 0.5
 export CELL_PAD_IN_SITES_GLOBAL_PLACEMENT = 2
 export CELL_PAD_IN_SITES_DETAIL_PLACEMENT = 1
+
+# Buffer the outputs only after the clock tree, in the post-tree script. A
+# buffer on the scan_clock port made CTS skip the net that also clocks both
+# chains, which the register then drove alone with a 6 ns slew.
+export BUFFER_PORTS_ARGS = -inputs
 
 # clock tree, with port budgets set again once it is built
 export CTS_CLUSTER_SIZE = 8

@@ -1,8 +1,8 @@
-# comread sequencer constraints
+# comread readout constraints
 
 source /opt/signoff/sdc.tcl
 
-current_design comread_seq
+current_design comread_readout
 
 set clk_period 100.0
 set port_share 0.2
@@ -10,8 +10,20 @@ set asynchronous_inputs [get_ports {rst_n int_in}]
 
 # clock
 create_clock -name clk -period $clk_period [get_ports clk]
-set_clock_uncertainty -setup 0.2 [get_clocks clk]
-set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# The scan chains are clocked by a register of the sequencer, which also
+# drives the scan_clock port. Time it as a copy of clk at that register's
+# output, with a rising edge in every cycle, which covers the real clock's
+# edges at the slot boundaries.
+set scan_register [get_fanin -to [get_ports scan_clock] -startpoints_only -flat -only_cells]
+if {[llength $scan_register] != 1} {
+    error "scan_clock port driven by [llength $scan_register] registers, expected 1"
+}
+create_generated_clock -name scan_clock -source [get_ports clk] -divide_by 1 \
+    [get_pins -of_objects $scan_register -filter "name == Q"]
+
+set_clock_uncertainty -setup 0.2 [get_clocks {clk scan_clock}]
+set_clock_uncertainty -hold 0.05 [get_clocks {clk scan_clock}]
 
 # on-chip variation
 set_timing_derate -early 0.95

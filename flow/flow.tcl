@@ -1,8 +1,8 @@
-# comread sequencer through the stock flow
+# comread readout logic through the stock flow
 
 set flow_folder [file dirname [file normalize [info script]]]
 set platform ihp-sg13g2
-set design comread_seq
+set design comread_readout
 set variant signoff
 
 proc fail {message} {

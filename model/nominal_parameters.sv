@@ -34,4 +34,11 @@ package comread_parameters;
     parameter real BUFFER_GAIN   = 1.0;
     parameter real BUFFER_OFFSET = 0.0;      // at zero input (V)
 
+    // output line, slew and settling over a slot
+    parameter real MUX_SLEW_RISE = 10.0e6;   // V/s
+    parameter real MUX_SLEW_FALL = 10.0e6;   // V/s
+    parameter real MUX_TAU_RISE  = 30.0e-9;  // s
+    parameter real MUX_TAU_FALL  = 30.0e-9;  // s
+    parameter real MUX_INJECTION = 0.0;      // line step as the select opens (V)
+
 endpackage

@@ -5,7 +5,9 @@ module comread_seq #(
     parameter int RESET_CYCLES  = 5000,
     parameter int PRESET_CYCLES = 2000,
     parameter int ROWS          = 4,
-    parameter int ROW_CYCLES    = 50,
+    parameter int GROUPS        = 2,
+    parameter int COLUMN_CYCLES = 4,
+    parameter int ROW_CYCLES    = 42 + GROUPS * COLUMN_CYCLES,
     parameter int SETTLE_CYCLES = 500
 ) (
     input  logic            clk,
@@ -19,7 +21,10 @@ module comread_seq #(
     output logic            clamp,
     output logic            sample,
     output logic [ROWS-1:0] row_sel,
-    output logic            overrun
+    output logic            overrun,
+    output logic            scan_clock,
+    output logic            scan_token,
+    output logic            scan_enable
 );
 
     // clock index of each event within a row
@@ -29,6 +34,12 @@ module comread_seq #(
     localparam int SAMPLE_OFF   = 39;
     localparam int SELECT_OFF   = 40;
     localparam int COL_RST_ON   = 41;
+
+    // The column scan starts at clock 41, one group every COLUMN_CYCLES. Its
+    // last boundary, clock ROW_CYCLES-1, only shifts the token out, and is
+    // the guard clock before the next row's clamp and sample.
+    localparam int TOKEN_ON     = 40;
+    localparam int SCAN_START   = 41;
 
     // clock index of each event after the gate line turns off
     // The preset returns 0.5 us after the gate line turns off, while the
@@ -48,6 +59,7 @@ module comread_seq #(
     localparam int PHASE_BITS   = (PHASE_CYCLES > 0) ? $clog2(PHASE_CYCLES + 1) : 1;
     localparam int CLOCK_BITS = $clog2(ROW_CYCLES);
     localparam int ROW_BITS   = (ROWS > 1) ? $clog2(ROWS) : 1;
+    localparam int SLOT_BITS  = (COLUMN_CYCLES > 1) ? $clog2(COLUMN_CYCLES) : 1;
 
     localparam logic [PHASE_BITS-1:0] RESET_LAST  = PHASE_BITS'(RESET_CYCLES - 1);
     localparam logic [PHASE_BITS-1:0] PRESET_LAST = PHASE_BITS'(PRESET_CYCLES - 1);
@@ -56,14 +68,19 @@ module comread_seq #(
     localparam logic [PHASE_BITS-1:0] HOLD_START  = PHASE_BITS'(HOLD_ON - 1);
     localparam logic [CLOCK_BITS-1:0] CLOCK_LAST  = CLOCK_BITS'(ROW_CYCLES - 1);
     localparam logic [ROW_BITS-1:0]   ROW_LAST    = ROW_BITS'(ROWS - 1);
+    localparam logic [SLOT_BITS-1:0]  SLOT_LAST   = SLOT_BITS'(COLUMN_CYCLES - 1);
 
     // refuse timing that the phase machine cannot produce
     if (RESET_CYCLES < 1 || PRESET_CYCLES < 1)
         $error("RESET_CYCLES and PRESET_CYCLES must be at least 1");
     if (PRESET_CYCLES > RESET_CYCLES)
         $error("PRESET_CYCLES must not exceed RESET_CYCLES");
-    if (ROW_CYCLES <= COL_RST_ON)
-        $error("ROW_CYCLES must exceed 41");
+    if (GROUPS < 1)
+        $error("GROUPS must be at least 1");
+    if (COLUMN_CYCLES < 2 || COLUMN_CYCLES > 4)
+        $error("COLUMN_CYCLES must be 2 to 4");
+    if (ROW_CYCLES != SCAN_START + 1 + GROUPS * COLUMN_CYCLES)
+        $error("ROW_CYCLES must equal 42 + GROUPS*COLUMN_CYCLES");
     if (SETTLE_CYCLES <= HOLD_ON)
         $error("SETTLE_CYCLES must be at least 11");
 
@@ -79,6 +96,8 @@ module comread_seq #(
     logic [PHASE_BITS-1:0] phase_count;
     logic [CLOCK_BITS-1:0] row_clock;
     logic [ROW_BITS-1:0]   row;
+    logic                  scanning;
+    logic [SLOT_BITS-1:0]  slot_clock;
 
     logic int_meta;
     logic int_sync;
@@ -126,8 +145,12 @@ module comread_seq #(
             sample      <= 1'b1;
             row_sel     <= '0;
             overrun     <= 1'b0;
+            scanning    <= 1'b0;
+            slot_clock  <= '0;
+            scan_clock  <= 1'b0;
         end else begin
-            overrun <= 1'b0;
+            overrun    <= 1'b0;
+            scan_clock <= 1'b0;
 
             case (state)
                 IDLE: begin
@@ -206,10 +229,37 @@ module comread_seq #(
                         COL_RST_ON:  col_rst <= 1'b1;
                         default: ;
                     endcase
+
+                    // count the scan's slots and clock the chains at each boundary
+                    if (next_clock == SCAN_START) begin
+                        scanning   <= 1'b1;
+                        slot_clock <= '0;
+                        scan_clock <= 1'b1;
+                    end else if (scanning) begin
+                        slot_clock <= (slot_clock == SLOT_LAST) ? '0 : slot_clock + 1'b1;
+                        scan_clock <= slot_clock == SLOT_LAST;
+                        if (next_clock == CLOCK_LAST)
+                            scanning <= 1'b0;
+                    end
                 end
 
                 default: state <= IDLE;
             endcase
+        end
+    end
+
+    // launch the token and the gating phase on the falling edge
+    // The chains' first stage gets scan_clock last, some ns after the rising
+    // edge, and would take a token launched on that edge one slot early. The
+    // enable rises half a clock after each boundary and falls half a clock
+    // before the next, so no select changes while the chains shift.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            scan_token  <= 1'b0;
+            scan_enable <= 1'b0;
+        end else begin
+            scan_token  <= state == READOUT && row_clock == CLOCK_BITS'(TOKEN_ON);
+            scan_enable <= scanning && slot_clock != SLOT_LAST;
         end
     end
 

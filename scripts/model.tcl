@@ -1,11 +1,13 @@
 # column model against the transistors
 
 source [file join [file dirname [info script]] model_figures.tcl]
+source [file join [file dirname [info script]] mux.tcl]
 
 set root [pwd]
-set cells {pixel dibias colamp cds outbuf lvlshift}
+set cells {pixel dibias colamp cds outbuf lvlshift colsel}
 set model_sources [list model/comread_pixel.sv model/comread_colamp.sv model/comread_cds.sv \
-    model/comread_outbuf.sv model/comread_column.sv rtl/comread_seq.sv benches/model_tb.sv]
+    model/comread_outbuf.sv model/comread_mux.sv model/comread_column.sv rtl/comread_seq.sv \
+    rtl/comread_colscan.sv rtl/comread_readout.sv benches/model_tb.sv]
 # integration span of the INL sweep in V, and its number of points
 set span_low 0.60
 set span_high 1.95
@@ -111,11 +113,17 @@ figures::main {
     exec tclsh [file join $root scripts loop_gain.tcl] [file join $folder loop] > [file join $folder loop post.log]
     set loop_db [figures::need [figures::read_log [file join $folder loop post.log]] loop_dc_transfer_db]
 
-    set parameters [model::parameters $pixel_values $calibration $chain $c_int $loop_db]
+    # the output line's slew and settling at this corner
+    simulate mux benches/mux.sp
+    set line [mux::figures [file join $folder mux]]
+
+    set parameters [dict merge [model::parameters $pixel_values $calibration $chain $c_int $loop_db] \
+        [model::mux_parameters $line]]
     model::write_package [file join $folder comread_parameters.sv] $parameters \
         "block simulations at corner [need_env SIGNOFF_CORNER]"
     foreach name {V_RESET C_INT STEP_DARK V_CON V_AMP_RESET TRANSFER_GAIN C_A LOOP_GAIN V_SELECT
-            V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET} {
+            V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET
+            MUX_SLEW_RISE MUX_SLEW_FALL MUX_TAU_RISE MUX_TAU_FALL MUX_INJECTION} {
         figures::emit [string tolower $name] [dict get $parameters $name]
     }
     set point 0

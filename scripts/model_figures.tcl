@@ -383,10 +383,30 @@ proc model::parameters {pixel_values currents chain_values c_int loop_db} {
     return $result
 }
 
+# output line from the multiplexer bench's figures, in SI units
+proc model::mux_parameters {values} {
+    set result {}
+    foreach {name figure scale} {
+        MUX_SLEW_RISE slew_rise_v_per_us 1e6
+        MUX_SLEW_FALL slew_fall_v_per_us 1e6
+        MUX_TAU_RISE tau_rise_ns 1e-9
+        MUX_TAU_FALL tau_fall_ns 1e-9
+    } {
+        set value [figures::need $values $figure]
+        if {$value <= 0} {
+            error "$figure must be positive, not $value"
+        }
+        dict set result $name [expr {$value * $scale}]
+    }
+    dict set result MUX_INJECTION [expr {[figures::need $values injection_mv] * 1e-3}]
+    return $result
+}
+
 # the model's parameter package, in the order of the design values
 proc model::write_package {path parameters source} {
     set scalars {V_RESET C_INT STEP_DARK V_CON V_AMP_RESET C_A LOOP_GAIN V_SELECT
-        V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET}
+        V_CLAMP CDS_GAIN CDS_OFFSET BUFFER_GAIN BUFFER_OFFSET
+        MUX_SLEW_RISE MUX_SLEW_FALL MUX_TAU_RISE MUX_TAU_FALL MUX_INJECTION}
     set points {CALIBRATION_CURRENT CALIBRATION_ETA CALIBRATION_STEP}
     foreach name [concat $scalars $points] {
         if {![dict exists $parameters $name]} {

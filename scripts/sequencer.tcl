@@ -5,23 +5,31 @@ source [file join [file dirname [info script]] figures.tcl]
 namespace eval sequencer {
     variable root [file normalize [file join [file dirname [info script]] ..]]
 
-    variable bench_sources {
-        model/nominal_parameters.sv rtl/comread_seq.sv model/comread_pixel.sv
-        model/comread_colamp.sv model/comread_cds.sv model/comread_outbuf.sv
-        model/comread_column.sv benches/sequencer_tb.sv
-    }
-    variable reset_sources {rtl/comread_seq.sv benches/sequencer_reset.sv}
+    variable rtl_sources {rtl/comread_seq.sv rtl/comread_colscan.sv rtl/comread_readout.sv}
+    variable bench_sources [concat model/nominal_parameters.sv $rtl_sources {
+        model/comread_pixel.sv model/comread_colamp.sv model/comread_cds.sv
+        model/comread_outbuf.sv model/comread_column.sv benches/sequencer_tb.sv
+    }]
+    variable reset_sources [concat $rtl_sources benches/sequencer_reset.sv]
 
     # runs and their parameters
+    # The runs at other scan sizes take the short reset phase, which the
+    # scan does not depend on.
     variable bench_runs {
-        rows4   {}
-        short   {RESET_CYCLES=200 PRESET_CYCLES=100 SETTLE_CYCLES=11}
-        equal   {RESET_CYCLES=200 PRESET_CYCLES=200}
-        rows512 {ROWS=512 ONE_FRAME=1}
+        rows4           {}
+        short           {RESET_CYCLES=200 PRESET_CYCLES=100 SETTLE_CYCLES=11}
+        equal           {RESET_CYCLES=200 PRESET_CYCLES=200}
+        groups2_cycles2 {GROUPS=2 COLUMN_CYCLES=2 RESET_CYCLES=200 PRESET_CYCLES=100}
+        groups2_cycles3 {GROUPS=2 COLUMN_CYCLES=3 RESET_CYCLES=200 PRESET_CYCLES=100}
+        groups3_cycles2 {GROUPS=3 COLUMN_CYCLES=2 RESET_CYCLES=200 PRESET_CYCLES=100}
+        groups3_cycles3 {GROUPS=3 COLUMN_CYCLES=3 RESET_CYCLES=200 PRESET_CYCLES=100}
+        groups3_cycles4 {GROUPS=3 COLUMN_CYCLES=4 RESET_CYCLES=200 PRESET_CYCLES=100}
+        rows512         {ROWS=512 GROUPS=160 COLUMN_CYCLES=4 ONE_FRAME=1}
     }
     variable reset_runs {
-        reset_rows4   {}
-        reset_rows512 {ROWS=512}
+        reset_rows4    {}
+        reset_groups3  {GROUPS=3 COLUMN_CYCLES=2}
+        reset_rows512  {ROWS=512 GROUPS=160 COLUMN_CYCLES=4}
     }
 
     # parameters that elaboration must refuse, and the message it gives
@@ -29,7 +37,12 @@ namespace eval sequencer {
         preset_above_reset {RESET_CYCLES=200 PRESET_CYCLES=300} "PRESET_CYCLES must not exceed RESET_CYCLES"
         no_preset          {RESET_CYCLES=200 PRESET_CYCLES=0}   "RESET_CYCLES and PRESET_CYCLES must be at least 1"
         no_reset           {RESET_CYCLES=0 PRESET_CYCLES=0}     "RESET_CYCLES and PRESET_CYCLES must be at least 1"
-        short_row          {ROW_CYCLES=41}                      "ROW_CYCLES must exceed 41"
+        short_row          {ROW_CYCLES=49}                      "ROW_CYCLES must equal 42 + GROUPS*COLUMN_CYCLES"
+        long_row           {ROW_CYCLES=51}                      "ROW_CYCLES must equal 42 + GROUPS*COLUMN_CYCLES"
+        old_row            {GROUPS=3 ROW_CYCLES=50}             "ROW_CYCLES must equal 42 + GROUPS*COLUMN_CYCLES"
+        no_groups          {GROUPS=0}                           "GROUPS must be at least 1"
+        short_slot         {COLUMN_CYCLES=1}                    "COLUMN_CYCLES must be 2 to 4"
+        long_slot          {COLUMN_CYCLES=5}                    "COLUMN_CYCLES must be 2 to 4"
         short_settle       {SETTLE_CYCLES=10}                   "SETTLE_CYCLES must be at least 11"
     }
 }
@@ -132,14 +145,16 @@ proc sequencer::check_refusals {folder} {
     return $failures
 }
 
-# Yosys must elaborate the sequencer with its native front end as well as
+# Yosys must elaborate the readout with its native front end as well as
 # with slang, because a flow may use either.
 proc sequencer::check_front_ends {folder} {
     variable root
+    variable rtl_sources
+    set paths [lmap source $rtl_sources {file join $root $source}]
     set failures 0
     foreach {name command} {native "read_verilog -sv" slang "read_slang"} {
-        puts "reading the sequencer with Yosys, $name front end"
-        set script "$command [file join $root rtl comread_seq.sv]; hierarchy -check -top comread_seq; proc"
+        puts "reading the readout with Yosys, $name front end"
+        set script "$command $paths; hierarchy -check -top comread_readout; proc"
         set log [file join $folder yosys_$name.log]
         if {[catch {exec yosys -q -l $log -p $script 2>@1} output]} {
             set reason [lindex [split [string trim $output] \n] end]

@@ -13,7 +13,7 @@ proc flow_case {name {report ""} {replacement ""}} {
         6_corner_slack.rpt reports
     }
     foreach {file kind} $places {
-        set folder [file join $work $kind ihp-sg13g2 comread_seq signoff]
+        set folder [file join $work $kind ihp-sg13g2 comread_readout signoff]
         file mkdir $folder
         if {$file ne $report} {
             file copy -force [file join $cases flow known $file] $folder

@@ -213,14 +213,27 @@ foreach {label share passes} {"within" 0.9 1 "beyond" 1.1 0} {
         "$residual mV against $bound mV"
 }
 
+# output line from the multiplexer bench's figures
+set line_figures [dict create slew_rise_v_per_us 12.5 slew_fall_v_per_us 8.0 tau_rise_ns 25.0 \
+    tau_fall_ns 40.0 injection_mv -1.5]
+set line [model::mux_parameters $line_figures]
+check "line slews and time constants in SI units" [expr {[near [dict get $line MUX_SLEW_RISE] 12.5e6 1e-3]
+    && [near [dict get $line MUX_SLEW_FALL] 8.0e6 1e-3] && [near [dict get $line MUX_TAU_RISE] 25e-9 1e-18]
+    && [near [dict get $line MUX_TAU_FALL] 40e-9 1e-18] && [near [dict get $line MUX_INJECTION] -1.5e-3 1e-12]}] $line
+expect_error "line without its falling slew" {model::mux_parameters [dict remove $line_figures slew_fall_v_per_us]} \
+    "missing figure slew_fall_v_per_us"
+expect_error "line with a negative time constant" {model::mux_parameters [dict replace $line_figures tau_rise_ns -25]} \
+    "tau_rise_ns must be positive"
+
 # Ca from the transfer gain and a 60 dB loop gain
-set all [model::parameters [figures::read_log $cases/model/pixel/run.log] $calibration $values 0.5e-12 60.0]
+set all [dict merge [model::parameters [figures::read_log $cases/model/pixel/run.log] $calibration $values 0.5e-12 60.0] \
+    $line]
 check "Ca with a finite loop gain" [near [dict get $all C_A] [expr {0.5e-12 / 1.001}] 1e-18] [dict get $all C_A]
 model::write_package $scratch/comread_parameters.sv $all "test values"
 set channel [open $scratch/comread_parameters.sv r]
 set package [read $channel]
 close $channel
-check "package holds every scalar parameter" [expr {[regexp -all {parameter real} $package] == 13}] $package
+check "package holds every scalar parameter" [expr {[regexp -all {parameter real} $package] == 18}] $package
 check "package holds the eight points" [expr {[regexp -line {CALIBRATION_POINTS = 8;$} $package]
     && [regexp -line {CALIBRATION_ETA \[CALIBRATION_POINTS\] = '\{9\.90*e-01, (1\.0+e\+00, ){6}1\.020*e\+00\};$} $package]}] \
     $package
@@ -253,7 +266,8 @@ check "agreement of 2.6 mV fails the project's row" [expr {$outside > [row_max m
 # lies below the bend and stays.
 set model_parameters [dict create V_RESET 0.2 C_INT 0.5e-12 STEP_DARK 0.0 V_CON 1.4 V_AMP_RESET 1.4 \
     C_A 0.5e-12 LOOP_GAIN 1e4 V_SELECT 0.0 V_CLAMP 1.5 CDS_GAIN 0.5 CDS_OFFSET 0.0 BUFFER_GAIN 1.0 \
-    BUFFER_OFFSET 0.0 CALIBRATION_CURRENT $calibration CALIBRATION_ETA {1 1 1 1 1 1 1 1} \
+    BUFFER_OFFSET 0.0 MUX_SLEW_RISE 1e12 MUX_SLEW_FALL 1e12 MUX_TAU_RISE 1e-9 MUX_TAU_FALL 1e-9 \
+    MUX_INJECTION 0.0 CALIBRATION_CURRENT $calibration CALIBRATION_ETA {1 1 1 1 1 1 1 1} \
     CALIBRATION_STEP {0 0 0 0 0 0 0 0}]
 set tint 1.5e-3
 set c_int 0.5e-12
@@ -267,7 +281,8 @@ proc run_test_model {name parameters currents} {
     model::write_package [file join $folder comread_parameters.sv] $parameters "test values"
     set sources [list [file join $folder comread_parameters.sv]]
     foreach source {model/comread_pixel.sv model/comread_colamp.sv model/comread_cds.sv model/comread_outbuf.sv
-            model/comread_column.sv rtl/comread_seq.sv benches/model_tb.sv} {
+            model/comread_mux.sv model/comread_column.sv rtl/comread_seq.sv rtl/comread_colscan.sv
+            rtl/comread_readout.sv benches/model_tb.sv} {
         lappend sources [file join $root $source]
     }
     return [model::run [file join $folder run] $sources $currents]
@@ -276,6 +291,45 @@ proc run_test_model {name parameters currents} {
 set flat [run_test_model flat $model_parameters $pixel_currents]
 check "model Tint of 1.5 ms" [near [figures::need $flat tint_us] 1500.0 0.1] $flat
 check "flat efficiency against itself" [near [model::agreement_pct $flat $flat {0 1 2}] 0.0 1e-12] $flat
+
+# The line at the end of each 300 ns slot, from the level the last slot
+# left, first settling on a 150 ns time constant, then slewing at 0.5 V/us.
+# The line of the runs above settles within 1 ns, so their outputs are the
+# buffer's.
+proc expected_line {outputs next} {
+    set line 0.0
+    set result {}
+    foreach output $outputs {
+        set line [{*}$next $line $output]
+        lappend result $line
+    }
+    return $result
+}
+proc settled {line output} { return [expr {$output - ($output - $line) * exp(-2.0)}] }
+proc slewed {line output} {
+    set reach [expr {0.5e6 * 300e-9}]
+    if {abs($output - $line) <= $reach} {
+        error "the slew test step must exceed [expr {$reach}] V"
+    }
+    return [expr {$line + ($output > $line ? $reach : -$reach)}]
+}
+set outputs [lmap pixel {0 1 2} {figures::need $flat vout${pixel}_v}]
+foreach {label name changes next} {
+    "line settling over its slot" slow_line
+        {MUX_TAU_RISE 150e-9 MUX_TAU_FALL 150e-9 MUX_SLEW_RISE 1e12 MUX_SLEW_FALL 1e12} settled
+    "line slewing through its slot" slewing_line
+        {MUX_TAU_RISE 10e-9 MUX_TAU_FALL 10e-9 MUX_SLEW_RISE 0.5e6 MUX_SLEW_FALL 0.5e6} slewed
+} {
+    set run [run_test_model $name [dict replace $model_parameters {*}$changes] $pixel_currents]
+    set expected [expected_line $outputs $next]
+    set ok 1
+    foreach pixel {0 1 2} value $expected {
+        if {![near [figures::need $run vout${pixel}_v] $value 1e-6]} {
+            set ok 0
+        }
+    }
+    check $label $ok "expected $expected: $run"
+}
 
 set gain [expr {1.0 / (1.0 + 1.0 / 1e4) * 0.5}]
 set share [expr {log(1.30 / 1.05) / log(1.55 / 1.05)}]

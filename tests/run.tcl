@@ -141,30 +141,49 @@ settle_log_case $scratch/settle_dim "t_sel0_us = 10\nt_sel1_us = 20\nintg_fs_v =
 expect_failure "lit pixel that never integrated" settle.tcl $scratch/settle_dim "reached only 0.21 V"
 
 puts "loop_gain.tcl"
+source [file join $cases loop_margins.tcl]
 write_loop_case $scratch/loop_a/loop_one.dat 60.0 0.1
 expect_figure "60 degrees, voltage injection dominant" loop_gain.tcl $scratch/loop_a pm_one_deg 60.0 0.5
 expect_figure "10 MHz crossing" loop_gain.tcl $scratch/loop_a ugf_one_mhz 10.0 0.2
+lassign [run_script loop_gain.tcl $scratch/loop_a] status output
+check "two poles never reach -180 degrees, margin stated" \
+    [expr {$status == 0 && [figure $output gm_one_db] == 100 && [string match "*one never reaches -180 degrees*" $output]}] $output
 write_loop_case $scratch/loop_b/loop_one.dat 60.0 10.0
 expect_figure "60 degrees, current injection dominant" loop_gain.tcl $scratch/loop_b pm_one_deg 60.0 0.5
-# one sweep for each buffer level at the given margins, none where the margin is "-"
-proc write_level_case {folder margins} {
-    foreach level {1v00 1v25 1v50 1v75 2v09} margin $margins {
-        if {$margin ne "-"} {
-            write_loop_case $folder/loop_$level.dat $margin 0.1
-        }
-    }
-}
-write_level_case $scratch/loop_c {45.0 60.0 70.0 65.0 75.0}
-expect_figure "worst of five levels, lowest at 1.0 V" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_deg 45.0 0.5
-expect_figure "1.0 V level named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_1v00_deg 45.0 0.5
-write_level_case $scratch/loop_d {75.0 65.0 70.0 60.0 45.0}
-expect_figure "worst of five levels, lowest at 2.09 V" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
-expect_figure "2.09 V level named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_2v09_deg 45.0 0.5
-write_level_case $scratch/loop_lost_level {70.0 70.0 - 70.0 70.0}
-expect_failure "level the bench did not write" loop_gain.tcl "-worst pm_deg $scratch/loop_lost_level" "missing loop_1v50.dat"
-write_level_case $scratch/loop_extra_level {70.0 70.0 70.0 70.0 70.0}
-write_loop_case $scratch/loop_extra_level/loop_3v00.dat 45.0 0.1
-expect_failure "level the bench does not sweep" loop_gain.tcl "-worst pm_deg $scratch/loop_extra_level" "unexpected loop_3v00.dat"
+write_margin_case $scratch/loop_known/loop_one.dat 12.0
+expect_figure "gain margin of 12 dB at a 100 MHz double pole" loop_gain.tcl $scratch/loop_known gm_one_db 12.0 0.2
+write_margin_case $scratch/loop_known_far/loop_one.dat 20.0 300e6
+expect_figure "gain margin of 20 dB at a 300 MHz double pole" loop_gain.tcl $scratch/loop_known_far gm_one_db 20.0 0.2
+
+# worst over both loads and five levels, either way round
+write_level_case $scratch/loop_c {unloaded {45.0 60.0 70.0 65.0 75.0} line {70.0 70.0 70.0 70.0 70.0}}
+expect_figure "worst of both loads, lowest unloaded at 1.0 V" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_deg 45.0 0.5
+expect_figure "unloaded 1.0 V named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_unloaded_1v00_deg 45.0 0.5
+expect_figure "worst unloaded" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_unloaded_deg 45.0 0.5
+expect_figure "worst on the line" loop_gain.tcl "-worst pm_deg $scratch/loop_c" pm_line_deg 70.0 0.5
+expect_figure "no phase crossing anywhere, stated margin" loop_gain.tcl "-worst pm_deg $scratch/loop_c" gm_db 100.0 1e-6
+write_level_case $scratch/loop_d {unloaded {75.0 70.0 70.0 70.0 70.0} line {75.0 65.0 70.0 60.0 45.0}}
+expect_figure "worst of both loads, lowest on the line at 2.09 V" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_deg 45.0 0.5
+expect_figure "line 2.09 V named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_d" pm_line_2v09_deg 45.0 0.5
+write_level_case $scratch/loop_gm_a {unloaded {g11 g20 g20 g20 g20} line {g20 g20 g20 g20 g20}}
+expect_figure "worst gain margin, unloaded at 1.0 V" loop_gain.tcl "-worst pm_deg $scratch/loop_gm_a" gm_db 11.0 0.2
+expect_figure "worst gain margin unloaded" loop_gain.tcl "-worst pm_deg $scratch/loop_gm_a" gm_unloaded_db 11.0 0.2
+expect_figure "worst gain margin on the line" loop_gain.tcl "-worst pm_deg $scratch/loop_gm_a" gm_line_db 20.0 0.2
+write_level_case $scratch/loop_gm_b {unloaded {g20 g20 g20 g20 g20} line {g20 g20 g20 g20 g11}}
+expect_figure "worst gain margin, line at 2.09 V" loop_gain.tcl "-worst pm_deg $scratch/loop_gm_b" gm_db 11.0 0.2
+expect_figure "line 2.09 V gain margin named as such" loop_gain.tcl "-worst pm_deg $scratch/loop_gm_b" gm_line_2v09_db 11.0 0.2
+
+# sweeps the bench did not write, or does not write
+write_level_case $scratch/loop_lost_level {unloaded {70.0 70.0 - 70.0 70.0} line {70.0 70.0 70.0 70.0 70.0}}
+expect_failure "level the bench did not write" loop_gain.tcl "-worst pm_deg $scratch/loop_lost_level" "missing loop_unloaded_1v50.dat"
+write_level_case $scratch/loop_lost_load {unloaded {70.0 70.0 70.0 70.0 70.0}}
+expect_failure "load the bench did not write" loop_gain.tcl "-worst pm_deg $scratch/loop_lost_load" "missing loop_line_1v00.dat"
+write_level_case $scratch/loop_extra_level {unloaded {70.0 70.0 70.0 70.0 70.0} line {70.0 70.0 70.0 70.0 70.0}}
+write_loop_case $scratch/loop_extra_level/loop_line_3v00.dat 45.0 0.1
+expect_failure "level the bench does not sweep" loop_gain.tcl "-worst pm_deg $scratch/loop_extra_level" "unexpected loop_line_3v00.dat"
+write_level_case $scratch/loop_old_names {unloaded {70.0 70.0 70.0 70.0 70.0} line {70.0 70.0 70.0 70.0 70.0}}
+write_loop_case $scratch/loop_old_names/loop_1v00.dat 45.0 0.1
+expect_failure "sweep without its load" loop_gain.tcl "-worst pm_deg $scratch/loop_old_names" "unexpected loop_1v00.dat"
 expect_failure "worst without a name" loop_gain.tcl "-worst" "needs a figure name"
 write_loop_case $scratch/loop_e/loop_one.dat 60.0 0.1 -1.0
 expect_failure "positive feedback" loop_gain.tcl $scratch/loop_e "positive feedback"

@@ -30,6 +30,10 @@ expect_failure "reset test without its count" sequencer.tcl \
 expect_failure "log that stops early" sequencer.tcl \
     [list -logs [sequencer_case early rows512.log early.txt]] "rows512.log stops before the end"
 expect_failure "lost log" sequencer.tcl [list -logs [sequencer_case lost reset_rows512.log]] "cannot read"
+expect_failure "lost log of a scan run" sequencer.tcl \
+    [list -logs [sequencer_case lost_scan groups3_cycles4.log]] "cannot read"
+expect_failure "lost log of the reset test at three groups" sequencer.tcl \
+    [list -logs [sequencer_case lost_reset_groups reset_groups3.log]] "cannot read"
 
 # counts of a known size, zero, and summed over several logs
 set clean [sequencer_case clean rows4.log clean_rows4.txt reset_rows4.log clean_reset_rows4.txt]

@@ -29,7 +29,7 @@ vint int_source 0 pwl(0 0 3u 0 3.005u {vddd} 290u {vddd} 290.005u 0
 rint int_source int 1k
 
 xsequencer int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample row0 row1 row2 row3 row4
-+ overrun vddd 0 sequencer_short
++ overrun selt0 selt1 selb0 selb1 vddd 0 sequencer_short
 
 * level shifters onto 1 pF lines
 xshift_pix_rst pix_rst pix_rst_hv pix_rst_hv_b vddd vdd 0 lvlshift
@@ -70,11 +70,17 @@ crow4 row4_hv 0 1p
 crow4_b row4_hv_b 0 1p
 coverrun overrun 0 1p
 
+* group selects on 1 pF at the logic level
+cselt0 selt0 0 1p
+cselt1 selt1 0 1p
+cselb0 selb0 0 1p
+cselb1 selb1 0 1p
+
 .control
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103.osdi
 pre_osdi $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/psp103_nqs.osdi
 
-save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(gate_hold_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv) v(row4_hv)
+save v(vdd) v(vddd) v(int) v(overrun) v(pix_rst_hv) v(gate_on_hv) v(gate_hold_hv) v(det_preset_hv) v(col_rst_hv) v(clamp_hv) v(sample_hv) v(row0_hv) v(row1_hv) v(row2_hv) v(row3_hv) v(row4_hv) v(selt0) v(selt1) v(selb0) v(selb1)
 echo "running two frames of sequencer_short"
 tran 100n 520u
 rusage time
@@ -229,6 +235,75 @@ if hold_low_2 gt 0.1
 end
 if hold_high lt 1.9
   echo "gate_hold fell during the readout: FAILED"
+  let failures = failures + 1
+end
+
+* group selects in every row of both frames
+* Group 0 closes 50 ns after clock 41 of its row and opens 50 ns before
+* clock 45, and group 1 follows from 50 ns after clock 45 to 50 ns before
+* clock 49, on both edges. Each select closes once a row.
+echo "select edges in clocks after gate_on fell:"
+set selects = ( selt0 selt1 selb0 selb1 )
+set closings = ( 541.5 545.5 541.5 545.5 )
+foreach select $selects
+  let closing = $closings[1]
+  let frame = 1
+  while frame le 2
+    let base = gate_fall
+    if frame eq 2
+      let base = gate_fall_2
+    end
+    let row = 0
+    while row lt 5
+      let edge = (frame - 1) * 5 + row + 1
+      let rise_clock = -1e9
+      let fall_clock = -1e9
+      unlet rise_time fall_time
+      meas tran rise_time when v($select)=$&logic_half rise=$&edge
+      meas tran fall_time when v($select)=$&logic_half fall=$&edge
+      let rise_clock = (rise_time - base) / clock
+      let fall_clock = (fall_time - base) / clock
+      let want_rise = closing + 50 * row
+      let want_fall = want_rise + 3
+      if abs(rise_clock - want_rise) gt 0.1 or abs(fall_clock - want_fall) gt 0.1
+        echo "$select frame $&frame row $&row: $&rise_clock to $&fall_clock, expected $&want_rise to $&want_fall: FAILED"
+        let failures = failures + 1
+      else
+        echo "$select frame $&frame row $&row: $&rise_clock to $&fall_clock"
+      end
+      let row = row + 1
+    end
+    let frame = frame + 1
+  end
+
+  * no eleventh closing
+  let extra = 0
+  unlet extra_time
+  meas tran extra_time when v($select)=$&logic_half rise=11
+  let extra = extra_time
+  if extra ne 0
+    echo "$select closed more than ten times: FAILED"
+    let failures = failures + 1
+  end
+  shift closings
+end
+
+* never two groups of one edge together, and none in integration
+let top_both = (v(selt0) + v(selt1) - abs(v(selt0) - v(selt1))) / 2
+let bottom_both = (v(selb0) + v(selb1) - abs(v(selb0) - v(selb1))) / 2
+let top_overlap = vecmax(top_both) / logic_half
+let bottom_overlap = vecmax(bottom_both) / logic_half
+echo "top_overlap = $&top_overlap, bottom_overlap = $&bottom_overlap (of half the logic supply)"
+if top_overlap gt 0.1 or bottom_overlap gt 0.1
+  echo "two groups of one edge selected together: FAILED"
+  let failures = failures + 1
+end
+let select_in_integration = 1e9
+let select_sum = v(selt0) + v(selt1) + v(selb0) + v(selb1)
+meas tran select_peak max select_sum from=10u to=289u
+let select_in_integration = select_peak / logic_half
+if select_in_integration gt 0.1
+  echo "a group selected during integration: FAILED"
   let failures = failures + 1
 end
 echo "failures = $&failures"
