@@ -105,7 +105,7 @@ RECORD = $(SIGNOFF) sim $(1) -j 3 --out $(BUILD)/$(2) > $(BUILD)/$(2).log 2>&1; 
 	status=$$?; grep -v '^ ' $(BUILD)/$(2).log; exit $$status
 
 crossings: rtl layout netlists
-	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift --corner $(CROSSINGS),crossings)
+	$(call RECORD,benches/crossings.toml frame colamp_pm buffer_pm noise settle biasspread lvlshift mux --corner $(CROSSINGS),crossings)
 
 # A detector that misses the function limit is a result here, so make goes on.
 detector: rtl layout netlists
@@ -163,6 +163,7 @@ plots: rtl layout netlists
 	$(SIGNOFF) sim $(CONFIG) frame --corner tt
 	$(SIGNOFF) sim $(CONFIG) colamp_pm --corner tt
 	$(SIGNOFF) sim $(CONFIG) buffer_pm --corner tt
+	$(SIGNOFF) sim $(CONFIG) mux --corner tt
 	$(SIGNOFF) sim $(CONFIG) model --corner tt
 	tclsh scripts/plots.tcl
 	klayout -b -r scripts/layout_png.py -rd source=$(BUILD)/layout/pixel.gds \

@@ -18,7 +18,9 @@
 .param dark=2.58 full=0.40 mid=1.40
 
 * logic inputs with real edges
-VINT int_source 0 pwl(0 0 2.5u 0 2.505u {vddd} 4.7u {vddd} 4.705u 0)
+* INT falls in the reset phase, a frame with Tint = 0, so that the rows
+* start soon after power-up.
+VINT int_source 0 pwl(0 0 2.5u 0 2.505u {vddd} 2.8u {vddd} 2.805u 0)
 RINT int_source int 1k
 CINT int 0 0.1p
 VRSTN rstn_source 0 pwl(0 0 2u 0 2.005u {vddd})
@@ -73,7 +75,7 @@ Xc7 amp7 line4 clamp sample selb1 vclamp ibbuf7 vdd vddd 0 column_output
 Xtop line1 out1 line3 out3 others vdd 0 line_pair selects=158
 Xbottom line2 out2 line4 out4 others vdd 0 line_pair selects=158
 
-* Step at most 4 ns. d_cosim cannot step Icarus back in time, so an analog
+* Step at most 8 ns. d_cosim cannot step Icarus back in time, so an analog
 * step must stay shorter than its 10 ns output delay.
 .control
 set wr_singlescale
@@ -81,7 +83,7 @@ save v(selt0) v(selt1) v(selb0) v(selb1) v(out1) v(out2) v(out3) v(out4)
 + v(xc0.buf_out) v(xc1.buf_out) v(xc2.buf_out) v(xc3.buf_out)
 + v(xc4.buf_out) v(xc5.buf_out) v(xc6.buf_out) v(xc7.buf_out)
 + v(xc0.hold) v(xc5.hold)
-tran 1n 16.5u 0 4n
+tran 1n 14.8u 0 8n
 wrdata mux.dat v(selt0) v(selt1) v(selb0) v(selb1) v(out1) v(out2) v(out3) v(out4)
 + v(xc0.buf_out) v(xc1.buf_out) v(xc2.buf_out) v(xc3.buf_out)
 + v(xc4.buf_out) v(xc5.buf_out) v(xc6.buf_out) v(xc7.buf_out)

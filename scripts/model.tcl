@@ -35,8 +35,8 @@ proc need_env {name} {
     return $::env($name)
 }
 
-# run one deck in its own folder; a failed run or an error in its log fails
-proc simulate {name source {parameters {}}} {
+# write one deck into its own folder
+proc write_deck {name source parameters} {
     global folder root cells
     set run [file join $folder $name]
     file mkdir $run
@@ -44,6 +44,12 @@ proc simulate {name source {parameters {}}} {
     puts $channel [model::corner_deck $root $source $cells [need_env SIGNOFF_HEADER] \
         [need_env SIGNOFF_NETLIST] $parameters]
     close $channel
+    return $run
+}
+
+# run one deck in its own folder; a failed run or an error in its log fails
+proc simulate {name source {parameters {}}} {
+    set run [write_deck $name $source $parameters]
     puts "simulating $name ($source)"
     return [figures::parse [model::simulate_deck $run $source]]
 }
@@ -65,6 +71,12 @@ figures::main {
     # Cint first, because it scales the calibration currents
     set cint [simulate cint benches/model_cint.sp]
     set c_int [expr {[figures::need $cint cint_pf] * 1e-12}]
+
+    # Start the multiplexer bench beside the rest, because nothing else
+    # depends on it. It gives the output line's slew and settling.
+    set mux_run [write_deck mux benches/mux.sp {}]
+    puts "starting mux (benches/mux.sp)"
+    set mux_pipe [model::start_deck $mux_run]
 
     # transistor frame, whose pixels the calibration must stay clear of
     set frame [simulate frame benches/frame.sp]
@@ -114,8 +126,9 @@ figures::main {
     set loop_db [figures::need [figures::read_log [file join $folder loop post.log]] loop_dc_transfer_db]
 
     # the output line's slew and settling at this corner
-    simulate mux benches/mux.sp
-    set line [mux::figures [file join $folder mux]]
+    puts "waiting for mux"
+    model::finish_deck $mux_pipe $mux_run benches/mux.sp
+    set line [dict merge [mux::figures [file join $folder mux]] [mux::figures [file join $folder mux] 1]]
 
     set parameters [dict merge [model::parameters $pixel_values $calibration $chain $c_int $loop_db] \
         [model::mux_parameters $line]]

@@ -61,9 +61,14 @@ proc model::check_log {source log} {
     }
 }
 
-# run run.sp in a folder with ngspice, refuse a failed run, and return the log
-proc model::simulate_deck {folder source} {
-    set status [catch {exec sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"} message]
+# start ngspice on run.sp in a folder, returning the pipe that finish_deck closes
+proc model::start_deck {folder} {
+    return [open |[list sh -c "cd '$folder' && ngspice -b run.sp > run.log 2>&1"] r]
+}
+
+# wait for a started run, refuse a failed one, and return its log
+proc model::finish_deck {pipe folder source} {
+    set status [catch {close $pipe} message]
     set channel [open [file join $folder run.log] r]
     set log [read $channel]
     close $channel
@@ -72,6 +77,11 @@ proc model::simulate_deck {folder source} {
     }
     check_log $source $log
     return $log
+}
+
+# run run.sp in a folder with ngspice, refuse a failed run, and return the log
+proc model::simulate_deck {folder source} {
+    return [finish_deck [start_deck $folder] $folder $source]
 }
 
 # least-squares straight line through x and y, as {slope intercept}

@@ -97,13 +97,14 @@ proc mux::pulses {rows column} {
     return $pulses
 }
 
-# every judged slot: row, group, line, select edges and the line's levels
+# every judged slot: row, group, line, select edges, the line's levels and
+# the level of the previous slot's buffer on the same line
 proc mux::slots {rows} {
     variable rows_judged
     variable groups
     variable before
     variable after
-    set slots {}
+    set found {}
     foreach edge {t b} lines {{1 3} {2 4}} {
         for {set group 0} {$group < $groups} {incr group} {
             set name sel$edge$group
@@ -112,21 +113,32 @@ proc mux::slots {rows} {
                 error "$name closed [llength $pulses] times, fewer than the $rows_judged rows judged"
             }
             for {set row 0} {$row < $rows_judged} {incr row} {
-                # the first slot starts from the line as it powered up
-                if {$row == 0 && $group == 0} {
-                    continue
-                }
                 lassign [lindex $pulses $row] open close
                 foreach line $lines {
                     set column [expr {4 * $group + $line - 1}]
-                    set start [value_at $rows [line_column $line] $open]
-                    set final [value_at $rows [buffer_column $column] [expr {$open - $before}]]
-                    set end [value_at $rows [line_column $line] [expr {$close - $before}]]
-                    set released [value_at $rows [line_column $line] [expr {$close + $after}]]
-                    lappend slots [dict create row $row group $group line $line column $column \
-                        open $open close $close start $start final $final end $end released $released]
+                    dict set found $line [expr {$row * $groups + $group}] [dict create \
+                        row $row group $group line $line column $column open $open close $close \
+                        start [value_at $rows [line_column $line] $open] \
+                        final [value_at $rows [buffer_column $column] [expr {$open - $before}]] \
+                        end [value_at $rows [line_column $line] [expr {$close - $before}]] \
+                        released [value_at $rows [line_column $line] [expr {$close + $after}]]]
                 }
             }
+        }
+    }
+
+    # The first slot starts from the line as it powered up, and sets the
+    # level that the second steps from.
+    set slots {}
+    foreach line {1 2 3 4} {
+        set previous {}
+        foreach index [lsort -integer [dict keys [dict get $found $line]]] {
+            set slot [dict get $found $line $index]
+            if {$previous ne {}} {
+                dict set slot previous [dict get $previous final]
+                lappend slots $slot
+            }
+            set previous $slot
         }
     }
     return $slots
@@ -211,7 +223,7 @@ proc mux::settling {slots} {
     set injection_sum 0.0
     foreach slot $slots {
         dict with slot {}
-        set step [expr {$final - $start}]
+        set step [expr {$final - $previous}]
         set error [expr {abs($end - $final)}]
         set settling [expr {max($settling, $error / $full_scale * 100.0)}]
         if {$step > $full_step} {
@@ -248,7 +260,7 @@ proc mux::line_model {rows slots} {
     set slews {rise {} fall {}}
     set tails {rise {} fall {}}
     foreach slot $slots {
-        set step [expr {[dict get $slot final] - [dict get $slot start]}]
+        set step [expr {[dict get $slot final] - [dict get $slot previous]}]
         if {abs($step) > $full_step} {
             set direction [expr {$step > 0 ? "rise" : "fall"}]
             dict lappend slews $direction [slew $rows $slot]
@@ -266,30 +278,29 @@ proc mux::line_model {rows slots} {
     return $result
 }
 
-# the bench's figures from its run folder, the settling first
-proc mux::figures {folder {emit 0}} {
+# the bench's figures from its run folder: the settling, and with model
+# set the line's slew and time constant instead
+proc mux::figures {folder {model 0}} {
     variable column_count
     set rows [figures::read_columns [file join $folder mux.dat] $column_count]
     set slots [slots $rows]
-    set result [settling $slots]
-    if {$emit} {
-        dict for {name value} $result {
-            figures::emit $name $value
-        }
+    if {$model} {
+        return [line_model $rows $slots]
     }
-    set model [line_model $rows $slots]
-    if {$emit} {
-        dict for {name value} $model {
-            figures::emit $name $value
-        }
-    }
-    return [dict merge $result $model]
+    return [settling $slots]
 }
 
-# arguments: [run folder]
+# arguments: [-model] [run folder]
 if {[file normalize [info script]] ne [file normalize $::argv0]} {
     return
 }
 figures::main {
-    mux::figures [figures::run_folder $argv] 1
+    set model 0
+    if {[lindex $argv 0] eq "-model"} {
+        set model 1
+        set argv [lrange $argv 1 end]
+    }
+    dict for {name value} [mux::figures [figures::run_folder $argv] $model] {
+        figures::emit $name $value
+    }
 }

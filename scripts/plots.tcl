@@ -59,21 +59,49 @@ set ylabel "V"
 set key bottom left
 set grid
 plot "@DATA@" using 1:3 with lines title "column amplifier output", \
-     "@DATA@" using 1:2 with lines lw 2 title "OUT (5 pF)"
+     "@DATA@" using 1:2 with lines lw 2 title "OUT, at the line's next stage"
+}]
+
+# line 2 and its two buffers through the first judged slot at tt, a rising
+# full-scale step from group 0's column 1 to group 1's column 5
+puts "plotting the line settling"
+set mux [file join $runs comread.sim.mux spec mux tt]
+source [file join $root scripts mux.tcl]
+set mux_rows [figures::read_columns [file join $mux mux.dat] $mux::column_count]
+lassign [lindex [mux::pulses $mux_rows [mux::select_column selb1]] 0] open close
+set slot {}
+foreach row $mux_rows {
+    set time [lindex $row 0]
+    if {$time >= $open - 50e-9 && $time <= $close + 50e-9} {
+        lappend slot [list [expr {($time - $open) * 1e9}] [lindex $row [mux::line_column 2]] \
+            [lindex $row [mux::buffer_column 5]]]
+    }
+}
+write_table [file join $scratch line.dat] $slot
+gnuplot [string map [list @DATA@ [file join $scratch line.dat] @OUT@ [file join $plots line_settling.png]] {
+set terminal pngcairo size 720,400 font ",10"
+set output "@OUT@"
+set title "Output line in one slot at tt, full scale to dark, schematic buffer, select and line"
+set xlabel "time after the select closes (ns)"
+set ylabel "V"
+set key bottom right
+set grid
+plot "@DATA@" using 1:3 with lines title "buffer output", \
+     "@DATA@" using 1:2 with lines lw 2 title "line at the next stage"
 }]
 
 # loop gains at tt
 foreach {bench files title png} {
     colamp_pm {loop_reset loop_transfer} "Column amplifier loop gain, 2 pF bus, extracted, tt" colamp_loop.png
-    buffer_pm {loop_1v00 loop_1v50 loop_2v09} "Output buffer loop gain at unity gain, 5 pF, schematic, tt" buffer_loop.png
+    buffer_pm {loop_unloaded_1v00 loop_line_1v00 loop_line_2v09} "Output buffer loop gain at unity gain, own open select and on the line, schematic, tt" buffer_loop.png
 } {
     puts "plotting $bench"
     set lines {}
     foreach name $files {
         set table [file join $scratch $bench.$name.dat]
         loop_table [file join $runs comread.sim.$bench spec $bench tt $name.dat] $table
-        lappend lines "\"$table\" using 1:2 axes x1y1 with lines title \"[string map {loop_ {} v .} $name] |T| (dB)\""
-        lappend lines "\"$table\" using 1:3 axes x1y2 with lines dashtype 2 title \"[string map {loop_ {} v .} $name] phase (deg)\""
+        lappend lines "\"$table\" using 1:2 axes x1y1 with lines title \"[string map {loop_ {} unloaded_ {own select, } line_ {line, } v .} $name] |T| (dB)\""
+        lappend lines "\"$table\" using 1:3 axes x1y2 with lines dashtype 2 title \"[string map {loop_ {} unloaded_ {own select, } line_ {line, } v .} $name] phase (deg)\""
     }
     gnuplot "set terminal pngcairo size 720,400 font \",10\"
 set output \"[file join $plots $png]\"

@@ -8,7 +8,7 @@ namespace eval sequencer {
     variable rtl_sources {rtl/comread_seq.sv rtl/comread_colscan.sv rtl/comread_readout.sv}
     variable bench_sources [concat model/nominal_parameters.sv $rtl_sources {
         model/comread_pixel.sv model/comread_colamp.sv model/comread_cds.sv
-        model/comread_outbuf.sv model/comread_column.sv benches/sequencer_tb.sv
+        model/comread_outbuf.sv model/comread_mux.sv model/comread_column.sv benches/sequencer_tb.sv
     }]
     variable reset_sources [concat $rtl_sources benches/sequencer_reset.sv]
 

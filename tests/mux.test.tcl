@@ -14,10 +14,10 @@ write_mux_case $scratch/mux_known 1e7 {30e-9 30e-9 30e-9 30e-9}
 expect_figure "full-scale step settles as its equation" mux.tcl $scratch/mux_known line_settling_pct $fast [expr {0.02 * $fast}]
 expect_figure "rising full-scale step" mux.tcl $scratch/mux_known line_settling_rise_pct $fast [expr {0.02 * $fast}]
 expect_figure "lag of a full-scale step" mux.tcl $scratch/mux_known lag_pct [expr {$fast * 0.975 / $full}] [expr {0.02 * $fast}]
-expect_figure "slew rate" mux.tcl $scratch/mux_known slew_rise_v_per_us 10.0 0.01
-expect_figure "falling slew rate" mux.tcl $scratch/mux_known slew_fall_v_per_us 10.0 0.01
-expect_figure "tail time constant" mux.tcl $scratch/mux_known tau_rise_ns 30.0 0.3
-expect_figure "falling tail time constant" mux.tcl $scratch/mux_known tau_fall_ns 30.0 0.3
+expect_figure "slew rate" mux.tcl "-model $scratch/mux_known" slew_rise_v_per_us 10.0 0.01
+expect_figure "falling slew rate" mux.tcl "-model $scratch/mux_known" slew_fall_v_per_us 10.0 0.01
+expect_figure "tail time constant" mux.tcl "-model $scratch/mux_known" tau_rise_ns 30.0 0.3
+expect_figure "falling tail time constant" mux.tcl "-model $scratch/mux_known" tau_fall_ns 30.0 0.3
 expect_figure "slot open for 300 ns" mux.tcl $scratch/mux_known slot_open_ns 300.0 1.0
 expect_figure "twelve slots judged" mux.tcl $scratch/mux_known slots 12 0
 
@@ -35,7 +35,7 @@ expect_figure "held line 1 mV off, then 2 mV" mux.tcl $scratch/mux_crosstalk_b c
 write_mux_case $scratch/mux_one_row 1e7 {30e-9 30e-9 30e-9 30e-9} {} 1
 expect_failure "a row short" mux.tcl $scratch/mux_one_row "fewer than the 2 rows judged"
 write_mux_case $scratch/mux_unsettled 1e7 {30e-9 60e-9 30e-9 30e-9}
-expect_failure "a tail that never reaches 3 mV" mux.tcl $scratch/mux_unsettled "never settled"
+expect_failure "a tail that never reaches 3 mV" mux.tcl "-model $scratch/mux_unsettled" "never settled"
 expect_failure "missing waveform" mux.tcl $scratch/nothing "cannot read"
 file mkdir $scratch/mux_garbled
 set channel [open $scratch/mux_garbled/mux.dat w]
@@ -43,3 +43,11 @@ puts $channel "0.0 [string repeat {0.0 } 17]0.0"
 puts $channel "1e-9 [string repeat {0.0 } 17]nan?"
 close $channel
 expect_failure "garbled waveform" mux.tcl $scratch/mux_garbled "not a number"
+
+# a line that never gets near its level still has its settling figure, and
+# the model's fit refuses it
+write_mux_case $scratch/mux_stuck 1e7 {3e-6 3e-6 3e-6 3e-6}
+lassign [run_script mux.tcl $scratch/mux_stuck] status output
+set value [figure $output line_settling_pct]
+check "a stuck line's settling figure" [expr {$status == 0 && $value ne "" && $value > 50.0}] $output
+expect_failure "no model fit for a stuck line" mux.tcl "-model $scratch/mux_stuck" "never settled"
