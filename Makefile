@@ -88,13 +88,21 @@ flow:
 	tclsh flow/flow.tcl $(BUILD)/flow
 
 # everything that CI runs
-test: rtl layout netlists smoke
-	tclsh tests/run.tcl
-	@status=0; for config in signoff/*.toml; do \
+# The smoke tests and the script tests run beside the sign-off runs, and
+# their logs are printed after them. Any failure fails the target.
+test: rtl layout netlists
+	@status=0; \
+	$(MAKE) --no-print-directory smoke > $(BUILD)/smoke.log 2>&1 & smoke=$$!; \
+	tclsh tests/run.tcl > $(BUILD)/tests.log 2>&1 & tests=$$!; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "signoff run $$config"; \
 	  $(SIGNOFF) run $$config || status=$$?; \
 	done; \
+	wait $$smoke || { echo "make smoke failed"; status=1; }; \
+	wait $$tests || { echo "tests/run.tcl failed"; status=1; }; \
+	echo "make smoke:"; cat $(BUILD)/smoke.log; \
+	echo "tclsh tests/run.tcl:"; cat $(BUILD)/tests.log; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
 # Records outside CI: the crossings, the detector sweeps and the readout droop.

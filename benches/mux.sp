@@ -32,9 +32,10 @@ Xseq int rst_n pix_rst gate_on gate_hold det_preset col_rst clamp sample
 + row0 row1 row2 row3 row4 overrun selt0 selt1 selb0 selb1 vddd 0 sequencer_mux
 
 * Amplifier outputs, one for each column, at VCON but while its row is
-* selected. Row 0 steps lines 1 and 2 by full scale both ways and holds 3
-* and 4, and row 1 does the reverse, so every slot after the first has a
-* full-scale step on one line of an edge or its neighbour held.
+* selected. In row 0 group 1 steps lines 1 and 2 by full scale both ways
+* from group 0's levels and holds lines 3 and 4 beside them. Row 1 does the
+* reverse. The bench judges row 0, whose first group sets the lines'
+* levels.
 BAMP0 amp0_source 0 v = v(vcon) + ({dark}-{mid})*v(row0)/{vddd}
 BAMP1 amp1_source 0 v = v(vcon) + ({full}-{mid})*v(row0)/{vddd}
 BAMP2 amp2_source 0 v = v(vcon) + ({dark}-{mid})*v(row1)/{vddd}
@@ -83,7 +84,7 @@ save v(selt0) v(selt1) v(selb0) v(selb1) v(out1) v(out2) v(out3) v(out4)
 + v(xc0.buf_out) v(xc1.buf_out) v(xc2.buf_out) v(xc3.buf_out)
 + v(xc4.buf_out) v(xc5.buf_out) v(xc6.buf_out) v(xc7.buf_out)
 + v(xc0.hold) v(xc5.hold)
-tran 1n 14.8u 0 8n
+tran 1n 9.5u 0 8n
 wrdata mux.dat v(selt0) v(selt1) v(selb0) v(selb1) v(out1) v(out2) v(out3) v(out4)
 + v(xc0.buf_out) v(xc1.buf_out) v(xc2.buf_out) v(xc3.buf_out)
 + v(xc4.buf_out) v(xc5.buf_out) v(xc6.buf_out) v(xc7.buf_out)

@@ -142,9 +142,11 @@ proc run_flow {folder} {
     file delete -force $work
     file mkdir $work
     set log [file join $folder flow.log]
+    # Detailed routing is the longest step, and in a whole sign-off run it
+    # shares the machine with the analog benches, so it gets four threads.
     set command [list make -C $flow_home \
         DESIGN_CONFIG=[file join $flow_folder config.mk] \
-        WORK_HOME=$work FLOW_VARIANT=$variant NUM_CORES=2 finish]
+        WORK_HOME=$work FLOW_VARIANT=$variant NUM_CORES=4 finish]
     puts "running the flow in $work, log in $log"
 
     set start [clock seconds]

@@ -12,7 +12,7 @@ namespace eval mux {
     variable selects {selt0 selt1 selb0 selb1}
     variable column_count 19
 
-    variable rows_judged 2
+    variable rows_judged 1
     variable groups 2
 
     # read this long before a select edge, and the release this long after
@@ -23,9 +23,11 @@ namespace eval mux {
     variable full_step 0.9
     variable victim_step 0.01
 
-    # the settling tail is fitted between these errors
-    variable tail_high 0.03
-    variable tail_low 0.003
+    # The settling tail is fitted between these errors. Above about 10 mV
+    # the tail is slower, because the line still rings against the buffer,
+    # and the model is read at the end of the slot, far below it.
+    variable tail_high 0.003
+    variable tail_low 0.0005
 }
 
 # column index in mux.dat of a select, a line end or a buffer output
@@ -127,8 +129,8 @@ proc mux::slots {rows} {
         }
     }
 
-    # The first slot starts from the line as it powered up, and sets the
-    # level that the second steps from.
+    # The first slot of a line starts from the line as it powered up, and
+    # sets the level that the next one steps from.
     set slots {}
     foreach line {1 2 3 4} {
         set previous {}

@@ -19,23 +19,26 @@ expect_figure "falling slew rate" mux.tcl "-model $scratch/mux_known" slew_fall_
 expect_figure "tail time constant" mux.tcl "-model $scratch/mux_known" tau_rise_ns 30.0 0.3
 expect_figure "falling tail time constant" mux.tcl "-model $scratch/mux_known" tau_fall_ns 30.0 0.3
 expect_figure "slot open for 300 ns" mux.tcl $scratch/mux_known slot_open_ns 300.0 1.0
-expect_figure "twelve slots judged" mux.tcl $scratch/mux_known slots 12 0
+expect_figure "four slots judged" mux.tcl $scratch/mux_known slots 4 0
 
 write_mux_case $scratch/mux_slow_line2 1e7 {30e-9 45e-9 30e-9 30e-9}
-write_mux_case $scratch/mux_slow_line4 1e7 {30e-9 30e-9 30e-9 45e-9}
-expect_figure "slower line 2 is the worst" mux.tcl $scratch/mux_slow_line2 line_settling_pct $slow [expr {0.02 * $slow}]
-expect_figure "slower line 4 is the worst" mux.tcl $scratch/mux_slow_line4 line_settling_pct $slow [expr {0.02 * $slow}]
+write_mux_case $scratch/mux_slow_line1 1e7 {45e-9 30e-9 30e-9 30e-9}
+expect_figure "slower rising line 2 is the worst" mux.tcl $scratch/mux_slow_line2 line_settling_pct $slow [expr {0.02 * $slow}]
+# line 1 falls from where its first slot, from 0 V, left it
+set left [mux_settle 0.0 2.09 298e-9 1e7 45e-9]
+set falling [expr {abs([mux_settle $left 1.00 296.5e-9 1e7 45e-9] - 1.00) / 0.975 * 100.0}]
+expect_figure "slower falling line 1 is the worst" mux.tcl $scratch/mux_slow_line1 line_settling_pct $falling [expr {0.02 * $falling}]
 
 set crosstalk [expr {0.002 / 0.975 * 100.0}]
-write_mux_case $scratch/mux_crosstalk_a 1e7 {30e-9 30e-9 30e-9 30e-9} {{3 0 1 0.002} {2 1 1 0.001}}
-write_mux_case $scratch/mux_crosstalk_b 1e7 {30e-9 30e-9 30e-9 30e-9} {{3 0 1 0.001} {2 1 1 0.002}}
+write_mux_case $scratch/mux_crosstalk_a 1e7 {30e-9 30e-9 30e-9 30e-9} {{3 0 1 0.002} {4 0 1 0.001}}
+write_mux_case $scratch/mux_crosstalk_b 1e7 {30e-9 30e-9 30e-9 30e-9} {{3 0 1 0.001} {4 0 1 0.002}}
 expect_figure "held line 2 mV off, then 1 mV" mux.tcl $scratch/mux_crosstalk_a crosstalk_pct $crosstalk 0.001
 expect_figure "held line 1 mV off, then 2 mV" mux.tcl $scratch/mux_crosstalk_b crosstalk_pct $crosstalk 0.001
 
-write_mux_case $scratch/mux_one_row 1e7 {30e-9 30e-9 30e-9 30e-9} {} 1
-expect_failure "a row short" mux.tcl $scratch/mux_one_row "fewer than the 2 rows judged"
+write_mux_case $scratch/mux_no_row 1e7 {30e-9 30e-9 30e-9 30e-9} {} 0
+expect_failure "no row scanned" mux.tcl $scratch/mux_no_row "fewer than the 1 rows judged"
 write_mux_case $scratch/mux_unsettled 1e7 {30e-9 60e-9 30e-9 30e-9}
-expect_failure "a tail that never reaches 3 mV" mux.tcl "-model $scratch/mux_unsettled" "never settled"
+expect_failure "a tail that never reaches 0.5 mV" mux.tcl "-model $scratch/mux_unsettled" "never settled"
 expect_failure "missing waveform" mux.tcl $scratch/nothing "cannot read"
 file mkdir $scratch/mux_garbled
 set channel [open $scratch/mux_garbled/mux.dat w]
