@@ -49,14 +49,16 @@ temperatures of a crossing differ only in the other benches.
 Results
 -------
 
-Every row holds at every crossing. The figures were printed by ``make
-crossings`` at 2a6168d, which runs ``signoff sim benches/crossings.toml frame
-colamp_pm buffer_pm noise settle biasspread lvlshift --corner`` with the five
-corners above. No crossing failed. The last row's crossings, with the
-injection transistor at the fitted leakage and as extracted, are part of
-``make droop`` and listed in the datasheet ("Readout of a whole column"):
-``last_row`` reads 0.30, 0.50, 0.53, 0.30 and 0.30 %FS at the five crossings
-in the order of the table below.
+Every row holds at every crossing but power, which the specification states at
+the typical corner only (see below). The figures were printed at a54a841 by
+``signoff sim benches/crossings.toml frame colamp_pm buffer_pm noise settle
+biasspread lvlshift mux --corner`` with the five corners above, the command
+of ``make crossings``. Every column bench reads OUT at
+the line's next stage, at the end of the column's slot. The last row's
+crossings are in the datasheet ("Readout of a whole column"): read through
+the line, ``last_row`` reads 0.31, 0.45, 0.53, 0.31 and 0.34 %FS at the
+five crossings in the order of the table below (``signoff sim
+benches/crossings.toml lastrow`` at a54a841).
 
 .. list-table::
    :header-rows: 1
@@ -69,9 +71,9 @@ in the order of the table below.
      - x_fast_wcs_hot
    * - Signal error, %FS (3)
      - 0.37
-     - 0.59
+     - 0.58
      - 0.42
-     - 0.36
+     - 0.37
      - 0.50
    * - Dark pixel against its own current, %FS (recorded)
      - 1.82
@@ -110,11 +112,11 @@ in the order of the table below.
      - 0.02
      - 0.48
    * - Power, uW
-     - 204
-     - 166
-     - 168
-     - 206
-     - 201
+     - 247
+     - 198
+     - 199
+     - 253
+     - 242
    * - Gate line before the preset's release, mV from its final level
      - 20.75
      - 0.00
@@ -133,18 +135,24 @@ in the order of the table below.
      - 79.1
      - 79.8
      - 81.5
-   * - Buffer phase margin, lowest, deg (60)
-     - 90.0
-     - 69.0
-     - 76.6
-     - 90.7
-     - 81.2
+   * - Buffer phase margin, lowest, own select and line, deg (60)
+     - 73.4
+     - 66.0
+     - 67.9
+     - 74.6
+     - 70.2
+   * - Buffer gain margin, lowest, dB (10)
+     - 28.5
+     - 23.5
+     - 25.1
+     - 32.4
+     - 27.8
    * - Read noise at 85 C, uV (400)
-     - 266
-     - 293
-     - 294
-     - 264
-     - 264
+     - 274
+     - 301
+     - 300
+     - 273
+     - 273
    * - Amplifier share of the noise, uV
      - 249
      - 270
@@ -158,11 +166,17 @@ in the order of the table below.
      - 1.11
      - 1.18
    * - Settling, us (2)
-     - 0.57
      - 0.56
-     - 0.60
-     - 0.56
-     - 0.64
+     - 0.50
+     - 0.44
+     - 0.55
+     - 0.65
+   * - Line settling, worst slot, %FS (0.1)
+     - 0.0016
+     - 0.0006
+     - 0.0002
+     - 0.0012
+     - 0.0044
    * - Level shifter delay, rise and fall, ns
      - 10.1, 6.8
      - 8.9, 5.8
@@ -170,13 +184,17 @@ in the order of the table below.
      - 6.2, 4.5
      - 7.7, 5.3
 
+
 The lowest reset-loop margin is at x_slow_bcs_cold (63.1 degrees): slow
 devices with the smaller capacitors leave the amplifier's unity-gain
 frequency highest against its non-dominant pole. The fast, hot, 3.0 V
 crossing leaves the amplifier output 0.35 V from ground at full scale and
-MDI 0.26 V across it, and gives 0.59 %FS. At ss, 3.6 V, -40 C the gate line
+MDI 0.26 V across it, and gives 0.58 %FS. At ss, 3.6 V, -40 C the gate line
 is still 20.7 mV above its level when the preset opens, because the bench
 starts its frame 9 us after power-up, when the bias node IBDI has not yet
 come down from VDD (datasheet, "Frame timing"). It settles before the
 integration starts. The headroom, gate-line and dark-pixel figures are
-recorded, and no row bounds them.
+recorded, and no row bounds them. Power is specified at the typical corner
+only. At 3.6 V the column draws up to 253 uW (ff, wcs passives, -40 C),
+most of it the class-AB buffer's quiescent current, and the command that
+makes this record reports the power row missed there.

@@ -6,8 +6,10 @@ the 3.3 V sg13_hv MOS. Each pixel integrates its detector current by direct
 injection onto a 0.5 pF integration capacitor. During readout the column
 charge amplifier moves that charge onto its feedback capacitor, correlated
 double sampling removes the amplifier's reset level, and a rail-to-rail
-buffer drives the column output into 5 pF. A SystemVerilog sequencer runs
-the frame from the clock and the INT pin.
+buffer with a class-AB output drives the column's output line through its
+column select. Four lines run along the array's edges and carry four
+columns at a time. A SystemVerilog sequencer runs the frame from the clock
+and the INT pin, and a scan chain on each edge selects the columns.
 
 The detector bias is set by a replica of the injection transistor. The gate
 line of every injection PMOS is driven from a diode-connected copy of it
@@ -31,7 +33,7 @@ Signal path
              Cinj 0.25 pF|     gate line             MRST to   MSEL
                         |     (dibias)                VRST      |
                       VTEST                                     v
-        column bus (2 pF) --> colamp (Ca 0.5 pF) --> CDS (Cc, Cs 1 pF) --> outbuf --> OUT
+        column bus (2 pF) --> colamp (Ca 0.5 pF) --> CDS (Cc, Cs 1 pF) --> outbuf --> colsel --> OUT line (4.8 pF)
 
 The transfer leaves the amplifier output at 2 VCON - Vint, because Ca
 equals Cint. The clamp stores the amplifier's level just after its reset,
@@ -108,10 +110,15 @@ Pins
      - logic (VDDD)
      - 10 MHz clock
      - clock, asynchronous reset, integration window, test mode
+   * - SEL
+     - logic (VDDD)
+     - high for 300 ns of the column's slot
+     - the column's group select, from the scan chain of its edge
    * - OUT
      - analog
      - 1.0 to 2.1 V
-     - column output, up to 5 pF
+     - the column's end of its output line (OUT1 to OUT4, see "Column
+       multiplexer"), up to 5 pF with the line's next stage
 
 Frame timing
 ------------
@@ -126,8 +133,9 @@ into it the preset closes again and holds every detector node at VDETREF
 until the next preset window ends, because a lit detector would otherwise
 charge its node above the gate line and drive current through the injection
 transistor of a row that waits. Ten clocks into it GATE_HOLD hands the line
-to the hold level, and the rows follow, one every 50 clocks. GATE_HOLD
-returns the line to VDETREF when the readout ends.
+to the hold level, and the rows follow, one every ROW_CYCLES clocks (682
+in the array, 50 in the column benches). GATE_HOLD returns the line to
+VDETREF when the readout ends.
 
 The hold level is the replica's gate plus an offset of about 0.5 V, from a
 second replica with an rppd resistor between its gate and its drain, fed by
@@ -182,9 +190,12 @@ starts.
    * - 40
      - row select off
    * - 41
-     - amplifier reset closes
-   * - 41 to 49
-     - output valid
+     - amplifier reset closes, and the scan of the groups starts
+   * - 41.5 + 4g to 44.5 + 4g
+     - group g's select closed (COLUMN_CYCLES = 4), its four columns on the
+       four lines
+   * - ROW_CYCLES - 1
+     - guard clock, no select closed
 
 The sequencer reacts to an INT edge about three clocks late, because INT
 passes a two-stage synchroniser. A falling INT inside the reset phase gives a
@@ -197,8 +208,9 @@ sample closed, no row selected, gate line at VDETREF). Hold it low for at least 
 resets as if INT were high, so a frame starts only on an INT rise seen after
 RST_N is released: releasing RST_N while INT is high starts nothing, and the
 next frame needs INT low, then high. PRESET_CYCLES must not exceed
-RESET_CYCLES, SETTLE_CYCLES must be at least 11 and ROW_CYCLES at least 42;
-elaboration stops with an error otherwise.
+RESET_CYCLES, SETTLE_CYCLES must be at least 11, COLUMN_CYCLES must be 2 to
+4 and ROW_CYCLES must equal 42 + GROUPS x COLUMN_CYCLES; elaboration stops
+with an error otherwise.
 
 Test mode
 ---------
@@ -217,10 +229,16 @@ settling charge as signal.
 Sequencer
 ---------
 
-``rtl/comread_seq.sv`` is synthesisable SystemVerilog with five parameters.
-The chip's column has 512 rows. The column benches run 5 rows, and the short
-build of ``make rtl`` (reset 2500, preset 2000 clocks) serves the settling
-bench and the co-simulation smoke test.
+``rtl/comread_seq.sv`` is synthesisable SystemVerilog with seven
+parameters, and ``rtl/comread_colscan.sv`` is the scan chain of one array
+edge, one flip-flop a group with its select gated by the scan enable.
+``rtl/comread_readout.sv`` holds the sequencer and the two chains, and is
+the top level for the flow and the co-simulation. The chip has 512 rows and
+160 groups on each edge. The column benches run 5 rows and 2 groups (their
+own and one more), and the short build of ``make rtl`` (reset 2500, preset
+2000 clocks) serves the settling bench and the co-simulation smoke test.
+A third build (reset 20, preset 10, settle 11 clocks) serves the
+multiplexer bench.
 
 .. list-table::
    :header-rows: 1
@@ -240,9 +258,15 @@ bench and the co-simulation smoke test.
    * - ROWS
      - 4 (512 on the chip)
      - at least 1
+   * - GROUPS
+     - 2 (160 on the chip)
+     - at least 1
+   * - COLUMN_CYCLES
+     - 4
+     - 2 to 4; 4 is the fastest that settles the lines at every corner
    * - ROW_CYCLES
-     - 50
-     - at least 42
+     - 42 + GROUPS x COLUMN_CYCLES
+     - exactly that
 
 The testbench ``benches/sequencer_tb.sv`` runs the sequencer inside the
 column model with the design values and counts failed checks: the reset and
@@ -254,21 +278,28 @@ gate line's fall, Tint against the INT window, the order and spacing of
 every row event, one row selected at a time and in order, Tint = 0 on an
 INT fall in the reset phase, an INT rise in the settle phase and during
 readout, RST_N in mid-frame and released with INT high, and every row's
-output against the model's equations. It runs at 4 rows, at a short reset
-(200 and 100 or 200 clocks) with the shortest settle phase, and for one
-frame at 512 rows. The ``sequencer`` bench (``scripts/sequencer.tcl``) also
-checks that elaboration refuses five bad parameter sets with their own
-message, that Yosys elaborates the RTL with
+output against the model's equations. For the scan it checks, on both
+edges, that group g's select closes in slot g of every row, exactly from
+50 ns after its slot starts to 50 ns before it ends, that no select of an
+edge is closed within 50 ns of a slot boundary or in the guard clock or as
+the next row's clamp and sample close, the row length, an INT rise during
+the scan, and RST_N in mid-scan, which clears the chains at once. It runs at
+4 rows, at a short reset (200 and 100 or 200 clocks) with the shortest
+settle phase, with 2 and 3 groups at 2, 3 and 4 clocks a group, and for one
+frame at 512 rows and 160 groups. The ``sequencer`` bench
+(``scripts/sequencer.tcl``) also checks that elaboration refuses ten bad
+parameter sets with their own message, that Yosys elaborates the RTL with
 both its native and its slang front end, and runs the reset test
 ``benches/sequencer_reset.sv`` in Icarus, which counts every output bit
 that is X or Z after RST_N, asserted from time zero or between clock edges.
 
-``flow/flow.tcl`` takes the 512-row sequencer through the PDK's stock
+``flow/flow.tcl`` takes the readout top, the sequencer at 512 rows with
+both 160-group chains, through the PDK's stock
 OpenROAD flow (OpenROAD-flow-scripts, platform ihp-sg13g2, slang front end)
 to a routed block at 10 MHz, with the slow (1.08 V, 125 C) and fast
 (1.32 V, -40 C) Liberty corners and a 5 % derate.
 
-.. list-table:: Sequencer results (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, benches ``sequencer`` and ``flow``)
+.. list-table:: Sequencer results (``signoff run`` of ``signoff/comread.toml`` at a54a841, benches ``sequencer`` and ``flow``, ROWS = 512, GROUPS = 160, COLUMN_CYCLES = 4)
    :header-rows: 1
 
    * - Figure
@@ -285,16 +316,283 @@ to a routed block at 10 MHz, with the slow (1.08 V, 125 C) and fast
      - 0
    * - Worst setup slack, slow and fast, 5 % derate (ns)
      - 0
-     - 76.09
+     - 25.77
    * - Worst hold slack, slow and fast, 5 % derate (ns)
      - 0
-     - 0.093
+     - 0.079
    * - Standard-cell area (um2)
      -
-     - 52541
+     - 83918
    * - Core area (um2)
      -
-     - 137981
+     - 221611
+
+Column multiplexer
+------------------
+
+The array has 640 columns at a 30 um pitch, and their column circuits
+alternate above and below it, so each edge holds 320 of them at 60 um.
+Four output lines read four columns at a time. Column c (from 0) belongs to
+group c div 4 and drives line OUT((c mod 4) + 1). OUT1 and OUT3 run along
+the top edge, past the even columns, and OUT2 and OUT4 along the bottom
+edge, past the odd ones. Each line passes 160 column selects over 19.2 mm
+and ends at the chip's next stage (an ADC or pad driver).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line
+     - Edge
+     - Columns
+   * - OUT1
+     - top
+     - 0, 4, 8, ... 636
+   * - OUT2
+     - bottom
+     - 1, 5, 9, ... 637
+   * - OUT3
+     - top
+     - 2, 6, 10, ... 638
+   * - OUT4
+     - bottom
+     - 3, 7, 11, ... 639
+
+A row is read group by group, from group 0 to group 159. Each column's
+buffer reaches its line through a column select (``circuits/colsel.spice``),
+a transmission gate of hv NMOS 5/0.45 um and PMOS 10/0.4 um with its own
+level shifter, about 1.1 kOhm at the worst corner (ss, 85 C, 2.1 V). A
+line is Metal3, 1 um wide, with a VSS shield 2 um away on each side, tied
+to VSS in every column cell. Its load, as the benches build it in
+``benches/line.spice``, is as follows.
+
+.. list-table:: Line load, from the parts' values in ``benches/line.spice`` at tt
+   :header-rows: 1
+
+   * - Part
+     - pF
+   * - Wire to the substrate (75 aF/um over 19.2 mm)
+     - 1.44
+   * - Shields at 2 um, both sides (19 aF/um a side)
+     - 0.74
+   * - 159 open selects (7.1 fF of junction and overlap and a 3 fF tap each)
+     - 1.61
+   * - The next stage's input
+     - 1.00
+   * - Residual coupling past a shield to the neighbouring line
+     - 0.01
+   * - Total (the buffer is specified for 5 pF)
+     - 4.79
+
+The buffer drives the line through its output devices. Its output stage is
+class AB, with a floating class-AB control in the folded summing stage
+between the gates of the NMOS and PMOS output devices, about 20 uA
+quiescent at tt and about 0.6 mA on a full-scale line step. Its input pairs
+keep the class-A buffer's sizes, because the CDS gain trim counts their
+gate overlap, and run on 6 uA tails with folding sources of the same
+current, so that a line step cannot collapse a folding node. Each output
+gate has a 1 pF Miller capacitor with an rppd nulling resistor of about
+4 kOhm. Between its slots the buffer drives only its own open select, so it
+is shown stable on both loads.
+
+.. list-table:: Buffer at unity gain, worst over 1.00, 1.25, 1.50, 1.75 and 2.09 V (``signoff run`` of ``signoff/comread.toml`` at a54a841, bench ``buffer_pm``, schematic)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Phase margin, own open select (degrees)
+     -
+     - 88.6
+     - 92.5
+     - 88.0
+     - 85.2
+   * - Phase margin, on the line (degrees)
+     -
+     - 69.4
+     - 72.5
+     - 69.0
+     - 66.5
+   * - Phase margin, worse of the two, ``buffer_pm``
+     - 60
+     - 69.4
+     - 72.5
+     - 69.0
+     - 66.5
+   * - Gain margin, own open select (dB)
+     -
+     - 26.9
+     - 25.8
+     - 26.8
+     - 24.3
+   * - Gain margin, on the line (dB)
+     -
+     - 33.1
+     - 30.3
+     - 33.2
+     - 30.0
+   * - Gain margin, worse of the two, ``buffer_gm`` (the project's own row)
+     - 10
+     - 26.9
+     - 25.8
+     - 26.8
+     - 24.3
+   * - Supply current (uA)
+     -
+     - 44.2
+     - 43.7
+     - 42.0
+     - 44.7
+   * - Input capacitance (fF)
+     -
+     - 8.58
+     - 8.46
+     - 8.55
+     - 8.71
+
+The wire's 1.7 kOhm and the 1.1 kOhm select put the line's own time
+constant near 10 ns. The benches build the line in eight RC sections of
+2.4 mm, with the open selects as copies of the select's two devices in each
+section, and the column under test at the far end.
+
+.. list-table:: Slot timing at COLUMN_CYCLES = 4 (10 MHz clock, clocks from the row start)
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Scan of a row
+     - clocks 41 to 680, 160 slots of 4 clocks
+   * - Select of group g closed
+     - from 41.5 + 4g to 44.5 + 4g (300 ns), released 50 ns before and
+       closed 50 ns after every slot boundary, whatever the chains' skew
+   * - Guard clock
+     - 681, before the next row's clamp and sample close
+   * - Row
+     - ROW_CYCLES = 42 + 160 x 4 = 682 clocks (68.2 us)
+   * - Pixel rate
+     - 2.5 Mpixel/s on each line, 10 Mpixel/s in all
+   * - Readout of 512 rows
+     - 34.9 ms after the 50 us settle phase
+   * - Frame of 640 x 512 at Tint = 1.5 ms
+     - 500 us reset, 1.5 ms integration, 50 us settle and 34.9 ms readout,
+       37.0 ms, 27.0 frames a second
+
+Take the line's value at the end of the column's slot, before its select
+opens. The sequencer launches the token and the enable on the falling clock
+edge, because the chain's clock runs against the data and reaches group 0
+last. The chains' timing along 19.2 mm is computed by hand in the design
+notes, because the stock flow places them in a small core.
+
+The ``mux`` bench (``benches/mux.sp``) holds two groups of four columns,
+each the CDS, the buffer and the select of ``circuits/column.spice``, on two
+pairs of neighbouring lines, with the sequencer in co-simulation. Bench
+sources stand for the column amplifiers and put dark (2.09 V), full-scale
+(1.00 V) or mid-span (1.50 V) levels on the real Cs, and the sample switch
+is open when the scan starts. The first row is judged. Its first group
+sets the lines' levels, and its second group steps one line of each edge
+by full scale, rising on one edge and falling on the other, while the
+neighbouring line holds its level. ``scripts/mux.tcl`` compares the line's far
+end at the end of each slot with the buffer's settled output before the
+slot, so the input pair's kick on H, which must come back, is counted.
+
+.. list-table:: Line settling with four clocks a group (``signoff run`` of ``signoff/comread.toml`` at a54a841, bench ``mux``, and the model bench's run of it for the slew and tail; schematic CDS, buffer, select and line)
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - Worst slot, ``line_settling_pct`` (%FS)
+     - 0.1
+     - 0.0012
+     - 0.0020
+     - 0.0074
+     - 0.0006
+   * - Rising full scale to dark (%FS)
+     -
+     - 0.0012
+     - 0.0020
+     - 0.0074
+     - 0.0006
+   * - Lag from the previous group (% of the step)
+     -
+     - 0.0011
+     - 0.0018
+     - 0.0066
+     - 0.0005
+   * - Crosstalk from the neighbouring line (%FS)
+     -
+     - 0.00003
+     - 0.00002
+     - 0.00005
+     - 0.00016
+   * - Line step as the select opens (mV)
+     -
+     - -0.397
+     - -0.087
+     - -0.021
+     - -0.830
+   * - Slew rate, rising and falling full-scale steps (V/us)
+     -
+     - 73, 93
+     - 72, 91
+     - 49, 60
+     - 70, 90
+   * - Tail time constant, rising and falling (ns)
+     -
+     - 31.1, 33.3
+     - 34.5, 31.7
+     - 32.1, 42.8
+     - 28.2, 34.5
+
+``line_settling_pct`` is the project's own row, in % of the 0.975 V
+full-scale output. The rising step from full scale to dark is the worst slot
+at every corner. Lag is the error at the end of a slot in % of the step from
+the previous group, and crosstalk the error of a line that holds its level
+while its neighbour steps.
+
+.. list-table:: Line settling with fewer clocks a group, the worst slot in %FS against 0.1 (``make columns`` at a54a841, ``benches/records.toml`` benches ``mux_cycles2`` and ``mux_cycles3``; four clocks from the sign-off run above)
+   :header-rows: 1
+
+   * - Clocks a group
+     - Select closed (ns)
+     - tt
+     - slow_cold
+     - slow_hot
+     - fast_hot
+   * - 2
+     - 100
+     - 1.034
+     - 1.035
+     - 2.656
+     - 1.022
+   * - 3
+     - 200
+     - 0.043
+     - 0.054
+     - 0.142
+     - 0.029
+   * - 4
+     - 300
+     - 0.0012
+     - 0.0020
+     - 0.0074
+     - 0.0006
+
+COLUMN_CYCLES is therefore 4. The last of 512 rows then waits 34.9 ms for
+its readout, and its droop is the one in "Readout of a whole column".
+
+.. figure:: plots/line_settling.png
+
+   The output line at its next stage and the buffer of the column that
+   drives it through one slot at tt, a rising step from full scale to dark
+   (``mux`` bench, schematic buffer, select and line). The buffer's output
+   falls when the select closes onto the line's charge, and the class-AB
+   output stage brings both to the final value.
 
 Detector requirements
 ---------------------
@@ -305,7 +603,12 @@ The current in the detector's own shunt resistance Rd, and the charge on its
 capacitance Cd, move with it and count as signal error. The signal error of
 the whole column was swept against Rd and Cd with the rest of the bench
 detector unchanged (``make detector``, extracted pixel and amplifier, the
-error taken against the detector current at the nominal 20 mV bias).
+error taken against the detector current at the nominal 20 mV bias). This
+sweep and the low-light sweep below were recorded before the multiplexer,
+with OUT at the class-A buffer into 5 pF. The line adds under 0.01 %FS at
+the end of a slot (``line_settling_pct``), and the frame's errors read
+through it differ from those before by about 0.01 %FS at the four
+corners.
 
 .. list-table:: Signal error, %FS (limits 2 at tt, 3 at every corner; ``make detector`` at 2a6168d, ``signoff/comread.toml`` bench ``frame``)
    :header-rows: 1
@@ -411,12 +714,14 @@ Performance
 
 The figures below were printed by ``signoff run`` on
 ``signoff/comread.toml``, ``signoff/pixel.toml`` and ``signoff/colamp.toml``
-(the run that ``make test`` makes) at commit 2a6168d, at the four corners (tt
+(the run that ``make test`` makes) at commit a54a841, at the four corners (tt
 3.3 V 27 C; slow_cold ss 3.0 V -40 C; slow_hot ss 3.0 V 85 C; fast_hot ff
 3.6 V 85 C, with capacitors and resistors at their matching corners). The
 pixel and the column amplifier are their extracted layouts in every bench.
-The bias block, the CDS, the buffer and the level shifters are schematics
-with estimated wire loads and junction areas.
+The bias block, the CDS, the buffer, the column select, the line and the
+level shifters are schematics with estimated wire loads and junction areas.
+Every column bench reads OUT at the next stage at the far end of a full
+line, at the end of the column's slot.
 
 .. list-table::
    :header-rows: 1
@@ -428,32 +733,32 @@ with estimated wire loads and junction areas.
      - slow_hot
      - fast_hot
      - Netlist
-   * - Signal error against I Tint/Cint, whole column (%FS)
+   * - Signal error against I Tint/Cint, whole column, read at the line (%FS)
      - 2 at tt, 3
      - 0.37
      - 0.36
-     - 0.49
+     - 0.50
      - 0.57
      - extracted pixel and amplifier
    * - Signal error of the last row after a 34.9 ms readout (%FS, the project's own row)
      - 3
-     - 0.13
-     - 0.22
+     - 0.11
+     - 0.24
      - 0.20
-     - 0.34
+     - 0.30
      - extracted pixel and amplifier, MDI at the fitted leakage
    * - Power per column, VDD, bias inputs and references (uW)
      - 250 at tt
-     - 184
+     - 220
      -
      -
      -
      - extracted pixel and amplifier
    * - Test-mode readback error, untrimmed, whole column (%)
      - 3
-     - 0.56
+     - 0.55
      - 0.47
-     - 0.43
+     - 0.42
      - 0.59
      - extracted pixel and amplifier
    * - Test-mode readback error of the pixel alone (%)
@@ -465,13 +770,13 @@ with estimated wire loads and junction areas.
      - extracted pixel
    * - Read noise at the output at 85 C, estimate from .noise plus CDS kTC (uV rms)
      - 400
-     - 278
-     - 265
-     - 265
-     - 293
+     - 287
+     - 270
+     - 270
+     - 303
      - extracted pixel and amplifier
    * - Pixel reset kTC at the output at 85 C, computed from kT/Cint, reported apart (uV rms)
-     - 
+     -
      - 49.7
      - 47.4
      - 47.4
@@ -498,33 +803,47 @@ with estimated wire loads and junction areas.
      - 82.9
      - 79.7
      - extracted amplifier
-   * - Buffer phase margin at unity gain, 5 pF, lowest over 1.00 to 2.09 V (degrees)
+   * - Buffer phase margin at unity gain, lowest over 1.00 to 2.09 V, on its own open select and on the line (degrees)
      - 60
-     - 79.1
-     - 89.3
-     - 80.1
-     - 69.5
+     - 69.4
+     - 72.5
+     - 69.0
+     - 66.5
      - schematic
-   * - Settling to 0.1 % of full scale after row select (us)
+   * - Buffer gain margin, the same loads and levels (dB, the project's own row)
+     - 10
+     - 26.9
+     - 25.8
+     - 26.8
+     - 24.3
+     - schematic
+   * - Settling to 0.1 % of full scale after row select, at the line's end (us)
      - 2
-     - 0.57
-     - 0.58
-     - 0.63
      - 0.55
+     - 0.56
+     - 0.66
+     - 0.49
      - extracted pixel and amplifier
+   * - Line settling at the end of a 300 ns slot, worst slot (%FS, the project's own row)
+     - 0.1
+     - 0.0012
+     - 0.0020
+     - 0.0074
+     - 0.0006
+     - schematic CDS, buffer, select and line
    * - Model against the transistor frame, largest output difference (%FS)
      - 2, and 0.25 (the project's own row)
-     - 0.023
-     - 0.011
-     - 0.030
-     - 0.022
+     - 0.018
+     - 0.027
+     - 0.028
+     - 0.014
      - model and extracted transistors
    * - Model against the check pixels in the calibration segments without a frame pixel (mV at the integration node, the project's own row)
      - 0.5
-     - 0.094
+     - 0.099
      - 0.055
-     - 0.116
-     - 0.133
+     - 0.115
+     - 0.118
      - model and extracted pixel
    * - Largest residual of the chain's straight fits, 0.2 to 2.45 V (mV, the project's own row)
      - 0.25
@@ -535,10 +854,10 @@ with estimated wire loads and junction areas.
      - extracted amplifier, schematic CDS and buffer
    * - INL of the model, 0.60 to 1.95 V, stretch row (%FS; the pixel's efficiency alone)
      - 0.5
-     - 0.085
-     - 0.054
-     - 0.100
-     - 0.132
+     - 0.082
+     - 0.051
+     - 0.091
+     - 0.127
      - model
 
 The read noise rows run every corner at 85 C, so slow_cold and slow_hot give
@@ -572,8 +891,9 @@ every row holds there too.
    Readout of five pixels at tt (extracted pixel and amplifier), from row 0
    at the end of the 50 us settle phase: P0 with no detector is the
    zero-charge reference, P1 to P3 carry 0.2, 0.425 and
-   0.65 nA, and P4 integrates the full 1.95 V. The amplifier output steps by 2 VCON - Vint on each row select
-   and OUT follows at half that step.
+   0.65 nA, and P4 integrates the full 1.95 V. The amplifier output steps by 2 VCON - Vint on each row select,
+   and OUT, the line at its next stage, follows at half that step in the
+   column's slot and holds it until the next row's slot.
 
 .. figure:: plots/colamp_loop.png
 
@@ -582,11 +902,11 @@ every row holds there too.
 
 .. figure:: plots/buffer_loop.png
 
-   Loop gain of the output buffer at unity gain with 5 pF at three input
-   levels (schematic, tt).
+   Loop gain of the output buffer at unity gain, on its own open select at
+   1.00 V and on the line at 1.00 and 2.09 V (schematic, tt).
 
 The plots are generated by ``make plots`` (``scripts/plots.tcl``) from the
-typical-corner runs of ``frame``, ``colamp_pm``, ``buffer_pm`` and
+typical-corner runs of ``frame``, ``colamp_pm``, ``buffer_pm``, ``mux`` and
 ``model``, and the layout pictures by KLayout in batch
 (``scripts/layout_png.py``, a KLayout macro, because KLayout runs Python or
 Ruby) from the built GDS. ``make noise-spectrum`` draws the noise density
@@ -608,9 +928,10 @@ and adds the clamp's and the sample's kTC with Cc and Cs at their nominal
 Doubling the power overstates the buffer's share, which follows the hold
 capacitor and reaches a sample of OUT once, so the figures err high.
 ``make noise-spectrum`` records the parts (``benches/noise_spectrum.sp``,
-at 2a6168d with ``benches/records.toml``, benches ``noise`` and
-``noise_spectrum``, extracted pixel and amplifier, schematic CDS and
-buffer, at 85 C).
+at a54a841 with ``benches/records.toml``, benches ``noise`` and
+``noise_spectrum``, extracted pixel and amplifier, schematic CDS, buffer,
+select and line, at 85 C). The output is the line's far end, the next
+stage's input, with the buffer's select closed.
 
 .. list-table:: Read noise at OUT, uV rms, 85 C (estimates from .noise)
    :header-rows: 1
@@ -618,21 +939,21 @@ buffer, at 85 C).
    * - Part
      - tt
      - fast_hot
-   * - Column amplifier with the selected pixel and references, through the CDS and buffer
-     - 225.5
-     - 241.8
-   * - Output buffer alone, unity gain, 5 pF
-     - 136.2
-     - 138.7
+   * - Column amplifier with the selected pixel and references, through the CDS, buffer and line
+     - 234.1
+     - 248.7
+   * - Output buffer alone, unity gain, on its select and the line
+     - 140.2
+     - 147.6
    * - CDS clamp and sample kTC (computed)
      - 86.1
      - 90.8
    * - Sum of the parts (root sum of squares)
-     - 277.2
-     - 293.2
+     - 286.2
+     - 303.2
    * - Read noise of the ``noise`` bench
-     - 277.5
-     - 293.5
+     - 286.5
+     - 303.5
    * - Pixel reset kTC, computed, reported apart
      - 49.7
      - 52.4
@@ -640,14 +961,16 @@ buffer, at 85 C).
 The ``noise`` bench also runs .noise to the amplifier's own output and
 prints the amplifier's share at OUT (``amplifier_noise_uv``): that noise
 times the nominal CDS gain of 0.5, with its power doubled for the two
-samples. At 85 C it is 258.5 uV at tt, 249.4 uV at slow_cold and slow_hot
-and 270.2 uV at fast_hot (``signoff run`` of ``signoff/comread.toml`` at
-2a6168d, bench ``noise``, extracted pixel and amplifier, schematic CDS and
-buffer).
+samples. At 85 C it is 258.6 uV at tt, 249.4 uV at slow_cold and slow_hot
+and 270.3 uV at fast_hot (``signoff run`` of ``signoff/comread.toml`` at
+a54a841, bench ``noise``, extracted pixel and amplifier, schematic CDS,
+buffer, select and line).
 That is 1.61 to 1.74 times the hand estimate of 155 uV, inside the factor
-of 2 that the script requires. It has no roll-off of the CDS and buffer
-above about 5 MHz, so it lies 12 to 15 % above the filtered share in the
-table.
+of 2 that the script requires. It has no roll-off of the CDS, buffer and
+line above about 5 MHz, so it lies 9 to 11 % above the filtered share in
+the table. The class-AB buffer alone on the line gives 140 uV at tt, where
+the class-A buffer into 5 pF gave 136 uV (``make noise-spectrum`` at
+2a6168d), and the read noise is 9 to 10 uV higher than it was then.
 
 The pixel reset kTC is computed, not simulated. The script takes
 sqrt(kT/Cint) at the bench's 85 C, with Cint the nominal 0.5 pF scaled by
@@ -667,42 +990,47 @@ Power by block
 ``make power`` runs ``benches/power.sp``, the column with each block on a
 supply of its own, through one frame of the short sequencer build at tt
 (250 us reset, 40 us integration, 75 us readout of five rows after the
-settle phase). The figures below are from that run (at 2a6168d,
+settle phase), with the buffer driving its line through its select in each
+row's slot. The figures below are from that run (at a54a841,
 ``benches/records.toml``), with the pixel and the amplifier extracted and
 the other blocks as schematics. The blocks add up to the bench's
-``power_uw`` of 184.02 uW, which counts VDD, VDDD, the bias inputs and the
+``power_uw`` of 220.71 uW, which counts VDD, VDDD, the bias inputs and the
 references as the ``frame`` bench does. The row drivers' high side on VROWS
 (0.55 uW, which charges the five 640-pixel select lines, so each column's
 share is 1/640 of it) is left out of both.
 
-.. list-table:: Power at tt, average over the short frame (``make power`` at 2a6168d)
+.. list-table:: Power at tt, average over the short frame (``make power`` at a54a841)
    :header-rows: 1
 
    * - Block
      - uW
-   * - Output buffer, with IBBUF
-     - 115.91
+   * - Output buffer, with IBBUF, and the charge it puts on its line
+     - 152.50
    * - Column amplifier, with IBCOL
      - 64.89
    * - VDETREF (the two replicas, the array's injection transistors and the preset)
-     - 3.02
-   * - Level shifters, VDD and VDDD
-     - 0.15
+     - 3.04
+   * - Level shifters, the column select's among them, VDD and VDDD
+     - 0.26
    * - Pixels (VDD, wells only)
-     - 0.06
+     - 0.02
    * - Row drivers (VDDD side), CDS, VCON and VCLAMP
      - 0.00 (under 0.001 each)
    * - VRST (sinks current)
      - -0.02
    * - Sum, the bench's ``power_uw``
-     - 184.02
+     - 220.71
 
-The hold replica's 1 uA from VDETREF is 2.6 uW of the VDETREF share. The
-reset phase draws 183.96 uW, integration 184.28 uW and readout 184.07 uW.
-Weighted to the full frame of the ``frame`` bench (500 us reset, 1500 us
-integration, 75 us readout) the same run gives 184.20 uW
-(``full_frame_uw``). The ``frame`` bench itself prints 184.12 uW at tt,
-the figure of the performance table.
+The class-AB buffer draws 44.2 uA at tt (``supply_ua`` of ``buffer_pm`` in
+the ``signoff run`` at a54a841), 11 uA more
+than the class-A buffer, whose block took 115.91 uW in the same bench at
+2a6168d. The reset phase draws 220.23 uW, integration 220.55 uW and readout
+222.36 uW, where the buffer charges its line. Weighted to the full frame of
+the ``frame`` bench (500 us reset, 1500 us integration, 75 us readout) the
+same run gives 220.54 uW (``full_frame_uw``). The ``frame`` bench itself
+prints 220.43 uW at tt, the figure of the performance table. In the
+array each column drives its line for 0.3 us of every 68.2 us row, so the
+line's share of the power is smaller still than in these short rows.
 
 Column model
 ------------
@@ -724,14 +1052,23 @@ as the chip. The blocks are
    * - CDS (``comread_cds``)
      - Vh = VCLAMP + Gcds (Vo - Vo,rst) + V_inj
    * - buffer (``comread_outbuf``)
-     - OUT = Gbuf Vh + V_os
+     - Vb = Gbuf Vh + V_os
+   * - column select and line (``comread_mux``)
+     - ``OUT(T) = Vb - s SR tau exp(-(T - t_s)/tau)`` after a slew of
+       ``t_s = (abs(dV) - SR tau)/SR``, or ``Vb - dV exp(-T/tau)`` for a step
+       of up to SR tau
 
 VRST' is the integration node just after the reset opens, eta(I) the share
 of the detector current at its nominal 20 mV bias that reaches Cint,
 dV_off(I) the step as the gate line turns off and the preset returns (a
 pixel without current has its own), V_sel the output step of the row select
-alone and V_inj the CDS switches' injection at zero signal. The model leaves
-out test mode, leakage during readout and noise.
+alone and V_inj the CDS switches' injection at zero signal. The line starts
+each slot from where the last one left it plus the injection V_rel of its select
+as it opens. dV is the step from there to the buffer's output Vb, s its
+sign, T the time the select is closed, and the slew rate SR and time
+constant tau are taken apart for rising and falling steps. The model column
+is group 0's first column on the top edge, and it is read at the end of its
+slot. The model leaves out test mode, leakage during readout and noise.
 
 The pixel's eta(I) and dV_off(I) pass through points measured at the
 calibration currents I_k. Between two of them the efficiency is linear in
@@ -765,6 +1102,10 @@ block simulations at the corner, with the extracted pixel and amplifier:
   printed as ``chain_fit_residual_mv`` and held to 0.25 mV by the project's
   own row ``model_chain_fit``, which is 0.5 mV at the integration node.
 * ``benches/colamp_pm.sp``: the transfer loop gain A beta at 100 Hz.
+* ``benches/mux.sp``, the multiplexer bench: the mean slew rate of the
+  full-scale steps, rising and falling, their settling time constant from
+  the last crossings of 30 mV and 3 mV from the final value, and the mean
+  step of a line as its select opens (``scripts/mux.tcl -model``).
 
 Ca is not measured. It is derived from the transfer gain Gt of the chain
 bench as Ca = Cint / (Gt (1 + 1/(A beta))), so that the model's amplifier
@@ -795,15 +1136,17 @@ and the largest difference of the integration node is printed as
 frame pixel nor a check. At the four corners the nearest point is 4.3 % from
 a frame pixel (2.25 V against P3 at fast_hot).
 
-The bench writes these into the package ``comread_parameters`` for the
-corner, runs the transistor frame (``benches/frame.sp``) and the model on the
+The chain bench reads the buffer's own output, with its select open, so
+that the line is counted once, in its own model. The bench writes these
+into the package ``comread_parameters`` for the corner, runs the transistor
+frame (``benches/frame.sp``) and the model on the
 same pixel currents and INT window, and prints their largest output
 difference over P0 to P4. It then runs the model at 56 pixel currents
 spanning 0.60 to 1.95 V of integrated signal on the corner's nominal Cint,
 for the INL against the best straight line. ``model/nominal_parameters.sv``
 holds the design values, which the sequencer's testbench uses.
 
-.. list-table:: Model parameters from the block simulations (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; extracted pixel and amplifier, schematic bias, CDS, buffer and level shifters)
+.. list-table:: Model parameters from the block simulations (``signoff run`` of ``signoff/comread.toml`` at a54a841, bench ``model``; extracted pixel and amplifier, schematic bias, CDS, buffer, select, line and level shifters)
    :header-rows: 1
 
    * - Parameter
@@ -835,7 +1178,7 @@ holds the design values, which the sequencer's testbench uses.
      - 1.0107
      - 1.0077
      - 1.0100
-     - 1.0163
+     - 1.0162
    * - eta at 0.90 V
      - 1.0079
      - 1.0058
@@ -854,7 +1197,7 @@ holds the design values, which the sequencer's testbench uses.
    * - eta at 1.65 V
      - 1.0031
      - 1.0026
-     - 1.0020
+     - 1.0021
      - 1.0046
    * - eta at 2.05 V
      - 1.0024
@@ -915,24 +1258,49 @@ holds the design values, which the sequencer's testbench uses.
      - -0.28
      - -0.09
      - 0.00
-     - -0.54
+     - -0.53
    * - Gbuf
      - 1.00000
      - 1.00000
      - 1.00000
      - 1.00000
    * - V_os (mV)
-     - -0.041
-     - -0.020
-     - -0.063
-     - -0.081
+     - -0.000
+     - -0.002
+     - -0.003
+     - 0.011
+   * - line slew, rising (V/us)
+     - 73.0
+     - 72.0
+     - 48.7
+     - 70.3
+   * - line slew, falling (V/us)
+     - 92.6
+     - 91.0
+     - 60.4
+     - 90.0
+   * - line tail tau, rising (ns)
+     - 31.1
+     - 34.5
+     - 32.1
+     - 28.2
+   * - line tail tau, falling (ns)
+     - 33.3
+     - 31.7
+     - 42.8
+     - 34.5
+   * - V_rel, line step as the select opens (mV)
+     - -0.397
+     - -0.087
+     - -0.021
+     - -0.830
    * - largest residual of the chain fits (mV)
      - 0.055
      - 0.046
      - 0.049
      - 0.093
 
-.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; model against the frame with the extracted pixel and amplifier)
+.. list-table:: Model against transistors, %FS of the 0.975 V output signal (``signoff run`` of ``signoff/comread.toml`` at a54a841, bench ``model``; model against the frame with the extracted pixel and amplifier, read at the line)
    :header-rows: 1
 
    * - Figure
@@ -943,21 +1311,19 @@ holds the design values, which the sequencer's testbench uses.
      - fast_hot
    * - Agreement, largest output difference over P0 to P4
      - 2 %FS
-     - 0.023
-     - 0.011
-     - 0.030
-     - 0.022
+     - 0.018
+     - 0.027
+     - 0.028
+     - 0.014
    * - INL of the model, 0.60 to 1.95 V, 56 points (stretch row)
      - 0.5 %FS
-     - 0.085
-     - 0.054
-     - 0.100
-     - 0.132
+     - 0.082
+     - 0.051
+     - 0.091
+     - 0.127
 
-Every pixel agrees within 0.29 mV at OUT at every corner. The largest
-difference is P1's (0.2 nA) at slow_hot, where the model reads 0.29 mV low;
-P1 lies between the calibration points at 0.50 and 0.75 V, where the
-efficiency bends most.
+Every pixel agrees within 0.27 mV at OUT at every corner. The largest
+difference is P0 (no charge) at slow_hot, where the model reads 0.27 mV low.
 
 Gain error, offset and INL
 --------------------------
@@ -980,7 +1346,7 @@ efficiency falls steeply at the low end (1.022 at 0.50 V and 1.008 at
 0.90 V at tt), which bows the transfer there. The transistor INL has only
 the four lit pixels, with P3 and P4 both near 1.95 V at tt.
 
-.. list-table:: Transfer figures (``signoff run`` of ``signoff/comread.toml`` at 2a6168d, bench ``model``; the transistor frame has the extracted pixel and amplifier)
+.. list-table:: Transfer figures (``signoff run`` of ``signoff/comread.toml`` at a54a841, bench ``model``; the transistor frame has the extracted pixel and amplifier and is read at the line)
    :header-rows: 1
 
    * - Figure
@@ -993,40 +1359,40 @@ the four lit pixels, with P3 and P4 both near 1.95 V at tt.
      - transistors
      - -0.65
      - -0.14
-     - -0.52
+     - -0.51
      - -1.22
    * - Gain error (%)
      - model
      - -0.67
      - -0.13
      - -0.48
-     - -1.33
+     - -1.32
    * - Offset at the integration node (mV)
      - transistors
      - 10.8
      - 7.3
-     - 11.8
-     - 15.0
+     - 12.0
+     - 15.1
    * - Offset at the integration node (mV)
      - model
-     - 10.6
-     - 7.0
-     - 10.8
-     - 15.9
+     - 10.3
+     - 6.3
+     - 10.4
+     - 15.8
    * - INL (%FS)
      - transistors, four points
-     - 0.051
+     - 0.050
      - 0.037
      - 0.066
      - 0.062
    * - INL (%FS)
      - model, 56 points
-     - 0.085
-     - 0.054
-     - 0.100
-     - 0.132
+     - 0.082
+     - 0.051
+     - 0.091
+     - 0.127
 
-The gain is 0.65 % low at tt (0.13 to 1.33 % over the corners). The
+The gain is 0.65 % low at tt (0.13 to 1.32 % over the corners). The
 extracted Cint of 0.509 pF is 1.7 % above its nominal 0.5 pF, and the
 amplifier returns 1.3 % of that (a transfer gain of 1.013, with Cint/Ca of
 1.014), because Ca is built from the same unit. The rest comes from the
@@ -1254,6 +1620,15 @@ of a dark pixel over the readout, each on its own node.
      - 12.52
      - 0.31
 
+The table was recorded before the multiplexer was built, with OUT read at
+the buffer into 5 pF. Read at the line's next stage at the end of the
+column's slot, with the same 34.9 ms readout, ``last_row`` reads
+0.11, 0.24, 0.20, 0.30 %FS at tt, slow_cold, slow_hot and fast_hot (``signoff run`` at
+a54a841) and 0.31, 0.45, 0.53, 0.31 and 0.34 %FS at the five crossings in the
+order of the table (``signoff sim benches/crossings.toml lastrow`` at
+a54a841), and the nodes' changes over the readout are the same within
+0.03 mV.
+
 The row ``last_row`` is met at every corner and crossing with MDI at the
 fitted leakage, 0.53 %FS at worst (ss, bcs passives, 3.0 V, -40 C). The
 dark node is read in no row; at the fitted leakage it rises by up to 24 mV
@@ -1306,15 +1681,26 @@ junction areas.
 Known limits
 ------------
 
-The buffer's class-A output slews at about 2.6 V/us on a rising step and
-overshoots by about 0.2 V before it settles (visible on the first row of the
-readout plot). Settling still holds with more than 1.3 us to spare.
+Three clocks a group (200 ns of select) settle the lines at tt, slow_cold
+and fast_hot but not at slow_hot, and two clocks at no corner, so the
+readout runs at four clocks a group, 2.5 Mpixel/s an output (``make
+columns``, see "Column multiplexer"). The lines' load and the chains'
+timing along the edges are estimates from the wiring's design values, not
+from a drawn edge: the column select, the line and the chains are not
+drawn.
 
 The column amplifier needs 60 um of width, so a column of 30 um pitch places
 its column circuits alternately above and below the array.
 
+The column amplifier's input pair (XM1 and XM2) has 12 fingers of 12 um,
+wider than the 10 um to which the PDK's hv MOS cards are fitted, so its
+figures rest on the model's extrapolation in width. The drawn amplifier
+keeps them until it is redrawn with 16 fingers of 9 um
+(``signoff/pending``).
+
 Only the pixel and the column amplifier are drawn. The bias block, the CDS,
-the buffer and the level shifters are schematics with estimated wire loads.
+the buffer, the column select and the level shifters are schematics with
+estimated wire loads.
 The CDS gain depends on its parasitic capacitance being the 23 fF that the
 ninth Cc unit matches, so its layout must keep the coupling and hold nodes'
 wiring near that estimate.

@@ -564,6 +564,45 @@ Select level shifters in the smoke deck
    logic level on 1 pF, and the column benches, which carry the level
    shifters, run with their own step limits.
 
+A planted fault with no figure
+   With the select's PMOS gate on the select, the multiplexer bench's lines
+   never reached a full-scale step, and its post script stopped because it
+   could not fit the line's slew and time constant. The row then had no
+   value, so signoff counted the fault as not caught. The post script now
+   prints the settling, lag and crosstalk whatever the line does, and the
+   slew and time constant only for the model (``-model``), which still
+   fails on a line that does not settle. The fault reads 29 %FS.
+
+Sequencer bench without the line model
+   Once the model column held the line's model, the sequencer bench still
+   compiled the model without ``model/comread_mux.sv``, and both sequencer
+   rows gave no value in a whole run. The bench's source list now holds it.
+
+CI beyond 30 minutes
+   With the multiplexer CI took 33.8 and then 33.4 minutes on 8 cores.
+   The multiplexer bench took 4 to 5 minutes a corner and ran three times a
+   corner (its row, its planted fault and the model bench), the model bench
+   ran its frame and its block simulations one after another, and the flow,
+   whose rows come last, started when the test-mode runs ended and routed on
+   two threads for 9.5 minutes beside the model benches. The multiplexer
+   bench now steps at up to 8 ns (below the co-simulation's 10 ns output
+   delay), starts its rows 1.7 us earlier with INT falling in the reset
+   phase, and judges its first row, whose second group holds every case
+   (2 minutes a corner). The model bench runs it beside its own transistor
+   frame, the flow routes on four threads, the smoke and script tests run
+   beside the sign-off runs, and the missing-hold-unit fault is caught on
+   the last row's bench (1 minute) instead of the frame (6 minutes).
+
+Model line with a slow tail
+   The model's line at first took its time constant between 30 and 3 mV
+   from the final value, 44 ns at slow_cold, where the line still rings
+   against the buffer. Its first row, which steps 2.1 V from the powered-up
+   line, then read 2.2 mV low, and agreement came to 0.22 %FS against the
+   project's 0.25. The tail below 3 mV is faster (3 to 0.3 mV in 75 ns,
+   33 ns), and the model is read at the end of the slot, far below it, so
+   the time constant is now taken between 3 and 0.5 mV (34 ns at
+   slow_cold), which brings that pixel within 0.3 mV.
+
 Chain timing along the edge
    The stock flow places the chains in a small core, so it cannot see the
    19.2 mm along an edge. Their timing was computed by hand, with Metal3

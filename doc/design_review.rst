@@ -15,10 +15,11 @@ the case that showed it, how it was fixed in the design, and the bench or row
 that now covers it. Findings R1 to R6 come from the first review, R7 and R8
 from the second, R9 to R15 from the review of the first cut, R16 to R21 from
 a reading of the sequencer before its testbench and flow were built, and R22
-to R25 and M3 from the review of the drawn core and the multiplexer plan,
-which numbers them R7 to R10 and M3. Its other multiplexer findings wait for
-the multiplexer, which is not built yet. H1 to H7, C1 to C4, D1 and D2 come
-from the review of the pixel's hold and the model. The severities are the
+to R25 and M1 to M5 from the review of the drawn core and the multiplexer
+plan, which numbers the first four R7 to R10. M3 was taken up with the
+pixel's hold, and M1, M2, M4 and M5 when the multiplexer was built. H1 to
+H7, C1 to C4, D1 and D2 come from the review of the pixel's hold and the
+model. The severities are the
 reviewers' own where they gave one.
 
 .. list-table::
@@ -300,6 +301,70 @@ reviewers' own where they gave one.
        Cinj lines beside it. The gate, reset, preset and Cinj lines are
        global along the rows and tied at the array's edges.
      - ``frame``, ``testmode`` and ``settle`` at every corner.
+   * - M1
+     - The buffer cannot settle a line in a four-clock slot. When the select
+       closes, the class-A output charges about 5 pF on 18 uA (2.6 V/us),
+       so a full-scale rising step needs 0.50 to 0.56 us against a 0.40 us
+       slot at every corner, and a two-clock slot would cost about 180 uW
+       more in class A.
+     - serious
+     - The buffer's output stage is class AB (about 20 uA quiescent, 0.6 mA
+       on a line step), with a floating class-AB control in the folded
+       summing stage, and the first stage runs at 6 uA a tail with folding
+       sources of the same current. COLUMN_CYCLES is 4 (2.5 Mpixel/s an
+       output): the ``make columns`` record shows that three clocks miss the
+       line settling row at slow_hot and two clocks at every corner. The
+       class-A buffer on the multiplexer bench missed the line by 22.8 %FS
+       at tt (design notes, "Class-A output on the line").
+     - ``mux`` bench and the project's own row ``line_settling_pct`` at every
+       corner, the worst slot a rising full-scale step to dark; ``power``
+       through the line; ``make columns``.
+   * - M2
+     - The 5 pF line budget left out the shields, and the PDK's sidewall
+       coefficient holds at 1 um spacing. At the minimum spacing it is about
+       190 aF/um, so shields there make the line 9 to 11 pF.
+     - serious
+     - Each line has VSS shields 2 um away (0.37 pF a side), the column
+       select is about 1.1 kOhm at the worst corner, and the line comes to
+       4.8 pF with the next stage. The benches build the line from these
+       parts, in eight RC sections with the open selects as copies of the
+       select's devices in each section.
+     - ``mux``, ``frame``, ``testmode``, ``lastrow``, ``settle``, ``noise``
+       and ``buffer_pm``, all on ``benches/line.spice``.
+   * - M4
+     - The scan chain's clock runs against the data, so its first stage gets
+       the clock last (4 to 5 ns over 38 mm estimated). A token launched on
+       the same edge as the clock is captured one slot early, and the top
+       and bottom chains can differ.
+     - serious
+     - The token and the select enable leave the sequencer on the falling
+       clock edge, 50 ns from the chain's rising edge, and both edges get a
+       chain of their own from the same signals. Computed by hand along
+       19.2 mm, with a repeater every 2.4 mm, group 0 gets the clock 7.2 ns
+       after its edge at the slow corner and the token keeps 43 ns of hold
+       (design notes, "Chain timing along the edge").
+     - ``sequencer`` bench: group order on both edges, one selection at a
+       time with its gap, reset in mid-scan, and the flow with the chains at
+       512 rows and 160 groups; the hand timing in the design notes.
+   * - M5
+     - With skew, group g closes before group g-1 opens; the last group's
+       slot ends on the edge that closes the next row's sample; the buffer
+       with only its own select as load leaves the nulling zero alone, where
+       the loop gain flattens near 0.6 to 0.9; a first-order model cannot
+       follow a step that slews for most of the slot; and the frame bench's
+       readout grows from 20 to 340 us.
+     - moderate
+     - Each group's select is its chain stage gated by an enable that is low
+       from 50 ns before to 50 ns after every boundary. One guard clock
+       follows the last group. ``buffer_pm`` runs the buffer on its own open
+       select and on the line, at every input level, and prints the gain
+       margin, which the project's own row ``buffer_gm`` holds at 10 dB or
+       more. The model's line slews, then settles with one time constant,
+       both taken from the ``mux`` bench at the same corner. The column
+       benches run two groups, their own and one more, the other groups'
+       selects being line load only, so a row is still 50 clocks.
+     - ``sequencer`` bench, ``buffer_pm`` with the rows ``buffer_pm`` and
+       ``buffer_gm``, ``model`` bench and its tests, CI's time.
    * - M3
      - With the multiplexer plan's readout the last row waits 34.9 ms, 13.6
        times the droop record's 2.56 ms, and scaled from that record it
