@@ -591,7 +591,8 @@ CI beyond 30 minutes
    (2 minutes a corner). The model bench runs it beside its own transistor
    frame, the flow routes on four threads, the smoke and script tests run
    beside the sign-off runs, and the missing-hold-unit fault is caught on
-   the last row's bench (1 minute) instead of the frame (6 minutes).
+   the last row's bench (1 minute) instead of the frame (6 minutes). CI
+   then passed in 24.3 and 25.1 minutes.
 
 Model line with a slow tail
    The model's line at first took its time constant between 30 and 3 mV

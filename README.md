@@ -174,7 +174,7 @@ signed off. `SIGNOFF OPEN` means that every failure is on the pending list.
 
 `make test` is what CI runs (`.ci/run`). On a clean clone with eight cores and
 an empty HOME, on a machine that had no gnuplot before the run, `.ci/run`
-installed it and passed in 24 minutes (1460 s). `make model`, `make sequencer` and `make flow` run
+installed it and passed in 25 minutes (1508 s). `make model`, `make sequencer` and `make flow` run
 the model bench at tt, the sequencer's testbench and the flow on their own.
 `make plots` redraws the datasheet plots and also needs KLayout.
 `make crossings`, `make columns`, `make detector`, `make droop`,
