@@ -128,7 +128,7 @@ figures::main {
     # the output line's slew and settling at this corner
     puts "waiting for mux"
     model::finish_deck $mux_pipe $mux_run benches/mux.sp
-    set line [dict merge [mux::figures [file join $folder mux]] [mux::figures [file join $folder mux] 1]]
+    set line [mux::figures [file join $folder mux] both]
 
     set parameters [dict merge [model::parameters $pixel_values $calibration $chain $c_int $loop_db] \
         [model::mux_parameters $line]]

@@ -120,7 +120,6 @@ proc mux::slots {rows} {
                     set column [expr {4 * $group + $line - 1}]
                     dict set found $line [expr {$row * $groups + $group}] [dict create \
                         row $row group $group line $line column $column open $open close $close \
-                        start [value_at $rows [line_column $line] $open] \
                         final [value_at $rows [buffer_column $column] [expr {$open - $before}]] \
                         end [value_at $rows [line_column $line] [expr {$close - $before}]] \
                         released [value_at $rows [line_column $line] [expr {$close + $after}]]]
@@ -280,16 +279,18 @@ proc mux::line_model {rows slots} {
     return $result
 }
 
-# the bench's figures from its run folder: the settling, and with model
-# set the line's slew and time constant instead
+# the bench's figures from its run folder: the settling (model 0), the
+# line's slew and time constant (1), or both
 proc mux::figures {folder {model 0}} {
     variable column_count
     set rows [figures::read_columns [file join $folder mux.dat] $column_count]
     set slots [slots $rows]
-    if {$model} {
-        return [line_model $rows $slots]
+    switch -- $model {
+        0 { return [settling $slots] }
+        1 { return [line_model $rows $slots] }
+        both { return [dict merge [settling $slots] [line_model $rows $slots]] }
+        default { error "unknown figure set $model" }
     }
-    return [settling $slots]
 }
 
 # arguments: [-model] [run folder]

@@ -54,3 +54,10 @@ lassign [run_script mux.tcl $scratch/mux_stuck] status output
 set value [figure $output line_settling_pct]
 check "a stuck line's settling figure" [expr {$status == 0 && $value ne "" && $value > 50.0}] $output
 expect_failure "no model fit for a stuck line" mux.tcl "-model $scratch/mux_stuck" "never settled"
+
+# both figure sets from one reading, as the model bench takes them
+source [file join $root scripts mux.tcl]
+set both [mux::figures $scratch/mux_known both]
+check "settling and line model from one reading" [expr {[dict exists $both line_settling_pct]
+    && [dict exists $both tau_rise_ns] && abs([dict get $both tau_rise_ns] - 30.0) < 0.3}] $both
+expect_error "unknown figure set" {mux::figures $scratch/mux_known all} "unknown figure set all"
