@@ -224,7 +224,10 @@ output step is Gcds (Cinj/Ca) dV, with dV the ramp's change over Tint and a
 nominal Cinj/Ca of 0.5. Take the zero reference from a Tint = 0 frame of the
 same pixels (INT falling inside the reset phase) with VTEST held still,
 because a full-length frame without the ramp counts the detector node's
-settling charge as signal.
+settling charge as signal. The readback figures and the 3 % row hold with no
+detector on DET, as on a tester before hybridisation. With a detector
+attached its current integrates with the test charge, and with the bench
+detector in the dark the readback fails the 3 % row.
 
 Sequencer
 ---------
@@ -754,7 +757,7 @@ line, at the end of the column's slot.
      -
      -
      - extracted pixel and amplifier
-   * - Test-mode readback error, untrimmed, whole column (%)
+   * - Test-mode readback error, untrimmed, whole column, no detector on DET (%)
      - 3
      - 0.55
      - 0.47

@@ -56,7 +56,7 @@ matching corners), and the worst corner is named.
 | function: the same at every corner | 3.0 %FS | 0.37 | 0.57 (fast_hot) | frame | pixel, amplifier |
 | last_row (the project's own): the same after a 34.9 ms readout, MDI at the fitted leakage | 3.0 %FS | 0.11 | 0.30 (fast_hot) | lastrow | pixel, amplifier |
 | power per column, with the class-AB buffer | 250 uW | 220 | (tt only) | frame | pixel, amplifier |
-| readback in test mode, untrimmed | 3.0 % | 0.55 | 0.59 (fast_hot) | testmode | pixel, amplifier |
+| readback in test mode, untrimmed, no detector on DET | 3.0 % | 0.55 | 0.59 (fast_hot) | testmode | pixel, amplifier |
 | pixel_readback: the pixel alone in test mode | 3.0 % | 1.91 | 2.00 (fast_hot) | pixel_testmode | pixel |
 | read noise at 85 C, .noise estimate plus CDS kTC, at the line | 400 uV | 287 | 303 (fast_hot) | noise | pixel, amplifier |
 | pixel reset kTC at the output, 85 C, computed from kT/Cint (reported apart) | none | 49.7 | 52.4 (fast_hot) | noise | (computed) |
